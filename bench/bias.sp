@@ -1,0 +1,92 @@
+rovingbeam bias block: wake-up settling from 0 V, power-down current and leakage
+* Power-down for 200 ns (every line starting at 0 V, VBN included: the cold case after a long
+* power-down), then release with 100 ps edges; the lines settle into their loads.
+.include cells/bias.spice
+.include bench/lib/iref_src.spice
+.include cells/dac.spice
+
+Vdd   vdda 0 {vdd}
+* the reference source has its own supply so its internal 50 uA is not counted as bias power
+Vrs   vref 0 {vdd}
+Xref  irs vref 0 iref_src
+* IREF current meter
+Vmi   irs iref 0
+Vpd   pda  0 pwl(0 {vdd} 200n {vdd} 200.1n 0)
+Vpdb  pda_b 0 pwl(0 0 200n 0 200.1n {vdd})
+
+Xdut iref pda pda_b vbn vcn vb1 vqh vql vbo vcb vdda 0 bias
+
+* ---- loads (stand-ins for the core and output stage) ----
+* VBN: 14 DAC unit mirrors + the outstage tail (12 units' worth) as real gates, 26 x 50u/0.5u
+Xlbn  0 vbn 0 0 sg13_hv_nmos w=50u l=0.5u ng=10 m=25
+* one real DAC unit (cells/dac.spice) on VBN and VCN, tail held at 0.65 V: its current is the figure
+Vtu   tu 0 0.65
+Xunit tu vcn vbn 0 dac_unit
+* VCN: ~2 pF of cascode gates (cap_cmim, 1.5 fF/um2)
+Xlcn  vcn 0 cap_cmim w=36.5u l=36.5u
+* VB1: 2 pF bypass, 40 uA of base current at 1.5 V
+Xcb1  vb1 0 cap_cmim w=36.5u l=36.5u
+Rlb1  vb1 0 37.5k
+* VQH: 2 pF, 40 uA at 2.25 V; VQL: 2 pF, no DC (off quad)
+Xcqh  vqh 0 cap_cmim w=36.5u l=36.5u
+Rlqh  vqh 0 56k
+Xcql  vql 0 cap_cmim w=36.5u l=36.5u
+* VBO and VCB: 1 pF, 40 uA each
+Xcbo  vbo 0 cap_cmim w=25.8u l=25.8u
+Rlbo  vbo 0 37.5k
+Xccb  vcb 0 cap_cmim w=25.8u l=25.8u
+Rlcb  vcb 0 56k
+
+.ic v(vbn)=0 v(vcn)=0 v(vb1)=0 v(vqh)=0 v(vql)=0 v(vbo)=0 v(vcb)=0
+.tran 0.05n 400n 0 0.1n
+
+.control
+run
+* settled values (average over the last 10 ns)
+meas tran vbn_v avg v(vbn) from=390n to=400n
+meas tran vcn_v avg v(vcn) from=390n to=400n
+meas tran vb1_v avg v(vb1) from=390n to=400n
+meas tran vqh_v avg v(vqh) from=390n to=400n
+meas tran vql_v avg v(vql) from=390n to=400n
+meas tran vbo_v avg v(vbo) from=390n to=400n
+meas tran vcb_v avg v(vcb) from=390n to=400n
+* per-line settling: latest time outside 1 % of the final value; settle_ns is the worst line
+let tl = 0
+foreach ln vbn vcn vb1 vqh vql vbo vcb
+  meas tran vf_$ln avg v($ln) from=390n to=400n
+  let e = abs(v($ln) - vf_$ln) gt (0.01*vf_$ln)
+  let tt = (vecmax(time * e) - 200.1e-9)*1e9
+  echo "ts_$ln = $&tt"
+  if tt > tl
+    let tl = tt
+  end
+end
+echo "settle_ns = $&tl"
+* power-down window (the reference mirror sees IREF pulled to VDDA)
+meas tran ivdd_pd avg i(vdd) from=150n to=195n
+meas tran iref_pd avg i(vmi) from=150n to=195n
+meas tran iref_pd_v avg v(iref) from=150n to=195n
+let pd = (abs(ivdd_pd) + abs(iref_pd))*1e6
+echo "pd_ua = $&pd"
+let irpd = abs(iref_pd)*1e9
+echo "iref_pd_na = $&irpd"
+* HBT |VBE| in power-down (VCN follower and its replica diode)
+let vbeq = v(xdut.bcn) - v(vcn)
+meas tran vbe_qcn max vbeq from=150n to=195n
+let vber = v(xdut.bcn) - v(xdut.ecn)
+meas tran vbe_qcr max vber from=150n to=195n
+* VCE of the VCN follower once settled (bound 1.5 V)
+let vceq = v(vdda) - v(vcn)
+meas tran vce_qcn_v max vceq from=300n to=400n
+* active currents
+meas tran ivdd_on avg i(vdd) from=390n to=400n
+meas tran iref_on avg i(vmi) from=390n to=400n
+meas tran iu avg i(vtu) from=390n to=400n
+let iu_ma = iu*1e3
+echo "iunit_ma = $&iu_ma"
+let ion = abs(ivdd_on)*1e3
+echo "active_ma = $&ion"
+let irn = iref_on*1e6
+echo "iref_on_ua = $&irn"
+.endc
+.end

@@ -1,0 +1,68 @@
+* rovingbeam func: the whole macro doing its job. The controller (the kit's standard cells at
+* transistor level) wakes the macro from the cold case and steps the phase word k = 0..31 and
+* back to 0, one word a clock (4 ns a state), with a 61 GHz tone at -20 dBm on RFIN.
+* Timeline: power-down until 12.5 ns (CLK high), codes and RF enable released by the controller
+* 6 edges later (36 ns); k = 0 until the word k = 1 is loaded at 52 ns; word k loaded at
+* 48 + 4k ns (k = 1..31), k = 0 again at 176 ns; the run ends at 180 ns.
+* Figures (bench/meas/func_post.tcl from func.txt): states_in_order (the phase over each state's
+* last 1 ns; a step k -> k+1, 31 -> 0 included, counts when it advances by 0 to 22.5 deg) and
+* power_mw (largest mean VDDA.I + VDDL.I over a state's dwell). vce_max_v (largest V_CE of any
+* biased HBT, V_BE > 0.5 V, over the whole run: power-down, wake and all 32 states) comes from
+* the probe build/bench/hbt_afe.inc (made by 'make build' from the netlists).
+* Maximum time step T/20 = 0.82 ps.
+.include bench/lib/includes.inc
+.include bench/lib/supplies.inc
+.include bench/lib/clocking.inc
+.include bench/lib/ctrl_cosim.inc
+
+* PD: high from the start (cold case), released at 12.5 ns while CLK is high
+Vpd   pd_s  0 pwl(0 {vddl} 12.5n {vddl} 12.55n 0)
+Rpd   pd_s  pd 200
+* the phase word, changed at CLK's falling edges (50 + 4 (k - 1) ns), loaded at the next rising
+Vph0  ph0_s 0 pwl(0 0 50n 0 50.05n {vddl} 54n {vddl} 54.05n 0 58n 0 58.05n {vddl} 62n {vddl}
++ 62.05n 0 66n 0 66.05n {vddl} 70n {vddl} 70.05n 0 74n 0 74.05n {vddl} 78n {vddl} 78.05n 0
++ 82n 0 82.05n {vddl} 86n {vddl} 86.05n 0 90n 0 90.05n {vddl} 94n {vddl} 94.05n 0 98n 0
++ 98.05n {vddl} 102n {vddl} 102.05n 0 106n 0 106.05n {vddl} 110n {vddl} 110.05n 0 114n 0
++ 114.05n {vddl} 118n {vddl} 118.05n 0 122n 0 122.05n {vddl} 126n {vddl} 126.05n 0 130n 0
++ 130.05n {vddl} 134n {vddl} 134.05n 0 138n 0 138.05n {vddl} 142n {vddl} 142.05n 0 146n 0
++ 146.05n {vddl} 150n {vddl} 150.05n 0 154n 0 154.05n {vddl} 158n {vddl} 158.05n 0 162n 0
++ 162.05n {vddl} 166n {vddl} 166.05n 0 170n 0 170.05n {vddl} 174n {vddl} 174.05n 0)
+Rph0  ph0_s ph0 200
+Vph1  ph1_s 0 pwl(0 0 54n 0 54.05n {vddl} 62n {vddl} 62.05n 0 70n 0 70.05n {vddl} 78n {vddl}
++ 78.05n 0 86n 0 86.05n {vddl} 94n {vddl} 94.05n 0 102n 0 102.05n {vddl} 110n {vddl} 110.05n 0
++ 118n 0 118.05n {vddl} 126n {vddl} 126.05n 0 134n 0 134.05n {vddl} 142n {vddl} 142.05n 0
++ 150n 0 150.05n {vddl} 158n {vddl} 158.05n 0 166n 0 166.05n {vddl} 174n {vddl} 174.05n 0)
+Rph1  ph1_s ph1 200
+Vph2  ph2_s 0 pwl(0 0 62n 0 62.05n {vddl} 78n {vddl} 78.05n 0 94n 0 94.05n {vddl} 110n {vddl}
++ 110.05n 0 126n 0 126.05n {vddl} 142n {vddl} 142.05n 0 158n 0 158.05n {vddl} 174n {vddl}
++ 174.05n 0)
+Rph2  ph2_s ph2 200
+Vph3  ph3_s 0 pwl(0 0 78n 0 78.05n {vddl} 110n {vddl} 110.05n 0 142n 0 142.05n {vddl}
++ 174n {vddl} 174.05n 0)
+Rph3  ph3_s ph3 200
+Vph4  ph4_s 0 pwl(0 0 110n 0 110.05n {vddl} 174n {vddl} 174.05n 0)
+Rph4  ph4_s ph4 200
+
+* RF: -20 dBm available from a 50 ohm source (incident wave v(rf_s)/2), 50 ohm load
+Vrf   rf_s  0 sin(0 63.25m 61g)
+Rrf   rf_s  rfin 50
+Rout  rfout 0 50
+
+* the macro's analog part; the controller is the RTL through d_cosim (bench/lib/ctrl_cosim.inc)
+Xdut rfin rfout ben rfen si sq ci0 ci1 ci2 cq0 cq1 cq2 outp outn iref vdda vddl 0 afe
+
+.control
+shell rm -f func.txt
+set wr_singlescale
+set wr_vecnames
+tran 0.41p 180n 0 0.82p
+let pa = v(vdda) * (-i(vdda))
+let pl = v(vddl) * (-i(vddl))
+wrdata func.txt v(rfout) v(rf_s) pa pl
+let hbt_mask = time ge 0
+.endc
+.include $ROOT/build/bench/hbt_afe.inc
+.control
+echo "vce_max_v = $&hbt_vce_max"
+.endc
+.end

@@ -1,0 +1,52 @@
+* rovingbeam wake (design reviews R5, R7): a 61 GHz tone at -20 dBm, power-down released from
+* the cold case, then (held case) power-down for 20 ns and released again.
+* Cold case: the run starts in power-down, its operating point is every line's power-down
+* leakage balance (the drivers off, VBN isolated, every other line pulled to 0 V).
+* The controller is its RTL co-simulated through d_cosim (Icarus), driving the macro through the
+* kit's standard-cell buffers at transistor level (design review R8); phase word k = 5.
+* Figures (bench/meas/wake_post.tcl, from wake.txt and wake_edges.txt): wake_ns (cold) and
+* wake_held_ns: from the PD edge to the end of the first 61 GHz cycle after which every cycle
+* stays within 0.5 dB and 3 deg of the final state (mean of the last 5 ns); each run lasts 90 ns
+* after its edge, and the measurement fails if the last 10 ns drift by more than 0.05 dB or
+* 0.3 deg, or if the run is shorter than 3 times the figure.
+* Maximum time step T/20 = 0.82 ps.
+.include bench/lib/includes.inc
+.include bench/lib/supplies.inc
+.include bench/lib/clocking.inc
+.include bench/lib/ctrl_cosim.inc
+
+* PD: high from the start, released at 12.5 ns (CLK high), high again at 104.5 ns, released at
+* 124.5 ns; each edge 50 ps
+Vpd   pd_s  0 pwl(0 {vddl} 12.5n {vddl} 12.55n 0 104.5n 0 104.55n {vddl} 124.5n {vddl} 124.55n 0)
+Rpd   pd_s  pd 200
+* phase word k = 5 (binary 00101)
+Vph0  ph0_s 0 dc {vddl}
+Rph0  ph0_s ph0 200
+Vph1  ph1_s 0 dc 0
+Rph1  ph1_s ph1 200
+Vph2  ph2_s 0 dc {vddl}
+Rph2  ph2_s ph2 200
+Vph3  ph3_s 0 dc 0
+Rph3  ph3_s ph3 200
+Vph4  ph4_s 0 dc 0
+Rph4  ph4_s ph4 200
+
+* RF: -20 dBm available from a 50 ohm source (incident wave v(rf_s)/2, 31.6 mV peak), 50 ohm load
+Vrf   rf_s  0 sin(0 63.25m 61g)
+Rrf   rf_s  rfin 50
+Rout  rfout 0 50
+
+* the macro's analog part; the controller is the RTL through d_cosim (bench/lib/ctrl_cosim.inc)
+Xdut rfin rfout ben rfen si sq ci0 ci1 ci2 cq0 cq1 cq2 outp outn iref vdda vddl 0 afe
+
+.control
+shell rm -f wake.txt wake_edges.txt
+set wr_singlescale
+set wr_vecnames
+tran 0.41p 214.5n 0 0.82p
+meas tran tpd1 when v(pd)=0.5 fall=1
+meas tran tpd2 when v(pd)=0.5 fall=2
+echo "$&tpd1 $&tpd2" > wake_edges.txt
+wrdata wake.txt v(rfout) v(rf_s)
+.endc
+.end

@@ -1,0 +1,70 @@
+* afe: the analog part of rovingbeam, every block but the controller (architecture, "Block
+* diagram"). The level shifters take the controller's 1.2 V outputs; OUTP/OUTN, the Gilbert
+* cells' summed collectors, are ports only so that the weights bench can measure the load
+* impedance there (the macro's top level leaves them unconnected).
+*   RFIN RFOUT   50 ohm RF ports
+*   BEN RFEN     bias enable (not PD) and RF enable from the controller, VDDL logic
+*   SI SQ CI0..2 CQ0..2   sign bits and DAC codes from the controller, VDDL logic
+*   IREF         50 uA reference input (pulled to VDDA in power-down)
+.subckt afe RFIN RFOUT BEN RFEN SI SQ CI0 CI1 CI2 CQ0 CQ1 CQ2 OUTP OUTN IREF VDDA VDDL VSS
+
+* ---- level shifters (VDDL logic -> VDDA lines) -----------------------------------------------
+* PD line: Y = BEN shifted = PDA_B (high when active), YB = PDA; largest buffer (PDA about 0.6 pF)
+XLbe  BEN  PDA_B PDA  VDDL VDDA VSS lshift nbuf=4
+XLrf  RFEN ENA   ENAB VDDL VDDA VSS lshift nbuf=1
+XLsi  SI   SIA   SIAB VDDL VDDA VSS lshift nbuf=1
+XLsq  SQ   SQA   SQAB VDDL VDDA VSS lshift nbuf=1
+XLci0 CI0  CIA0  CIA0B VDDL VDDA VSS lshift nbuf=1
+XLci1 CI1  CIA1  CIA1B VDDL VDDA VSS lshift nbuf=1
+XLci2 CI2  CIA2  CIA2B VDDL VDDA VSS lshift nbuf=1
+XLcq0 CQ0  CQA0  CQA0B VDDL VDDA VSS lshift nbuf=1
+XLcq1 CQ1  CQA1  CQA1B VDDL VDDA VSS lshift nbuf=1
+XLcq2 CQ2  CQA2  CQA2B VDDL VDDA VSS lshift nbuf=1
+* wire estimates: the PD line runs to every block (about 1 mm of minimum metal, 0.1 fF/um);
+* each code and sign line about 300 um
+Cw_pda  PDA   VSS 100f
+Cw_pdab PDA_B VSS 100f
+Cw_ena  ENA   VSS 30f
+Cw_si   SIA   VSS 30f
+Cw_sib  SIAB  VSS 30f
+Cw_sq   SQA   VSS 30f
+Cw_sqb  SQAB  VSS 30f
+
+* ---- bias --------------------------------------------------------------------------------------
+Xbias IREF PDA PDA_B VBN VCN VB1 VQH VQL VBO VCB VDDA VSS bias
+* wire estimates on the bias lines (about 500 um each)
+Cw_vbn VBN VSS 50f
+Cw_vcn VCN VSS 50f
+Cw_vb1 VB1 VSS 50f
+
+* ---- input: Lange hybrid, isolated port in rppd 50 ohm, two baluns with rppd terminations -------
+Xhyb  RFIN ISO HI HQ VSS hybrid
+XRiso ISO VSS VSS rppd w=4u l=0.5u b=0
+Xbi   HI INIP ININ VB1 VSS balun lp=240p ls=480p k=0.8 kc=0.6 q=15 cp=40f
+* The hybrid's Q output lags I by 90 deg; the Q balun's secondary is taken reversed (180 deg) so
+* that a positive Q weight leads I by 90 deg, as the code table's quadrant rotation assumes.
+Xbq   HQ INQN INQP VB1 VSS balun lp=240p ls=480p k=0.8 kc=0.6 q=15 cp=40f
+* secondary terminations to the centre tap (VB1): the input match does not follow the code
+XRtip INIP VB1 VSS rppd w=4u l=0.5u b=0
+XRtin ININ VB1 VSS rppd w=4u l=0.5u b=0
+XRtqp INQP VB1 VSS rppd w=4u l=0.5u b=0
+XRtqn INQN VB1 VSS rppd w=4u l=0.5u b=0
+* centre-tap bypass: VB1 is an RF ground at the baluns (2 x 20 um square cap_cmim, 1.2 pF)
+XCcti VB1 VSS cap_cmim w=20u l=20u
+XCctq VB1 VSS cap_cmim w=20u l=20u
+
+* ---- vector-modulator core and its loads -------------------------------------------------------
+Xcore INIP ININ INQP INQN OUTP OUTN SIA SIAB SQA SQAB CIA0 CIA1 CIA2 CIA0B CIA1B CIA2B
++     CQA0 CQA1 CQA2 CQA0B CQA1B CQA2B VBN VCN VQH VQL PDA VDDA VSS core
+Xload OUTP OUTN VDDA lload l=60p
+
+* ---- output stage and output balun (used reversed: collectors on the secondary) ---------------
+Xout OUTP OUTN OCP OCN VBO VCB VBN VCN ENA PDA VDDA VSS outstage
+Xbo  RFOUT OCP OCN VDDA VSS balun lp=45p ls=200p k=0.8 kc=0.6 q=15 cp=0 cs=65f
+
+* ---- supply decoupling (cap_cmim, 4 x 30 um square = 5.4 pF on VDDA) -------------------------
+XCd1 VDDA VSS cap_cmim w=30u l=30u
+XCd2 VDDA VSS cap_cmim w=30u l=30u
+XCd3 VDDA VSS cap_cmim w=30u l=30u
+XCd4 VDDA VSS cap_cmim w=30u l=30u
+.ends afe

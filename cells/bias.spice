@@ -1,0 +1,124 @@
+* rovingbeam: bias block. IREF (50 uA in) -> every bias line of the core and output stage.
+*
+* Reference: IREF -> nMOS diode (NREF) -> 2x nMOS mirror -> pMOS diode (PREF); pMOS mirrors
+* source the reference branches, nMOS mirrors sink the VDDA-referred ones.
+*   VBN  replica of a DAC unit (mirror + cascode, half size) fed 300 uA: one unit = 0.6 mA.
+*        Passed to the line by an nMOS switch that opens in power-down (review R5: held).
+*   VCN  npn emitter follower over a replica of the unit cascode (VGS at unit density, source
+*        at 0.4 V of rppd drop): the mirror keeps 0.4 V of VDS (cells/dac).
+*   VB1, VBO (1.5 V), VQH, VCB (VDDA - 0.25 V), VQL (VDDA - 0.55 V): rppd pull-up from VDDA
+*        (low R: the line charges from 0 V in a few RC) and a pMOS source-follower shunt
+*        (gate on a reference, body on its source) that clamps the line where it belongs and
+*        takes the current the load does not. Open loop: no amplifier, nothing to compensate.
+*        The lines near VDDA also get an nMOS follower (gate PDA_B) that lifts them to
+*        ~VDDA - 1 V within ~1 ns at wake and is off (VGS < 0.55 V) once they settle.
+* Power-down (PDA = VDDA, PDA_B = 0): IREF pulled to VDDA and cut from NREF, NREF -> VSS,
+* PREF -> VDDA (every mirror off), pull-up paths opened, lines VB1 VQH VQL VBO VCB VCN and every
+* HBT base pulled to VSS; VBN isolated and held on its capacitance.
+
+.subckt bias IREF PDA PDA_B VBN VCN VB1 VQH VQL VBO VCB VDDA VSS
+
+* ===================== reference =====================
+* IREF pulled to VDDA in power-down: the external pMOS mirror drops out (review R4); small, off-state only
+XPIR  IREF PDA_B VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1
+* IREF -> NREF series switch (opens in power-down); 4u: ~0.05 V drop at 50 uA
+XSIR  IREF PDA_B NREF VSS sg13_hv_nmos w=4u l=0.45u ng=1
+* NREF diode at 50 uA; L=1u for mirror accuracy (its mirrors see 1.1 to 2 V of VDS)
+XMN0  NREF NREF VSS VSS sg13_hv_nmos w=10u l=1u ng=2
+* NREF to VSS in power-down (every nMOS mirror off); 1u, discharge only
+XPNR  NREF PDA VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+* 2x mirror feeding the pMOS diode: 100 uA so PREF settles in ~2 ns
+XMN1  PREF NREF VSS VSS sg13_hv_nmos w=20u l=1u ng=4
+* PREF diode: 100 uA in 10u/0.5u; pMOS mirrors below scale as 10 uA per um. L=0.5u keeps
+* PREF's gate load small (it must fall 1.2 V within ~2 ns at wake on 100 uA)
+XMP0  PREF PREF VDDA VDDA sg13_hv_pmos w=10u l=0.5u ng=2
+* PREF to VDDA in power-down (every pMOS mirror off)
+XPPR  PREF PDA_B VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1
+
+* ===================== VBN: DAC mirror gate =====================
+* 300 uA into the replica: 30u at 10 uA/um
+XMPB  NBA PREF VDDA VDDA sg13_hv_pmos w=30u l=0.5u ng=6
+* replica cascode: half a dac_unit cascode (50u/0.45u, 10 fingers), gate on VCN like the units
+XMCR  NBA VCN NBM VSS sg13_hv_nmos w=50u l=0.45u ng=10
+* replica mirror: half a dac_unit mirror (25u/0.5u, 5 fingers of 5u) at 300 uA: unit = 2 x 300 uA
+XMBR  NBM NBA VSS VSS sg13_hv_nmos w=25u l=0.5u ng=5
+* line switch: on at VGS ~1.5 V (~150 ohm), opens in power-down so VBN is held (review R5)
+XSBN  NBA PDA_B VBN VSS sg13_hv_nmos w=10u l=0.45u ng=2
+
+* ===================== VCN: cascode gate =====================
+* 60 uA into the VCN replica stack
+XMPC  BCN PREF VDDA VDDA sg13_hv_pmos w=6u l=0.5u ng=1
+* npn diode: base level one VBE above VCN; Nx=6 at 60 uA keeps VBE low (headroom at slow)
+XQCR  BCN BCN ECN VSS npn13G2 Nx=6
+* replica of the unit cascode finger pair (10u/0.45u at 60 uA = unit density 6 uA/um)
+XMCC  ECN ECN SCN VSS sg13_hv_nmos w=10u l=0.45u ng=2
+* 0.4 V of mirror VDS at 60 uA: 6.67 kohm (w=1u)
+XRCN  SCN VSS VSS rppd w=1u l=24.6u b=0
+* emitter follower onto VCN (2 pF of cascode gates, no DC): Nx=2 at 20 uA, the density of
+* XQCR, so VCN = ECN; it sources the charging current, VCE ~1.2 V
+XQCN  VDDA BCN VCN VSS npn13G2 Nx=2
+* follower's bias sink, 20 uA from NREF
+XMNC  VCN NREF VSS VSS sg13_hv_nmos w=4u l=1u ng=1
+* power-down: base and line to VSS (|VBE| = 0 on both HBTs)
+XPBC  BCN PDA VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XPCN  VCN PDA VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+
+* ===================== shunt references =====================
+* VG15: gate of the VB1/VBO shunts, 1.5 V - |VGS(shunt)|: 25 uA into rppd
+XMPG  VG15 PREF VDDA VDDA sg13_hv_pmos w=2.5u l=0.5u ng=1
+XRG   VG15 VSS VSS rppd w=1u l=51u b=0
+* VGQH: gate of the VQH/VCB shunts. 25 uA through 10 kohm from VDDA makes XQH = VDDA - 0.25 V;
+* a replica of the shunt (4.5u: the shunts' 5.5 uA/um; well on its source like theirs) drops
+* |VGS| below it, so the shunts hold their sources at XQH whatever the pMOS threshold. The
+* diode makes VGQH a ~5 kohm node: line edges coupled through the shunts' Cgs die in ~1 ns.
+XRQH  VDDA XQH VSS rppd w=1u l=35u b=0
+XRPQ  XQH VGQH VGQH XQH sg13_hv_pmos w=4.5u l=0.5u ng=1
+XMNQ  VGQH NREF VSS VSS sg13_hv_nmos w=5u l=1u ng=1
+* VGQL: gate of the VQL shunt, same scheme: 25 uA in 22 kohm = 0.55 V; replica 4.2u (6 uA/um)
+XRQL  VDDA XQL VSS rppd w=1u l=84u b=0
+XRPL  XQL VGQL VGQL XQL sg13_hv_pmos w=4.2u l=0.5u ng=1
+XMNL  VGQL NREF VSS VSS sg13_hv_nmos w=5u l=1u ng=1
+
+* ===================== VB1 (1.5 V, 2 pF, up to 40 uA) =====================
+* pull-up switch, opens in power-down
+XSU1  UB1 PDA VDDA VDDA sg13_hv_pmos w=10u l=0.45u ng=2
+* 3.75 kohm: 267 uA at 1 V of drop; RC ~8 ns typ, ~11 ns slow-cold (rppd rises when cold)
+XRU1  UB1 VB1 VSS rppd w=2u l=27u b=0
+* shunt: 20u/0.5u, own well on VB1; carries 267 uA minus the load
+XSH1  VSS VG15 VB1 VB1 sg13_hv_pmos w=20u l=0.5u ng=4
+* power-down pull-down
+XPD1  VB1 PDA VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+
+* ===================== VBO (1.5 V, 1 pF, up to 40 uA) =====================
+XSUO  UBO PDA VDDA VDDA sg13_hv_pmos w=5u l=0.45u ng=1
+* 6.5 kohm: 153 uA; the shunt (half of XSH1) then runs at XSH1's density with 40 uA of load
+XRUO  UBO VBO VSS rppd w=1u l=23.4u b=0
+XSHO  VSS VG15 VBO VBO sg13_hv_pmos w=10u l=0.5u ng=2
+XPDO  VBO PDA VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+
+* ===================== VQH (VDDA - 0.25 V, 2 pF, up to 40 uA) =====================
+XSUQ  UQH PDA VDDA VDDA sg13_hv_pmos w=20u l=0.45u ng=4
+* 1.67 kohm: 150 uA at 0.25 V (shunt 110 uA + 40 uA of load)
+XRUQ  UQH VQH VSS rppd w=4u l=24u b=0
+XSHQ  VSS VGQH VQH VQH sg13_hv_pmos w=20u l=0.5u ng=4
+* wake-up lift: nMOS follower, gate PDA_B
+XLFQ  VDDA PDA_B VQH VSS sg13_hv_nmos w=5u l=0.45u ng=1
+XPDQ  VQH PDA VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+
+* ===================== VQL (VDDA - 0.55 V, 2 pF, off quad: ~no current) =====================
+XSUL  UQL PDA VDDA VDDA sg13_hv_pmos w=10u l=0.45u ng=2
+* 4.6 kohm: 120 uA at 0.55 V, all in the shunt (the off quad draws nothing)
+XRUL  UQL VQL VSS rppd w=2u l=35u b=0
+XSHL  VSS VGQL VQL VQL sg13_hv_pmos w=20u l=0.5u ng=4
+XLFL  VDDA PDA_B VQL VSS sg13_hv_nmos w=5u l=0.45u ng=1
+XPDL  VQL PDA VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+
+* ===================== VCB (VDDA - 0.25 V, 1 pF, up to 40 uA) =====================
+XSUC  UCB PDA VDDA VDDA sg13_hv_pmos w=10u l=0.45u ng=2
+* 2.63 kohm: 95 uA at 0.25 V (shunt 55 uA at XSHQ's density + 40 uA of load)
+XRUC  UCB VCB VSS rppd w=2u l=19u b=0
+XSHC  VSS VGQH VCB VCB sg13_hv_pmos w=10u l=0.5u ng=2
+XLFC  VDDA PDA_B VCB VSS sg13_hv_nmos w=2.5u l=0.45u ng=1
+XPDC  VCB PDA VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+
+.ends bias

@@ -1,0 +1,65 @@
+* rovingbeam core: I and Q Gilbert cells with their 3-bit DACs, collectors summed on OUTP/OUTN,
+* sign select of each cell by hv pMOS switches on its quad base lines.
+* Sign: SI high (SIB low) -> QIP = VQH, QIN = VQL (positive I weight); SI low -> swapped.
+* Same for Q with SQ/SQB. Quad base lines are RF ground (cap_cmim) and go to VSS in power-down.
+* Regular on purpose: the level laid out later (common-centroid DAC units, slices in rows).
+.subckt core INIP ININ INQP INQN OUTP OUTN SI SIB SQ SQB
++ CI0 CI1 CI2 CI0B CI1B CI2B CQ0 CQ1 CQ2 CQ0B CQ1B CQ2B
++ VBN VCN VQH VQL PDA VDDA VSS
+
+* ---- cell I ----
+XGI INIP ININ QIP QIN OUTP OUTN TI0 TI1 TI2 PDA VDDA VSS gilbert
+XDI CI0 CI1 CI2 CI0B CI1B CI2B VBN VCN TI0 TI1 TI2 PDA VSS dac
+* ---- cell Q ----
+XGQ INQP INQN QQP QQN OUTP OUTN TQ0 TQ1 TQ2 PDA VDDA VSS gilbert
+XDQ CQ0 CQ1 CQ2 CQ0B CQ1B CQ2B VBN VCN TQ0 TQ1 TQ2 PDA VSS dac
+
+* ---- sign select: hv pMOS passes 2.25 V from a 0 V gate (an nMOS could not from 2.5 V) ----
+* 4u/0.45u: ~0.5 kohm, re-settles the 1 pF line in ~0.5 ns; carries only base current (<10 uA)
+XSIPH QIP SIB VQH VDDA sg13_hv_pmos w=4u l=0.45u ng=1
+XSIPL QIP SI  VQL VDDA sg13_hv_pmos w=4u l=0.45u ng=1
+XSINH QIN SI  VQH VDDA sg13_hv_pmos w=4u l=0.45u ng=1
+XSINL QIN SIB VQL VDDA sg13_hv_pmos w=4u l=0.45u ng=1
+XSQPH QQP SQB VQH VDDA sg13_hv_pmos w=4u l=0.45u ng=1
+XSQPL QQP SQ  VQL VDDA sg13_hv_pmos w=4u l=0.45u ng=1
+XSQNH QQN SQ  VQH VDDA sg13_hv_pmos w=4u l=0.45u ng=1
+XSQNL QQN SQB VQL VDDA sg13_hv_pmos w=4u l=0.45u ng=1
+
+* ---- quad base lines: RF ground, 25u x 25u cap_cmim = 0.94 pF (2.8 ohm at 61 GHz) ----
+XCIP QIP VSS cap_cmim w=25u l=25u
+XCIN QIN VSS cap_cmim w=25u l=25u
+XCQP QQP VSS cap_cmim w=25u l=25u
+XCQN QQN VSS cap_cmim w=25u l=25u
+
+* ---- power-down: quad base lines to VSS (the pMOS cannot pass below |Vtp|); 2u discharges
+* 1 pF from 2.25 V in ~2 ns ----
+XPIP QIP PDA VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+XPIN QIN PDA VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+XPQP QQP PDA VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+XPQN QQN PDA VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+
+* ---- long nets: wire estimate (plain C, to be replaced by extraction) ----
+* summing bus from the cell I and cell Q collectors to the load taps, ~100 um at 0.1 fF/um
+* wire estimate
+CWOP OUTP VSS 10f
+* wire estimate
+CWON OUTN VSS 10f
+* tail routes DAC array -> slice rows, ~50 um each
+* wire estimate
+CWTI0 TI0 VSS 5f
+* wire estimate
+CWTI1 TI1 VSS 5f
+* wire estimate
+CWTI2 TI2 VSS 5f
+* wire estimate
+CWTQ0 TQ0 VSS 5f
+* wire estimate
+CWTQ1 TQ1 VSS 5f
+* wire estimate
+CWTQ2 TQ2 VSS 5f
+* bias lines across both DAC arrays, ~300 um each
+* wire estimate
+CWBN VBN VSS 30f
+* wire estimate
+CWCN VCN VSS 30f
+.ends core

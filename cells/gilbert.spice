@@ -1,0 +1,43 @@
+* rovingbeam: npn13G2 Gilbert cell built of binary slices at one current density (review R1).
+* Slice b = 2^b identical units on tail T[b]; the DAC gives T[b] 2^b x 0.6 mA when bit b is set.
+* A code n changes how many units conduct, never a device's current density, so the weight
+* w(n) ~ n w(1) in magnitude and phase (an npn13G2 pair's gain and phase move with density).
+* Units rather than Nx = 2^b devices: the model's Nx scaling is not exact (cje ~ Nx^0.975,
+* rb ~ Nx^-0.95, cjcp ~ Nx^0.8), units are exact and give a regular common-centroid array.
+* DC (typ): bases INP/INN at VB1 = 1.5 V, T ~0.68 V; quad bases SP/SN at VQH = VDDA-0.25 V and
+* VQL = VQH-0.3 V (the sign); quad emitters X ~1.43 V; collectors OUTP/OUTN at VDDA via the
+* top level's inductors. VCE: quad ~1.07 V, lower pair ~0.75 V (limit 1.5 V).
+* Power-down (PDA high): each tail node and each quad-emitter node is pulled to VSS; the bias
+* block pulls VB1 (lower bases, through the balun) and the core pulls SP/SN to VSS, so every
+* HBT sits at |VBE| ~ 0.
+
+* One unit: lower pair + quad, 6 x npn13G2 Nx=1, 0.3 mA a device when on (0.6 mA tail).
+.subckt gilbert_unit INP INN SP SN OUTP OUTN T PDA VSS
+* lower pair: Nx=1 at 0.3 mA, the density that every slice shares
+XQ1 X1 INP T VSS npn13G2 Nx=1
+XQ2 X2 INN T VSS npn13G2 Nx=1
+* quad (sign commutator, bases on DC lines): Nx=1, same density as the lower pair
+XQ3 OUTP SP X1 VSS npn13G2 Nx=1
+XQ4 OUTN SN X1 VSS npn13G2 Nx=1
+XQ5 OUTP SN X2 VSS npn13G2 Nx=1
+XQ6 OUTN SP X2 VSS npn13G2 Nx=1
+* power-down pull-downs on the quad emitters: minimum hv width (0.3u), ~0.3 fF of junction on
+* the RF node; discharge of ~10 fF in well under 1 ns
+XPX1 X1 PDA VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
+XPX2 X2 PDA VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
+* power-down pull-down of the tail (common-mode node; one a unit keeps the slices exact)
+XPT T PDA VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+.ends gilbert_unit
+
+.subckt gilbert INP INN SP SN OUTP OUTN T0 T1 T2 PDA VDDA VSS
+* slice 0: 1 unit on T0 (0.6 mA)
+XS0_0 INP INN SP SN OUTP OUTN T0 PDA VSS gilbert_unit
+* slice 1: 2 units on T1 (1.2 mA)
+XS1_0 INP INN SP SN OUTP OUTN T1 PDA VSS gilbert_unit
+XS1_1 INP INN SP SN OUTP OUTN T1 PDA VSS gilbert_unit
+* slice 2: 4 units on T2 (2.4 mA)
+XS2_0 INP INN SP SN OUTP OUTN T2 PDA VSS gilbert_unit
+XS2_1 INP INN SP SN OUTP OUTN T2 PDA VSS gilbert_unit
+XS2_2 INP INN SP SN OUTP OUTN T2 PDA VSS gilbert_unit
+XS2_3 INP INN SP SN OUTP OUTN T2 PDA VSS gilbert_unit
+.ends gilbert

@@ -1,0 +1,94 @@
+// rovingbeam controller: registers the 5-bit phase word, maps it through the code table to the
+// Gilbert cells' sign bits and DAC codes, and sequences wake and sleep (architecture, "Wake and
+// sleep"; design review R3; second review, case 1).
+//
+//   phase word k = 8q + m: the code table gives (nI, nQ) for m; quadrant q rotates the vector by
+//   q x 90 deg:  q=0 (+nI,+nQ)  q=1 (-nQ,+nI)  q=2 (-nI,-nQ)  q=3 (+nQ,-nI).
+//
+//   Power-down (pd high): the internal clock is held high by one static OR gate, so no register
+//   toggles; bias_en = !pd at once; codes, signs and rf_en clear asynchronously.
+//   Wake (pd falls while clk is high, as from a rising-edge flop of the radar's sequencer):
+//   bias_en rises at once; the clock restarts at the next rising edge; rf_en and the codes are
+//   released at the WAKE_EDGES-th rising edge after pd falls, when every bias line has settled
+//   (bias settles from 0 V within 20 ns at the slow corner; 6 edges of the 250 MHz clock put the
+//   release at 22 to 24 ns). rf_en also gates the output stage's tail.
+//   Reset: rst_n low holds bias_en, rf_en and every code low (asynchronous assert, release
+//   synchronised to clk; the synchroniser's clock is held too once released and in power-down).
+`timescale 1ns/1ps
+module ctrl #(
+    parameter int WAKE_EDGES = 6
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       pd,
+    input  logic [4:0] phase,
+    output logic       bias_en,
+    output logic       rf_en,
+    output logic       si,
+    output logic       sq,
+    output logic [2:0] ci,
+    output logic [2:0] cq
+);
+`include "code_table.svh"
+
+    // One static gate holds the internal clock high in power-down (R3).
+    logic gclk;
+    assign gclk = clk | pd;
+
+    // Reset synchroniser: asynchronous assert, synchronous release. Its own clock is held high
+    // only once reset is released and pd is high, so a reset released during power-down still
+    // completes (the first wake then needs no extra edges), and nothing toggles in power-down.
+    logic [1:0] rst_sync;
+    logic       rst_ok;
+    logic       sclk;
+    assign sclk = clk | (pd & rst_ok);
+    always_ff @(posedge sclk or negedge rst_n)
+        if (!rst_n) rst_sync <= 2'b00;
+        else        rst_sync <= {rst_sync[0], 1'b1};
+    assign rst_ok = rst_sync[1];
+
+    // Bias follows pd at once, without waiting for a clock edge.
+    assign bias_en = rst_ok & ~pd;
+
+    // Everything below clears asynchronously on pd or reset.
+    logic arst_n;
+    assign arst_n = rst_ok & ~pd;
+
+    localparam int CW = $clog2(WAKE_EDGES + 1);
+    logic [CW-1:0] wake_cnt;
+    logic          release_now;
+    assign release_now = (wake_cnt >= CW'(WAKE_EDGES - 1));
+
+    // Map the phase word: table for m, rotation for q.
+    logic [2:0] n_i, n_q, mag_i, mag_q;
+    logic       neg_i, neg_q;
+    assign {n_i, n_q} = code_table(phase[2:0]);
+    always_comb begin
+        unique case (phase[4:3])
+            2'd0: begin mag_i = n_i; neg_i = 1'b0; mag_q = n_q; neg_q = 1'b0; end
+            2'd1: begin mag_i = n_q; neg_i = 1'b1; mag_q = n_i; neg_q = 1'b0; end
+            2'd2: begin mag_i = n_i; neg_i = 1'b1; mag_q = n_q; neg_q = 1'b1; end
+            default: begin mag_i = n_q; neg_i = 1'b0; mag_q = n_i; neg_q = 1'b1; end
+        endcase
+    end
+
+    always_ff @(posedge gclk or negedge arst_n)
+        if (!arst_n) begin
+            wake_cnt <= '0;
+            rf_en    <= 1'b0;
+            si       <= 1'b0;
+            sq       <= 1'b0;
+            ci       <= 3'd0;
+            cq       <= 3'd0;
+        end else begin
+            if (!release_now) wake_cnt <= wake_cnt + 1'b1;
+            rf_en <= release_now;
+            if (release_now) begin
+                // sign bit high = positive weight (quad base line A on VQH)
+                si <= ~neg_i;
+                sq <= ~neg_q;
+                ci <= mag_i;
+                cq <= mag_q;
+            end
+        end
+endmodule
