@@ -51,10 +51,16 @@ Rout  rfout 0 50
 * the macro's analog part; the controller is the RTL through d_cosim (bench/lib/ctrl_cosim.inc)
 Xdut rfin rfout ben rfen si sq ci0 ci1 ci2 cq0 cq1 cq2 outp outn iref vdda vddl 0 afe
 
+.include $ROOT/build/bench/hbt_afe_save.inc
 .control
 shell rm -f func.txt
 set wr_singlescale
 set wr_vecnames
+* keep only what the figures need (the HBT nodes are saved by the include above)
+save v(rfout) v(rf_s) v(vdda) v(vddl) i(vdda) i(vddl)
+* trapezoidal integration at reltol 1e-3 holds the step near its 0.82 ps bound on the 61 GHz
+* tone; gear at 1e-4 took 0.19 ps a step (doc/rates.txt)
+option method=trap reltol=1e-3
 tran 0.41p 180n 0 0.82p
 let pa = v(vdda) * (-i(vdda))
 let pl = v(vddl) * (-i(vddl))

@@ -27,7 +27,9 @@ Rout  rfout 0 50
 
 Xdut rfin rfout clk rst_n pd ph0 ph1 ph2 ph3 ph4 iref vdda vddl 0 top
 
+.include $ROOT/build/bench/hbt_top_save.inc
 .control
+save v(pd) v(iref) i(vdda) i(vddl) i(viref)
 tran 5p 182.5n 0 20p
 meas tran tpd when v(pd)=0.5 rise=1
 let w0 = tpd + 150n

@@ -8,15 +8,18 @@ foreach b $argv {
     if {![file readable $run]} { error "rates: no $run; run `signoff sim signoff/rovingbeam.toml $b --corner typ` first" }
     set f [open $run r]; set deck [read $f]; close $f
     if {![regexp {\n\s*tran\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $deck all step stop start tmax]} { error "rates: $b has no 'tran step stop start tmax' line" }
-    set slice "\ntran $step 2n 0 $tmax\nrusage\nquit"
+    set slice "\ntran $step 2n 0 $tmax\nrusage all\nquit"
     set short [string map [list $all $slice] $deck]
     set dir [file dirname $run]
     set f [open $dir/slice.sp w]; puts $f $short; close $f
     # ngspice runs in the deck's run folder, for its includes
-    catch {exec sh -c "cd $dir && ngspice -b slice.sp > slice.log 2>&1"}
+    # the start-up file (models, one thread) that signoff wrote for that run
+    set init [file normalize build/signoff/rovingbeam.sim.$b/spice]
+    if {![file readable $init/.spiceinit]} { error "rates: no $init/.spiceinit" }
+    catch {exec sh -c "cd $dir && SPICE_USERINIT_DIR=$init PDK=ihp-sg13g2 ngspice -b slice.sp > slice.log 2>&1"}
     set f [open $dir/slice.log r]; set log [read $f]; close $f
     set pts ""; set cpu ""
-    regexp {Transient time-points\s+(\d+)} $log -> pts
+    regexp {Transient timepoints = (\d+)} $log -> pts
     regexp {Total analysis time \(seconds\) = ([0-9.]+)} $log -> cpu
     if {$pts eq "" || $cpu eq ""} { error "rates: $b: no time points or CPU time in $dir/slice.log" }
     puts [format "%-10s first 2 ns: %s time points, %s s CPU" $b $pts $cpu]

@@ -43,6 +43,10 @@ Xdut rfin rfout ben rfen si sq ci0 ci1 ci2 cq0 cq1 cq2 outp outn iref vdda vddl 
 shell rm -f wake.txt wake_edges.txt
 set wr_singlescale
 set wr_vecnames
+save v(rfout) v(rf_s) v(pd)
+* trapezoidal integration at reltol 1e-3 holds the step near its 0.82 ps bound on the 61 GHz
+* tone; gear at 1e-4 took 0.19 ps a step (doc/rates.txt)
+option method=trap reltol=1e-3
 tran 0.41p 214.5n 0 0.82p
 meas tran tpd1 when v(pd)=0.5 fall=1
 meas tran tpd2 when v(pd)=0.5 fall=2

@@ -4,8 +4,10 @@
 * source the reference branches, nMOS mirrors sink the VDDA-referred ones.
 *   VBN  replica of a DAC unit (mirror + cascode, half size) fed 300 uA: one unit = 0.6 mA.
 *        Passed to the line by an nMOS switch that opens in power-down (review R5: held).
-*   VCN  npn emitter follower over a replica of the unit cascode (VGS at unit density, source
-*        at 0.4 V of rppd drop): the mirror keeps 0.4 V of VDS (cells/dac).
+*   VCN  hv nMOS source follower over a replica of the unit cascode (VGS at unit density,
+*        source at 0.4 V of rppd drop): the mirror keeps 0.4 V of VDS (cells/dac). MOS, not an
+*        npn: a follower charging VCN from 0 V at wake would see VDDA across it (2.7 V VCE at
+*        fast, func and wake runs) while it conducts.
 *   VB1, VBO (1.5 V), VQH, VCB (VDDA - 0.25 V), VQL (VDDA - 0.55 V): rppd pull-up from VDDA
 *        (low R: the line charges from 0 V in a few RC) and a pMOS source-follower shunt
 *        (gate on a reference, body on its source) that clamps the line where it belongs and
@@ -46,20 +48,27 @@ XMBR  NBM NBA VSS VSS sg13_hv_nmos w=25u l=0.5u ng=5
 XSBN  NBA PDA_B VBN VSS sg13_hv_nmos w=10u l=0.45u ng=2
 
 * ===================== VCN: cascode gate =====================
-* 60 uA into the VCN replica stack
-XMPC  BCN PREF VDDA VDDA sg13_hv_pmos w=6u l=0.5u ng=1
-* npn diode: base level one VBE above VCN; Nx=6 at 60 uA keeps VBE low (headroom at slow)
-XQCR  BCN BCN ECN VSS npn13G2 Nx=6
-* replica of the unit cascode finger pair (10u/0.45u at 60 uA = unit density 6 uA/um)
-XMCC  ECN ECN SCN VSS sg13_hv_nmos w=10u l=0.45u ng=2
-* 0.4 V of mirror VDS at 60 uA: 6.67 kohm (w=1u)
-XRCN  SCN VSS VSS rppd w=1u l=24.6u b=0
-* emitter follower onto VCN (2 pF of cascode gates, no DC): Nx=2 at 20 uA, the density of
-* XQCR, so VCN = ECN; it sources the charging current, VCE ~1.2 V
-XQCN  VDDA BCN VCN VSS npn13G2 Nx=2
-* follower's bias sink, 20 uA from NREF
-XMNC  VCN NREF VSS VSS sg13_hv_nmos w=4u l=1u ng=1
-* power-down: base and line to VSS (|VBE| = 0 on both HBTs)
+* 120 uA into the VCN replica stack (charges the follower's gate, 0.3 pF, in about 5 ns)
+XMPC  BCN PREF VDDA VDDA sg13_hv_pmos w=12u l=0.5u ng=2
+* nMOS diode, the follower's replica: 120u/0.45u at 120 uA (1 uA/um, near weak inversion, so
+* its VGS is low and BCN keeps the pMOS source in saturation at slow); source at ECN = VCN, so
+* its body effect equals the follower's
+XMCR2 BCN BCN ECN VSS sg13_hv_nmos w=120u l=0.45u ng=24
+* replica of the unit cascode fingers (20u/0.45u at 120 uA = unit density 6 uA/um)
+XMCC  ECN ECN SCN VSS sg13_hv_nmos w=20u l=0.45u ng=4
+* 0.4 V of mirror VDS at 120 uA: 3.33 kohm (w=1u)
+XRCN  SCN VSS VSS rppd w=1u l=12.3u b=0
+* source follower onto VCN (cascode gates and the reservoir, no DC): 40u/0.45u at 40 uA, the
+* density of XMCR2, so VCN = ECN; an hv device, so VDDA across it while it charges the line is
+* no stress
+XMCN  VDDA BCN VCN VSS sg13_hv_nmos w=40u l=0.45u ng=8
+* VCN reservoir: 3 pF (45 um square cap_cmim). A code change connects up to seven cascode
+* gates (about 0.1 pF each) at 0 V to VCN, and ENA the outstage's (about 3 pF); the reservoir
+* keeps the dip a fraction of VCN while the follower recovers it
+XCVC  VCN VSS cap_cmim w=45u l=45u
+* follower's bias sink, 40 uA from NREF
+XMNC  VCN NREF VSS VSS sg13_hv_nmos w=8u l=1u ng=2
+* power-down: follower gate and line to VSS
 XPBC  BCN PDA VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XPCN  VCN PDA VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 

@@ -3,8 +3,8 @@
 * slices conduct, never a device's current density (design review R1).
 * The mirror gates stay on VBN always (review R5: a code change dumps no charge into VBN); a
 * unit is cut by switching its cascode gate between VCN (bit set) and VSS (bit clear).
-* In power-down (PDA high) every cascode gate is forced to VSS whatever the code, and the VCN
-* path is opened, so the tails carry no current while VBN is held by the bias block.
+* In power-down (PDA high) the controller has cleared every code, so the cascode gates sit on
+* VSS and the tails carry no current while VBN is held by the bias block.
 * VBN needed: 0.951 V typ (1.015 slow, 0.884 fast) for 0.598 mA a unit; best made from a 1/10
 * copy of a whole unit (mirror w=5u l=0.5u under cascode w=10u l=0.45u ng=2 on VCN, mirror gate
 * tied to the cascode drain) so the reference mirror sits at the units' VDS.
@@ -35,21 +35,23 @@ XU2_2 T2 G2 VBN VSS dac_unit
 XU2_3 T2 G2 VBN VSS dac_unit
 
 * ---- cascode-gate switches, one set a bit (no matching needed) ----
-* path VCN -> nMOS (gate C[b]) -> pMOS (gate PDA) -> G[b]. The pMOS opens the VCN path in
-* power-down so the PD pull-down never fights VCN; its n-well sits on VCN (own well).
-* nMOS on: 2u gives ~2 kohm at VGS 1.2 V: G2 (4 cascode gates, ~0.45 pF) settles in ~1 ns
-XSN0 VCN C0 H0 VSS sg13_hv_nmos w=2u l=0.45u ng=1
-XSN1 VCN C1 H1 VSS sg13_hv_nmos w=2u l=0.45u ng=1
-XSN2 VCN C2 H2 VSS sg13_hv_nmos w=2u l=0.45u ng=1
-* pMOS series: 4u for a similar resistance at VSG 1.3 V (holes slower)
-XSP0 G0 PDA H0 VCN sg13_hv_pmos w=4u l=0.45u ng=1
-XSP1 G1 PDA H1 VCN sg13_hv_pmos w=4u l=0.45u ng=1
-XSP2 G2 PDA H2 VCN sg13_hv_pmos w=4u l=0.45u ng=1
-* bit clear: pull the cascode gate to VSS; 1u is plenty (discharge only)
-XSF0 G0 C0B VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XSF1 G1 C1B VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XSF2 G2 C2B VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-* power-down: cascode gate to VSS whatever the code; 1u (discharge only)
+* bit set: a transmission gate from VCN to G[b], nMOS (gate C[b]) beside pMOS (gate C[b]B, its
+* n-well on VCN). Near VCN the nMOS has only ~0.4 V of overdrive (body effect) and the pMOS
+* ~0.5 V, so both are wide: 12u + 24u is about 500 ohm, and G2 (four cascode gates, ~0.5 pF)
+* settles to 1 % in about 1.2 ns. (A first cut with a 2u nMOS in series with a 4u pMOS took 3 to
+* 4 ns, longer than the 3 ns a state allows before its phase is read: func, typ.)
+XSN0 G0 C0 VCN VSS sg13_hv_nmos w=12u l=0.45u ng=2
+XSN1 G1 C1 VCN VSS sg13_hv_nmos w=12u l=0.45u ng=2
+XSN2 G2 C2 VCN VSS sg13_hv_nmos w=12u l=0.45u ng=2
+XSP0 G0 C0B VCN VCN sg13_hv_pmos w=24u l=0.45u ng=4
+XSP1 G1 C1B VCN VCN sg13_hv_pmos w=24u l=0.45u ng=4
+XSP2 G2 C2B VCN VCN sg13_hv_pmos w=24u l=0.45u ng=4
+* bit clear: pull the cascode gate to VSS; 4u (~700 ohm at VGS 2.5 V): off within ~1 ns
+XSF0 G0 C0B VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
+XSF1 G1 C1B VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
+XSF2 G2 C2B VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
+* power-down: cascode gate to VSS; the controller has cleared the codes (so the transmission
+* gates are open) and VCN is pulled down by the bias block; 1u only holds the gate
 XSD0 G0 PDA VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XSD1 G1 PDA VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XSD2 G2 PDA VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1

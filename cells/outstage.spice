@@ -30,13 +30,16 @@ XMm mid VBN VSS VSS sg13_hv_nmos w=50u l=0.5u ng=10 m=12
 * cascode: 24 units (2x the mirror): low VGS so the mirror keeps ~0.45 V VDS under the
 * 0.6 V tail node (VBO - VBE); gate switched between VCN (ENA high) and VSS (ENA low)
 XMc tail gc mid VSS sg13_hv_nmos w=50u l=0.5u ng=10 m=24
-* ENA inverter (small: drives only the gate-pull-down switch)
-XMi1 enb ENA VDDA VDDA sg13_hv_pmos w=1u l=0.45u
-XMi2 enb ENA VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-* pass switch VCN -> gc: 4u wide, about 1 kohm at VGS 1.2 V; gc (24 units, ~3 pF) charges in ~3-4 ns
-XMs1 gc ENA VCN VSS sg13_hv_nmos w=4u l=0.45u
+* ENA inverter: drives the pull-down and the transmission gate's pMOS (about 60 fF)
+XMi1 enb ENA VDDA VDDA sg13_hv_pmos w=2u l=0.45u
+XMi2 enb ENA VSS VSS sg13_hv_nmos w=1u l=0.45u
+* transmission gate VCN -> gc: nMOS (gate ENA) beside pMOS (gate enb, n-well on VCN), 16u + 32u,
+* about 350 ohm near VCN; gc (24 units, ~3 pF) settles in about 3 ns (a 4u nMOS alone took
+* about 15 ns to its last percent, body effect leaving it ~0.4 V of overdrive: func, typ)
+XMs1 gc ENA VCN VSS sg13_hv_nmos w=16u l=0.45u ng=2
+XMs3 gc enb VCN VCN sg13_hv_pmos w=32u l=0.45u ng=4
 * pull-down of gc when ENA is low: cuts the tail without touching VBN
-XMs2 gc enb VSS VSS sg13_hv_nmos w=2u l=0.45u
+XMs2 gc enb VSS VSS sg13_hv_nmos w=4u l=0.45u
 * ---- power-down clamps (PDA high) ----------------------------------------------------------
 * small (1u): only to hold nodes at VSS; their off capacitance sits on RF nodes
 XMp1 bp PDA VSS VSS sg13_hv_nmos w=1u l=0.45u

@@ -54,3 +54,30 @@ the bench and corner that showed them.
      - func and wake run the controller's RTL through d_cosim with the kit's buffers at
        transistor level on its outputs (design review R8); powerdown, which has no RF tone and
        a 20 ps step, keeps the standard cells at transistor level.
+   * - afe
+     - The first sweep (typ) gave 104 deg of RMS phase error: the phase fell by about 11.25 deg a
+       state instead of rising.
+     - The hybrid's Q output lags I by 90 deg, while the code table's quadrant rotation takes a
+       positive Q weight to lead I.
+     - The Q balun's secondary is taken reversed in cells/afe (180 deg on Q): 2.15 deg with the
+       ideal table, 2.0 deg with the table from the in-place weights (sweep, typ).
+   * - bias
+     - An HBT conducting at 2.7 V VCE during a cold wake at fast (a 45 ns wake run with the HBT
+       probe): the npn emitter follower that drives VCN.
+     - The follower's emitter starts at 0 V (VCN is pulled down in power-down) and its collector
+       is on VDDA; it charges the 2 pF line with VDDA across it. Its steady VCE was 1.47 V at fast.
+     - The follower and its replica diode are hv nMOS at one current density (source follower);
+       no HBT is left in the bias block. VCN settles in 15 to 16 ns at slow and fast (bias bench).
+   * - benches
+     - The 61 GHz transients took 0.19 ps a step with gear at reltol 1e-4 (10432 points in the
+       first 2 ns of func, 116 s of CPU): about three hours a corner.
+     - Gear's truncation-error estimate on a 61 GHz tone at reltol 1e-4.
+     - func, wake and p1db set trapezoidal integration at reltol 1e-3 before their transient:
+       3000 points in the same 2 ns, held by the 0.82 ps (T/20) step bound.
+   * - p1db
+     - Timestep too small at the initial time point of the fourth of 42 transients (typ), and of
+       every later one.
+     - Repeated transients in one session after altering the sine source, with trapezoidal
+       integration; not traced further.
+     - One transient a state with the available power stepped every 0.6 ns by a bench source
+       (11 steps, -30 to 0 dBm): two transients, 4 minutes at typ.

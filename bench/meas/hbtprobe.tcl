@@ -1,11 +1,14 @@
 # Writes the ngspice control lines that find the largest collector-emitter voltage of any biased
-# HBT and the largest |base-emitter| voltage of any HBT, over every npn13G2 of the macro.
+# HBT and the largest |base-emitter| voltage of any HBT, over every npn13G2 of the macro, and
+# beside OUT.inc the file OUT_save.inc, whose 'save' line keeps only those nodes of the run (a
+# long RF transient would otherwise store every node at every point).
 #   tclsh bench/meas/hbtprobe.tcl TOPCELL INSTANCE OUT.inc FILE.spice ...
 # It walks the subcircuits from TOPCELL (instanced in the deck as INSTANCE) down to each npn13G2
 # and names its collector, base and emitter nets as ngspice does (instance path, ports resolved to
 # the nets above). The deck defines the vector hbt_mask (1 where the window counts) and includes
-# OUT.inc after its analysis; the lines leave hbt_vce_max (V_CE where V_BE > 0.5 V, i.e. the
-# device conducts), hbt_vbe_max (|V_BE|) and hbt_count, and name the worst device of each.
+# OUT.inc after its analysis; the lines leave hbt_vce_max (V_CE where the collector current is
+# over 10 uA, i.e. the device is biased: the smallest device runs 300 uA), hbt_vbe_max (|V_BE|)
+# and hbt_count, name the worst device of each, and name every device biased above 1.4 V.
 if {[llength $argv] < 4} { puts stderr "usage: tclsh bench/meas/hbtprobe.tcl TOPCELL INSTANCE OUT.inc FILE.spice ..."; exit 2 }
 set files [lassign $argv topcell inst out]
 
@@ -88,7 +91,11 @@ foreach h $hbts {
     lassign $h name c b e
     puts $f "let hbt_ce = [v $c] - [v $e]"
     puts $f "let hbt_be = [v $b] - [v $e]"
-    puts $f "let hbt_x = vecmax(hbt_ce * (hbt_be gt 0.5) * hbt_mask)"
+    puts $f "let hbt_ic = @q.$name.qnpn13g2\[ic\]"
+    puts $f "let hbt_x = vecmax(hbt_ce * (hbt_ic gt 10e-6) * hbt_mask)"
+    puts $f "if hbt_x > 1.4"
+    puts $f "  echo \"hbt probe: $name biased VCE up to \$&hbt_x V\""
+    puts $f "end"
     puts $f "if hbt_x > hbt_vce_max"
     puts $f "  let hbt_vce_max = hbt_x"
     puts $f "  set hbt_vce_worst = $name"
@@ -102,4 +109,14 @@ foreach h $hbts {
 puts $f "echo \"hbt probe: \$&hbt_count devices; largest biased VCE \$&hbt_vce_max V at \$hbt_vce_worst; largest |VBE| \$&hbt_vbe_max V at \$hbt_vbe_worst\""
 puts $f ".endc"
 close $f
-puts "hbtprobe: [llength $hbts] npn13G2 -> $out"
+set nodes {}
+foreach h $hbts { foreach n [lrange $h 1 3] { if {$n ne "0" && $n ni $nodes} { lappend nodes $n } } }
+set f [open [file rootname $out]_save.inc w]
+puts $f "* GENERATED FILE: written by bench/meas/hbtprobe.tcl for $topcell as $inst; do not edit."
+puts $f "* The nodes of the [llength $hbts] npn13G2 devices, to save; include before the analysis."
+puts $f ".control"
+foreach n $nodes { puts $f "save v($n)" }
+foreach h $hbts { puts $f "save @q.[lindex $h 0].qnpn13g2\[ic\]" }
+puts $f ".endc"
+close $f
+puts "hbtprobe: [llength $hbts] npn13G2 ([llength $nodes] nodes) -> $out"
