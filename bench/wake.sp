@@ -6,7 +6,7 @@
 * kit's standard-cell buffers at transistor level (design review R8); phase word k = 5.
 * Figures (bench/meas/wake_post.tcl, from wake.txt and wake_edges.txt): wake_ns (cold) and
 * wake_held_ns: from the PD edge to the end of the first 61 GHz cycle after which every cycle
-* stays within 0.5 dB and 3 deg of the final state (mean of the last 5 ns); each run lasts 90 ns
+* stays within 0.5 dB and 3 deg of the final state (mean of the last 5 ns); each run lasts 100 ns
 * after its edge, and the measurement fails if the last 10 ns drift by more than 0.05 dB or
 * 0.3 deg, or if the run is shorter than 3 times the figure.
 * Maximum time step T/20 = 0.82 ps.
@@ -15,9 +15,9 @@
 .include bench/lib/clocking.inc
 .include bench/lib/ctrl_cosim.inc
 
-* PD: high from the start, released at 12.5 ns (CLK high), high again at 104.5 ns, released at
-* 124.5 ns; each edge 50 ps
-Vpd   pd_s  0 pwl(0 {vddl} 12.5n {vddl} 12.55n 0 104.5n 0 104.55n {vddl} 124.5n {vddl} 124.55n 0)
+* PD: high from the start, released at 12.5 ns (CLK high), high again at 116.5 ns, released at
+* 136.5 ns; each edge 50 ps
+Vpd   pd_s  0 pwl(0 {vddl} 12.5n {vddl} 12.55n 0 116.5n 0 116.55n {vddl} 136.5n {vddl} 136.55n 0)
 Rpd   pd_s  pd 200
 * phase word k = 5 (binary 00101)
 Vph0  ph0_s 0 dc {vddl}
@@ -47,7 +47,7 @@ save v(rfout) v(rf_s) v(pd)
 * trapezoidal integration at reltol 1e-3 holds the step near its 0.82 ps bound on the 61 GHz
 * tone; gear at 1e-4 took 0.19 ps a step (doc/rates.txt)
 option method=trap reltol=1e-3
-tran 0.41p 214.5n 0 0.82p
+tran 0.41p 236.6n 0 0.82p
 meas tran tpd1 when v(pd)=0.5 fall=1
 meas tran tpd2 when v(pd)=0.5 fall=2
 echo "$&tpd1 $&tpd2" > wake_edges.txt

@@ -21,8 +21,12 @@ XQ2 xn bn tail VSS npn13G2 Nx=3
 * Nx=3: same current density as the CE pair; isolates the CE collector from the balun swing
 XQ3 OUTP cb xp VSS npn13G2 Nx=3
 XQ4 OUTN cb xn VSS npn13G2 Nx=3
-* cascode base: 500 ohm feed from VCB and a 2 pF bypass (36.5 um square) = RF ground, 1 ns wake
-XRcb VCB cb VSS rppd w=2u l=3.5u b=0
+* cascode base: 3 kohm feed from VCB and a 2 pF bypass (36.5 um square) = RF ground. 6 ns: at
+* wake the cascodes charge their emitter nodes (about 30 fF, clamped to VSS in power-down) as cb
+* rises, with VDDA across them; at 6 ns the charging current stays near 10 uA. With 500 ohm it
+* was over 30 uA at 2.4 V VCE (func cut at 72 ns, fast). cb settles 17 ns after VCB, before the
+* controller releases the tail (22 to 24 ns); base current 3.6 mA / beta drops about 20 mV.
+XRcb VCB cb VSS rppd w=1u l=11.3u b=0
 XCcb cb VSS cap_cmim w=36.5u l=36.5u
 * ---- tail: 12 DAC units under a cascode ----------------------------------------------------
 * mirror: 12 x the DAC unit (W=50u L=0.5u ng=10, 0.6 mA at VBN); no matching needed, m= is fine

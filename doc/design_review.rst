@@ -91,4 +91,9 @@ corner given, unless a row says otherwise.
        settled (bias bench: 15 ns at slow); vce_max_v is taken over the whole func run, power-down
        and wake included.
      - ``func`` bench (vce_max_v over the whole run, which starts cold in power-down); row
-       hbt_vce.
+       hbt_vce. The case held: a 45 ns cold wake at fast with the HBT probe, the controller
+       releasing the codes after 2 edges, drove quad devices of the I cell to 1.59 V VCE while
+       conducting; after 6 edges every core device stayed under 1.46 V (runs kept outside the
+       project, on the design of the first cut). The same runs found the bias block's npn VCN
+       follower at 2.7 V (replaced by an hv nMOS follower) and the output cascodes at 2.27 to
+       2.39 V while VCB charged their emitter nodes at a few to tens of uA.

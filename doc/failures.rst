@@ -81,3 +81,28 @@ the bench and corner that showed them.
        integration; not traced further.
      - One transient a state with the available power stepped every 0.6 ns by a bench source
        (11 steps, -30 to 0 dBm): two transients, 4 minutes at typ.
+   * - dac, outstage
+     - func (typ) counted 20 of 32 states in order: after each code change the phase took 3 to
+       4 ns to settle, the whole of a 4 ns state; the wake's gain rose in two steps over 10 ns
+       after the codes were released.
+     - The cascode gates were switched through a 2u nMOS in series with a 4u pMOS (DAC) and a 4u
+       nMOS (the outstage's 3 pF tail cascode gate). Near VCN the nMOS keeps about 0.4 V of
+       overdrive (body effect): kilohms against 0.5 to 3 pF. Each switched gate also takes its
+       charge out of VCN.
+     - Transmission gates (12u nMOS and 24u pMOS a DAC bit, 16u and 32u for the outstage), 4u
+       pull-downs, a 3 pF reservoir on VCN and a VCN follower of twice the current: code steps
+       settle within about 1 ns (func cut at 72 ns, typ).
+   * - core
+     - Right after the codes were released the output sat 180 deg from its state for about 4 ns,
+       then dipped 30 dB and turned (func cut at 72 ns, typ).
+     - Sign changes swap the quad base lines between VQH and VQL through 4u pMOS switches, and
+       each line carried a 0.94 pF RF bypass: about 2 ns of time constant.
+     - 16u pMOS switches and 0.25 pF bypasses (10 ohm at 61 GHz): 0.13 ns; sweep unchanged
+       (2.0 deg, typ).
+   * - benches
+     - At slow the operating point of func failed: gmin and source stepping both failed, and the
+       transient could not start (func cut at 72 ns).
+     - In power-down VBN is isolated and held, so its only DC paths are junction and gate
+       leakage, femtoamperes at -40 C: a node with no usable DC path.
+     - ``rshunt=1e12`` in the configuration's ngspice options (1 pA a volt on every node, far
+       under every current the rows judge); at the cold start it puts VBN at 0 V, the cold case.

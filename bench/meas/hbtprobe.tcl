@@ -6,9 +6,11 @@
 # It walks the subcircuits from TOPCELL (instanced in the deck as INSTANCE) down to each npn13G2
 # and names its collector, base and emitter nets as ngspice does (instance path, ports resolved to
 # the nets above). The deck defines the vector hbt_mask (1 where the window counts) and includes
-# OUT.inc after its analysis; the lines leave hbt_vce_max (V_CE where the collector current is
-# over 10 uA, i.e. the device is biased: the smallest device runs 300 uA), hbt_vbe_max (|V_BE|)
-# and hbt_count, name the worst device of each, and name every device biased above 1.4 V.
+# OUT.inc after its analysis; the lines leave hbt_vce_max (V_CE where the device is biased: its
+# collector current is over 30 uA, a tenth of the smallest operating current in the macro, 0.3 mA
+# of a unit device; the charging current of a node during wake stays below it), hbt_vbe_max
+# (|V_BE|) and hbt_count, name the worst device of each, and name every device whose V_CE passes
+# 1.4 V while it carries more than 1 uA, with its largest V_CE at over 30 uA beside it.
 if {[llength $argv] < 4} { puts stderr "usage: tclsh bench/meas/hbtprobe.tcl TOPCELL INSTANCE OUT.inc FILE.spice ..."; exit 2 }
 set files [lassign $argv topcell inst out]
 
@@ -92,9 +94,10 @@ foreach h $hbts {
     puts $f "let hbt_ce = [v $c] - [v $e]"
     puts $f "let hbt_be = [v $b] - [v $e]"
     puts $f "let hbt_ic = @q.$name.qnpn13g2\[ic\]"
-    puts $f "let hbt_x = vecmax(hbt_ce * (hbt_ic gt 10e-6) * hbt_mask)"
-    puts $f "if hbt_x > 1.4"
-    puts $f "  echo \"hbt probe: $name biased VCE up to \$&hbt_x V\""
+    puts $f "let hbt_x = vecmax(hbt_ce * (hbt_ic gt 30e-6) * hbt_mask)"
+    puts $f "let hbt_y = vecmax(hbt_ce * (hbt_ic gt 1e-6) * hbt_mask)"
+    puts $f "if hbt_y > 1.4"
+    puts $f "  echo \"hbt probe: $name VCE up to \$&hbt_y V above 1 uA, \$&hbt_x V above 30 uA\""
     puts $f "end"
     puts $f "if hbt_x > hbt_vce_max"
     puts $f "  let hbt_vce_max = hbt_x"

@@ -1,6 +1,6 @@
 # Post script of the wake bench: per-cycle gain and phase of v(rfout) against the incident wave
 # v(rf_s)/2 at 61 GHz; wake_ns for the cold release (first PD edge) and wake_held_ns for the
-# release after a 20 ns power-down (second edge), each over the 90 ns that follow its edge.
+# release after a 20 ns power-down (second edge), each over the 100 ns that follow its edge.
 source [file join [file dirname [info script]] rf.tcl]
 set dir [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : "."}]
 set f [open [file join $dir wake_edges.txt] r]; set edges [string trim [read $f]]; close $f
@@ -18,7 +18,7 @@ proc window {rows a b} {
     list $t $vo $vr
 }
 set res {}
-foreach {name tpd tend} [list wake_ns $t1 [expr {$t1 + 90e-9}] wake_held_ns $t2 [expr {$t2 + 90e-9}]] {
+foreach {name tpd tend} [list wake_ns $t1 [expr {$t1 + 100e-9}] wake_held_ns $t2 [expr {$t2 + 100e-9}]] {
     if {[lindex $rows end 0] < $tend - 0.5e-9} { error "wake: the run ends before [expr {$tend*1e9}] ns" }
     lassign [window $rows [expr {$tpd - 2e-9}] $tend] t vo vr
     set cyc [rf::cycle_gain_phase [rf::demod $t $vo $T] [rf::demod $t $vr $T]]
