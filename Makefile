@@ -20,6 +20,7 @@ build: build/ctrl/ctrl.spice build/ctrl/ctrl_cosim.vvp build/bench/states.inc bu
        build/bench/hbt_afe.inc
 
 build/ctrl/ctrl.v: rtl/ctrl.sv rtl/code_table.svh rtl/ctrl_spice.tcl
+	@mkdir -p build/ctrl
 	yosys -q -l build/ctrl_synth.log -c rtl/ctrl_spice.tcl
 
 build/ctrl/ctrl.spice: build/ctrl/ctrl.v rtl/v2spice.tcl
