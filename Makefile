@@ -51,7 +51,9 @@ weights: build
 	tclsh bench/codegen.tcl rtl/code_table.svh bench/weights/typ.txt
 
 rates: build
-	tclsh bench/rates.tcl wake func powerdown > doc/rates.txt
+	{ echo "# Rates of the transient benches (make rates, bench/rates.tcl): the first 2 ns of each"; \
+	  echo "# deck as signoff last wrote it, on one ngspice thread, run while other runs shared the cores."; \
+	  tclsh bench/rates.tcl wake func powerdown; } > doc/rates.txt
 
 clean:
 	rm -rf build

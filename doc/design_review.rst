@@ -96,4 +96,7 @@ corner given, unless a row says otherwise.
        conducting; after 6 edges every core device stayed under 1.46 V (runs kept outside the
        project, on the design of the first cut). The same runs found the bias block's npn VCN
        follower at 2.7 V (replaced by an hv nMOS follower) and the output cascodes at 2.27 to
-       2.39 V while VCB charged their emitter nodes at a few to tens of uA.
+       2.39 V while VCB charged their emitter nodes at a few to tens of uA (a slower cascode-base feed
+       brought that to 1.58 V). In the signoff run the func bench gives 1.58 to 1.66 V at the
+       output cascodes, from the RF swing of a chain with 10 dB more gain than planned: row
+       hbt_vce stays open (signoff/pending).

@@ -106,3 +106,19 @@ the bench and corner that showed them.
        leakage, femtoamperes at -40 C: a node with no usable DC path.
      - ``rshunt=1e12`` in the configuration's ngspice options (1 pA a volt on every node, far
        under every current the rows judge); at the cold start it puts VBN at 0 V, the cold case.
+   * - outstage
+     - The output cascodes conducted over 30 uA at 2.39 V VCE during a cold wake at fast (45 ns
+       wake run with the HBT probe, codes after 6 edges).
+     - In power-down their emitter nodes are clamped to VSS; at wake the cascode base (behind
+       500 ohm and a 2 pF bypass) rose within about 1 ns and the cascodes charged those nodes
+       with VDDA across them.
+     - A 3 kohm base feed (6 ns): the same run gives 1.58 V at over 30 uA, still over the
+       1.5 V bound; listed in signoff/pending.
+   * - wake
+     - The wake measurement refused the cold-wake figure, 35.6 ns at typ (signoff run): each run
+       lasted 100 ns after its PD edge, under 3 times the figure.
+     - The runs were sized for a wake of about 30 ns; after the codes are released the gain
+       creeps for about 20 ns (the VCN and bias lines recovering from the switched gates, and
+       self-heating).
+     - Open, listed in signoff/pending: longer runs (about 110 ns after each edge, near CI's
+       time limit with the held case) or a faster settle.
