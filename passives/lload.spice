@@ -16,7 +16,7 @@
 * Check in bench/outstage.sp (68 fF stand-in quad + wire per side): l = 58 pH resonated at
 * 67.5 GHz -> C = 96 fF in all, so the outstage input is ~28 fF, less than estimated;
 * l = 1/(w0^2*96f) = 71 pH; l = 70 pH puts the peak at 61 GHz.
-* The lead retunes l from the in-place weights bench.
+* The top level (cells/afe) sets l = 60 pH from the in-place weights bench (|Z_load| peak).
 .subckt lload OUTP OUTN VDDA l=70p
 .param w0={2*3.14159265*61e9}
 Lp VDDA rp {l}
