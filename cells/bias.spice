@@ -6,8 +6,8 @@
 *        Passed to the line by an nMOS switch that opens in power-down (review R5: held).
 *   VCN  hv nMOS source follower over a replica of the unit cascode (VGS at unit density,
 *        source at 0.4 V of rppd drop): the mirror keeps 0.4 V of VDS (cells/dac). MOS, not an
-*        npn: a follower charging VCN from 0 V at wake would see VDDA across it (2.7 V VCE at
-*        fast, func and wake runs) while it conducts.
+*        npn: a follower charging VCN from 0 V at wake would see VDDA across it while it conducts
+*        (2.7 V VCE in a 45 ns cold-wake run at fast with the HBT probe).
 *   VB1, VBO (1.5 V), VQH, VCB (VDDA - 0.25 V), VQL (VDDA - 0.55 V): rppd pull-up from VDDA
 *        (low R: the line charges from 0 V in a few RC) and a pMOS source-follower shunt
 *        (gate on a reference, body on its source) that clamps the line where it belongs and

@@ -38,7 +38,7 @@ XU2_3 T2 G2 VBN VSS dac_unit
 * bit set: a transmission gate from VCN to G[b], nMOS (gate C[b]) beside pMOS (gate C[b]B, its
 * n-well on VCN). Near VCN the nMOS has only ~0.4 V of overdrive (body effect) and the pMOS
 * ~0.5 V, so both are wide: 12u + 24u is about 500 ohm, and G2 (four cascode gates, ~0.5 pF)
-* settles to 1 % in about 1.2 ns. (A first cut with a 2u nMOS in series with a 4u pMOS took 3 to
+* settles to 1 % in about 1.2 ns by estimate (func, typ: code steps settle within about 1 ns). (A first cut with a 2u nMOS in series with a 4u pMOS took 3 to
 * 4 ns, longer than the 3 ns a state allows before its phase is read: func, typ.)
 XSN0 G0 C0 VCN VSS sg13_hv_nmos w=12u l=0.45u ng=2
 XSN1 G1 C1 VCN VSS sg13_hv_nmos w=12u l=0.45u ng=2

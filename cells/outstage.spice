@@ -23,9 +23,10 @@ XQ3 OUTP cb xp VSS npn13G2 Nx=3
 XQ4 OUTN cb xn VSS npn13G2 Nx=3
 * cascode base: 3 kohm feed from VCB and a 2 pF bypass (36.5 um square) = RF ground. 6 ns: at
 * wake the cascodes charge their emitter nodes (about 30 fF, clamped to VSS in power-down) as cb
-* rises, with VDDA across them; at 6 ns the charging current stays near 10 uA. With 500 ohm it
-* was over 30 uA at 2.4 V VCE (func cut at 72 ns, fast). cb settles 17 ns after VCB, before the
-* controller releases the tail (22 to 24 ns); base current 3.6 mA / beta drops about 20 mV.
+* rises, with VDDA across them; at 6 ns the charging current is about 10 uA by estimate
+* (30 fF x 2.3 V / 6 ns). With 500 ohm it was over 30 uA at 2.4 V VCE (func cut at 72 ns, fast).
+* cb settles (estimate) about 17 ns after VCB, before the controller releases the tail (22 to
+* 24 ns); base current 3.6 mA / beta drops about 20 mV.
 XRcb VCB cb VSS rppd w=1u l=11.3u b=0
 XCcb cb VSS cap_cmim w=36.5u l=36.5u
 * ---- tail: 12 DAC units under a cascode ----------------------------------------------------
@@ -38,8 +39,9 @@ XMc tail gc mid VSS sg13_hv_nmos w=50u l=0.5u ng=10 m=24
 XMi1 enb ENA VDDA VDDA sg13_hv_pmos w=2u l=0.45u
 XMi2 enb ENA VSS VSS sg13_hv_nmos w=1u l=0.45u
 * transmission gate VCN -> gc: nMOS (gate ENA) beside pMOS (gate enb, n-well on VCN), 16u + 32u,
-* about 350 ohm near VCN; gc (24 units, ~3 pF) settles in about 3 ns (a 4u nMOS alone took
-* about 15 ns to its last percent, body effect leaving it ~0.4 V of overdrive: func, typ)
+* about 350 ohm near VCN; gc (24 units, ~3 pF) settles in about 3 ns by estimate (with a 4u
+* nMOS alone, body effect leaving it ~0.4 V of overdrive, the wake's gain rose in two steps over
+* about 10 ns after release: func, typ)
 XMs1 gc ENA VCN VSS sg13_hv_nmos w=16u l=0.45u ng=2
 XMs3 gc enb VCN VCN sg13_hv_pmos w=32u l=0.45u ng=4
 * pull-down of gc when ENA is low: cuts the tail without touching VBN
