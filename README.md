@@ -32,7 +32,7 @@ estimated wire loads; nothing is drawn yet). Worst over the corners typ (tt, 2.5
 (ss, 2.375 V, -40 C) and fast (ff, 2.625 V, 85 C) unless the row names fewer; mismatch rows over
 10 fixed-seed samples at typ. The last column is signoff's verdict on the row in that run. That run
 ended SIGNOFF FAIL, because hbt_vce and wake were not yet on the pending list; they are now, so the
-same figures give SIGNOFF OPEN.
+same figures give SIGNOFF OPEN. The commits after that run change only comments, the pending list and the docs.
 
 | row | limit | worst | where | verdict |
 |---|---|---|---|---|
