@@ -5,7 +5,7 @@
 #   make weights    the weights bench at typ, the weights file and the code table from it
 #   make rates      each transient bench's rate on a 2 ns slice (time points, CPU)
 SHELL := /bin/bash
-CONFIGS := signoff/rovingbeam.toml
+CONFIGS := signoff/rovingbeam.toml signoff/core.toml
 CELLS := cells/top.spice cells/afe.spice cells/core.spice cells/gilbert.spice cells/dac.spice \
          cells/bias.spice cells/lshift.spice cells/outstage.spice passives/hybrid.spice \
          passives/balun.spice passives/lload.spice

@@ -7,7 +7,7 @@
 * Figures (bench/meas/func_post.tcl from func.txt): states_in_order (the phase over each state's
 * last 1 ns; a step k -> k+1, 31 -> 0 included, counts when it advances by 0 to 22.5 deg) and
 * power_mw (largest mean VDDA.I + VDDL.I over a state's dwell). vce_max_v (largest V_CE of any
-* biased HBT, collector current over 30 uA, over the whole run: power-down, wake and all 32 states) comes from
+* biased HBT, collector current over 1 uA, over the whole run: power-down, wake and all 32 states) comes from
 * the probe build/bench/hbt_afe.inc (made by 'make build' from the netlists).
 * Maximum time step T/20 = 0.82 ps.
 .include bench/lib/includes.inc

@@ -7,10 +7,11 @@
 # and names its collector, base and emitter nets as ngspice does (instance path, ports resolved to
 # the nets above). The deck defines the vector hbt_mask (1 where the window counts) and includes
 # OUT.inc after its analysis; the lines leave hbt_vce_max (V_CE where the device is biased: its
-# collector current is over 30 uA, a tenth of the smallest operating current in the macro, 0.3 mA
-# of a unit device; the charging current of a node during wake stays below it), hbt_vbe_max
-# (|V_BE|) and hbt_count, name the worst device of each, and name every device whose V_CE passes
-# 1.4 V while it carries more than 1 uA, with its largest V_CE at over 30 uA beside it.
+# collector current is over 1 uA (architecture revision 2, design review R15): a device that
+# conducts at all is in forward operation, and during a wake a cascode that carries tens of uA
+# at 2.4 V is above BVCEO whatever its current), hbt_vbe_max (|V_BE|) and hbt_count, name the
+# worst device of each, and name every device whose biased V_CE passes 1.4 V, 0.1 V under the
+# specification's 1.5 V bound (the margin that revision 2 plans).
 if {[llength $argv] < 4} { puts stderr "usage: tclsh bench/meas/hbtprobe.tcl TOPCELL INSTANCE OUT.inc FILE.spice ..."; exit 2 }
 set files [lassign $argv topcell inst out]
 
@@ -94,10 +95,9 @@ foreach h $hbts {
     puts $f "let hbt_ce = [v $c] - [v $e]"
     puts $f "let hbt_be = [v $b] - [v $e]"
     puts $f "let hbt_ic = @q.$name.qnpn13g2\[ic\]"
-    puts $f "let hbt_x = vecmax(hbt_ce * (hbt_ic gt 30e-6) * hbt_mask)"
-    puts $f "let hbt_y = vecmax(hbt_ce * (hbt_ic gt 1e-6) * hbt_mask)"
-    puts $f "if hbt_y > 1.4"
-    puts $f "  echo \"hbt probe: $name VCE up to \$&hbt_y V above 1 uA, \$&hbt_x V above 30 uA\""
+    puts $f "let hbt_x = vecmax(hbt_ce * (hbt_ic gt 1e-6) * hbt_mask)"
+    puts $f "if hbt_x > 1.4"
+    puts $f "  echo \"hbt probe: $name VCE up to \$&hbt_x V while over 1 uA\""
     puts $f "end"
     puts $f "if hbt_x > hbt_vce_max"
     puts $f "  let hbt_vce_max = hbt_x"
