@@ -17,7 +17,14 @@ all: build
 	tclsh doc/plot_states.tcl build/signoff/rovingbeam.sim.sweep/spec/sweep/typ/sweep.txt doc/phase_gain.png
 
 build: build/ctrl/ctrl.spice build/ctrl/ctrl_cosim.vvp build/bench/states.inc build/bench/hbt_top.inc \
-       build/bench/hbt_afe.inc
+       build/bench/hbt_afe.inc build/core/core.spice
+
+# The core's schematic as one file (core, gilbert, dac and their units), for signoff/core.toml:
+# a drawn block's schematic must hold every subcircuit that it uses.
+build/core/core.spice: cells/core.spice cells/gilbert.spice cells/dac.spice
+	@mkdir -p build/core
+	{ echo "* GENERATED FILE: made by 'make build' (Makefile) from cells/core.spice, cells/gilbert.spice"; \
+	  echo "* and cells/dac.spice, concatenated; do not edit."; cat $^; } > $@
 
 build/ctrl/ctrl.v: rtl/ctrl.sv rtl/code_table.svh rtl/ctrl_spice.tcl
 	@mkdir -p build/ctrl

@@ -1,46 +1,53 @@
-* rovingbeam func: the whole macro doing its job. The controller (the kit's standard cells at
-* transistor level) wakes the macro from the cold case and steps the phase word k = 0..31 and
-* back to 0, one word a clock (4 ns a state), with a 61 GHz tone at -20 dBm on RFIN.
-* Timeline: power-down until 12.5 ns (CLK high), codes and RF enable released by the controller
-* 6 edges later (36 ns); k = 0 until the word k = 1 is loaded at 52 ns; word k loaded at
-* 48 + 4k ns (k = 1..31), k = 0 again at 176 ns; the run ends at 180 ns.
+* rovingbeam func: the whole macro doing its job. The controller (its RTL through d_cosim, driving
+* the macro through the kit's standard-cell buffers at transistor level) wakes the macro from the
+* cold case, steps the phase word k = 0..31 and back to 0, one word a clock (4 ns a state), with
+* a 61 GHz tone at -20 dBm on RFIN, and ends with a power-down entry from the biased state.
+* Timeline: power-down until 8.5 ns (CLK high); codes and RF enable released by the controller at
+* the second rising edge after that (16 ns); k = 0 until the word k = 1 is loaded at 28 ns; word k
+* loaded at 24 + 4k ns (k = 1..31), k = 0 again at 152 ns; PD rises at 156.5 ns; the run ends at
+* 162 ns (architecture revision 2: func's floor is the reset, the wake, 33 dwells of 4 ns and
+* the power-down entry).
 * Figures (bench/meas/func_post.tcl from func.txt): states_in_order (the phase over each state's
 * last 1 ns; a step k -> k+1, 31 -> 0 included, counts when it advances by 0 to 22.5 deg) and
 * power_mw (largest mean VDDA.I + VDDL.I over a state's dwell). vce_max_v (largest V_CE of any
-* biased HBT, collector current over 1 uA, over the whole run: power-down, wake and all 32 states) comes from
-* the probe build/bench/hbt_afe.inc (made by 'make build' from the netlists).
+* biased HBT, collector current over 1 uA, over the whole run: power-down, wake, all 32 states and
+* the power-down entry) comes from the probe build/bench/hbt_afe.inc (made by 'make build' from
+* the netlists).
 * Maximum time step T/20 = 0.82 ps.
 .include bench/lib/includes.inc
 .include bench/lib/supplies.inc
 .include bench/lib/clocking.inc
 .include bench/lib/ctrl_cosim.inc
 
-* PD: high from the start (cold case), released at 12.5 ns while CLK is high
-Vpd   pd_s  0 pwl(0 {vddl} 12.5n {vddl} 12.55n 0)
+* PD: high from the start (cold case), released at 8.5 ns while CLK is high (the reset
+* synchroniser has released at the 8 ns edge), and raised again at 156.5 ns (CLK high) for the
+* power-down entry from the biased state (design review R17)
+Vpd   pd_s  0 pwl(0 {vddl} 8.5n {vddl} 8.55n 0 156.5n 0 156.55n {vddl})
 Rpd   pd_s  pd 200
-* the phase word, changed at CLK's falling edges (50 + 4 (k - 1) ns), loaded at the next rising
-Vph0  ph0_s 0 pwl(0 0 50n 0 50.05n {vddl} 54n {vddl} 54.05n 0 58n 0 58.05n {vddl} 62n {vddl}
-+ 62.05n 0 66n 0 66.05n {vddl} 70n {vddl} 70.05n 0 74n 0 74.05n {vddl} 78n {vddl} 78.05n 0
-+ 82n 0 82.05n {vddl} 86n {vddl} 86.05n 0 90n 0 90.05n {vddl} 94n {vddl} 94.05n 0 98n 0
-+ 98.05n {vddl} 102n {vddl} 102.05n 0 106n 0 106.05n {vddl} 110n {vddl} 110.05n 0 114n 0
-+ 114.05n {vddl} 118n {vddl} 118.05n 0 122n 0 122.05n {vddl} 126n {vddl} 126.05n 0 130n 0
+* the phase word k, changed at CLK's falling edges (22 + 4k ns, k = 1..31, then 0 again at
+* 150 ns), loaded at the next rising edge (24 + 4k ns)
+Vph0  ph0_s 0 pwl(0 0 26n 0 26.05n {vddl} 30n {vddl} 30.05n 0 34n 0 34.05n {vddl} 38n {vddl}
++ 38.05n 0 42n 0 42.05n {vddl} 46n {vddl} 46.05n 0 50n 0 50.05n {vddl} 54n {vddl} 54.05n 0 58n 0
++ 58.05n {vddl} 62n {vddl} 62.05n 0 66n 0 66.05n {vddl} 70n {vddl} 70.05n 0 74n 0 74.05n {vddl}
++ 78n {vddl} 78.05n 0 82n 0 82.05n {vddl} 86n {vddl} 86.05n 0 90n 0 90.05n {vddl} 94n {vddl}
++ 94.05n 0 98n 0 98.05n {vddl} 102n {vddl} 102.05n 0 106n 0 106.05n {vddl} 110n {vddl} 110.05n 0
++ 114n 0 114.05n {vddl} 118n {vddl} 118.05n 0 122n 0 122.05n {vddl} 126n {vddl} 126.05n 0 130n 0
 + 130.05n {vddl} 134n {vddl} 134.05n 0 138n 0 138.05n {vddl} 142n {vddl} 142.05n 0 146n 0
-+ 146.05n {vddl} 150n {vddl} 150.05n 0 154n 0 154.05n {vddl} 158n {vddl} 158.05n 0 162n 0
-+ 162.05n {vddl} 166n {vddl} 166.05n 0 170n 0 170.05n {vddl} 174n {vddl} 174.05n 0)
++ 146.05n {vddl} 150n {vddl} 150.05n 0)
 Rph0  ph0_s ph0 200
-Vph1  ph1_s 0 pwl(0 0 54n 0 54.05n {vddl} 62n {vddl} 62.05n 0 70n 0 70.05n {vddl} 78n {vddl}
-+ 78.05n 0 86n 0 86.05n {vddl} 94n {vddl} 94.05n 0 102n 0 102.05n {vddl} 110n {vddl} 110.05n 0
-+ 118n 0 118.05n {vddl} 126n {vddl} 126.05n 0 134n 0 134.05n {vddl} 142n {vddl} 142.05n 0
-+ 150n 0 150.05n {vddl} 158n {vddl} 158.05n 0 166n 0 166.05n {vddl} 174n {vddl} 174.05n 0)
+Vph1  ph1_s 0 pwl(0 0 30n 0 30.05n {vddl} 38n {vddl} 38.05n 0 46n 0 46.05n {vddl} 54n {vddl}
++ 54.05n 0 62n 0 62.05n {vddl} 70n {vddl} 70.05n 0 78n 0 78.05n {vddl} 86n {vddl} 86.05n 0 94n 0
++ 94.05n {vddl} 102n {vddl} 102.05n 0 110n 0 110.05n {vddl} 118n {vddl} 118.05n 0 126n 0
++ 126.05n {vddl} 134n {vddl} 134.05n 0 142n 0 142.05n {vddl} 150n {vddl} 150.05n 0)
 Rph1  ph1_s ph1 200
-Vph2  ph2_s 0 pwl(0 0 62n 0 62.05n {vddl} 78n {vddl} 78.05n 0 94n 0 94.05n {vddl} 110n {vddl}
-+ 110.05n 0 126n 0 126.05n {vddl} 142n {vddl} 142.05n 0 158n 0 158.05n {vddl} 174n {vddl}
-+ 174.05n 0)
+Vph2  ph2_s 0 pwl(0 0 38n 0 38.05n {vddl} 54n {vddl} 54.05n 0 70n 0 70.05n {vddl} 86n {vddl}
++ 86.05n 0 102n 0 102.05n {vddl} 118n {vddl} 118.05n 0 134n 0 134.05n {vddl} 150n {vddl}
++ 150.05n 0)
 Rph2  ph2_s ph2 200
-Vph3  ph3_s 0 pwl(0 0 78n 0 78.05n {vddl} 110n {vddl} 110.05n 0 142n 0 142.05n {vddl}
-+ 174n {vddl} 174.05n 0)
+Vph3  ph3_s 0 pwl(0 0 54n 0 54.05n {vddl} 86n {vddl} 86.05n 0 118n 0 118.05n {vddl} 150n {vddl}
++ 150.05n 0)
 Rph3  ph3_s ph3 200
-Vph4  ph4_s 0 pwl(0 0 110n 0 110.05n {vddl} 174n {vddl} 174.05n 0)
+Vph4  ph4_s 0 pwl(0 0 86n 0 86.05n {vddl} 150n {vddl} 150.05n 0)
 Rph4  ph4_s ph4 200
 
 * RF: -20 dBm available from a 50 ohm source (incident wave v(rf_s)/2), 50 ohm load
@@ -61,7 +68,7 @@ save v(rfout) v(rf_s) v(vdda) v(vddl) i(vdda) i(vddl)
 * trapezoidal integration at reltol 1e-3 holds the step near its 0.82 ps bound on the 61 GHz
 * tone; gear at 1e-4 took 0.19 ps a step (doc/rates.txt)
 option method=trap reltol=1e-3
-tran 0.41p 180n 0 0.82p
+tran 0.41p 162n 0 0.82p
 let pa = v(vdda) * (-i(vdda))
 let pl = v(vddl) * (-i(vddl))
 wrdata func.txt v(rfout) v(rf_s) pa pl

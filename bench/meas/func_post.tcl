@@ -1,22 +1,23 @@
 # Post script of the func bench: per-cycle phase of v(rfout) against the incident wave at 61 GHz,
 # averaged (circular mean) over each state's last 1 ns, gives states_in_order; the largest mean
 # supply power over a state's dwell gives power_mw. The state times are those of bench/func.sp:
-# word k = 1..31 loaded at 48 + 4k ns, k = 0 held until 52 ns and loaded again at 176 ns.
+# codes released at 16 ns, word k = 1..31 loaded at 24 + 4k ns, k = 0 held until 28 ns and
+# loaded again at 152 ns, PD raised at 156.5 ns, the run ends at 162 ns.
 source [file join [file dirname [info script]] rf.tcl]
 set dir [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : "."}]
 set rows [rf::read_table [file join $dir func.txt] 5]
-if {[lindex $rows end 0] < 180e-9 - 1e-12} { error "func: the run ends at [expr {[lindex $rows end 0]*1e9}] ns, before 180 ns" }
+if {[lindex $rows end 0] < 162e-9 - 1e-12} { error "func: the run ends at [expr {[lindex $rows end 0]*1e9}] ns, before 162 ns" }
 set T [expr {1.0/61e9}]
 set t {}; set vo {}; set vr {}
 foreach r $rows {
     lassign $r x o s pa pl
-    if {$x >= 30e-9} { lappend t $x; lappend vo $o; lappend vr [expr {$s/2.0}] }
+    if {$x >= 14e-9} { lappend t $x; lappend vo $o; lappend vr [expr {$s/2.0}] }
 }
 set cyc [rf::cycle_gain_phase [rf::demod $t $vo $T] [rf::demod $t $vr $T]]
 # dwell of state k: [start, end) in seconds
 proc dwell {k} {
-    if {$k == 0} { return [list 36e-9 52e-9] }
-    list [expr {(48.0 + 4*$k)*1e-9}] [expr {(52.0 + 4*$k)*1e-9}]
+    if {$k == 0} { return [list 16e-9 28e-9] }
+    list [expr {(24.0 + 4*$k)*1e-9}] [expr {(28.0 + 4*$k)*1e-9}]
 }
 set phases {}; set gains {}
 for {set k 0} {$k < 32} {incr k} {
@@ -32,11 +33,11 @@ for {set k 0} {$k < 32} {incr k} {
     lappend phases $p; lappend gains $g
     puts [format "func state %2d: phase %8.2f deg, gain %6.2f dB" $k $p $g]
 }
-# k = 0 again at the end (176 to 180 ns), printed beside the first
+# k = 0 again at the end (152 to 156 ns), printed beside the first
 set ps {}
-foreach c $cyc { lassign $c te g p; if {$te > 179e-9 && $te <= 180e-9 + 1e-13} { lappend ps $p } }
+foreach c $cyc { lassign $c te g p; if {$te > 155e-9 && $te <= 156e-9 + 1e-13} { lappend ps $p } }
 if {[llength $ps] < 30} { error "func: the final state 0 has too few cycles" }
-puts [format "func state  0 again at 180 ns: phase %8.2f deg" [rf::circmean $ps]]
+puts [format "func state  0 again at 156 ns: phase %8.2f deg" [rf::circmean $ps]]
 # power: mean over each state's dwell, the largest
 set pw {}
 for {set k 0} {$k < 32} {incr k} {
