@@ -4,6 +4,7 @@
 #   make build      the generated files the benches read (controller netlist, states, HBT probe)
 #   make weights    the weights bench at typ, the weights file and the code table from it
 #   make rates      each transient bench's rate on a 2 ns slice (time points, CPU)
+#   make layout     the core's layout (layout/core.tcl in Magic): build/layout/core.gds
 SHELL := /bin/bash
 CONFIGS := signoff/rovingbeam.toml signoff/core.toml
 CELLS := cells/top.spice cells/afe.spice cells/core.spice cells/gilbert.spice cells/dac.spice \
@@ -11,13 +12,23 @@ CELLS := cells/top.spice cells/afe.spice cells/core.spice cells/gilbert.spice ce
          passives/balun.spice passives/lload.spice
 SIM = signoff sim signoff/rovingbeam.toml
 
-.PHONY: all build test meas-test signoff weights plot rates clean
+.PHONY: all build test meas-test signoff weights plot rates layout clean
 all: build
 	$(SIM) sweep --corner typ | tee build/sweep_typ.log
 	tclsh doc/plot_states.tcl build/signoff/rovingbeam.sim.sweep/spec/sweep/typ/sweep.txt doc/phase_gain.png
 
 build: build/ctrl/ctrl.spice build/ctrl/ctrl_cosim.vvp build/bench/states.inc build/bench/hbt_top.inc \
-       build/bench/hbt_afe.inc
+       build/bench/hbt_afe.inc build/core/core.spice
+
+# The core's schematic as one file (core, gilbert, dac and their units), for signoff/core.toml:
+# a drawn block's schematic must hold every subcircuit that it uses. The core is drawn, so its
+# estimated wire loads (a C line under a "wire estimate" comment) are left out: the extraction
+# carries the wiring, and LVS refuses ideal elements.
+build/core/core.spice: cells/core.spice cells/gilbert.spice cells/dac.spice
+	@mkdir -p build/core
+	{ echo "* GENERATED FILE: made by 'make build' (Makefile) from cells/core.spice, cells/gilbert.spice"; \
+	  echo "* and cells/dac.spice, concatenated, without the wire estimates; do not edit."; \
+	  awk 'w && /^C/ { print "* (drawn) " $$0; w = 0; next } { w = /wire estimate/; print }' $^; } > $@
 
 build/ctrl/ctrl.v: rtl/ctrl.sv rtl/code_table.svh rtl/ctrl_spice.tcl
 	@mkdir -p build/ctrl
@@ -38,6 +49,14 @@ build/bench/hbt_top.inc: $(CELLS) build/ctrl/ctrl.spice bench/meas/hbtprobe.tcl
 
 build/bench/hbt_afe.inc: $(CELLS) bench/meas/hbtprobe.tcl
 	tclsh bench/meas/hbtprobe.tcl afe xdut $@ $(CELLS)
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl > magic.log 2>&1
+	@grep -i "error" build/layout/magic.log && exit 1 || true
 
 meas-test:
 	tclsh bench/meas/tests/all.tcl

@@ -1,0 +1,23 @@
+# PNG of the drawn core (KLayout): klayout -zz -r layout/core_png.py -rd gds=... -rd png=... [-rd box=x1,y1,x2,y2]
+import pya
+
+view = pya.LayoutView()
+view.load_layout(gds, 0)
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+view.max_hier()
+shown = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (36, 0), (126, 0), (31, 0)}
+it = view.begin_layers()
+while not it.at_end():
+    lp = it.current()
+    if (lp.source_layer, lp.source_datatype) not in shown:
+        lp.visible = False
+    it.next()
+if "box" in globals():
+    x1, y1, x2, y2 = [float(v) for v in box.split(",")]
+    view.zoom_box(pya.DBox(x1, y1, x2, y2))
+else:
+    view.zoom_fit()
+w = int(globals().get("width", "1600"))
+view.save_image(png, w, int(w * 0.4))
