@@ -5,6 +5,7 @@
 #   make weights    the weights bench at typ, the weights file and the code table from it
 #   make rates      each transient bench's rate on a 2 ns slice (time points, CPU)
 #   make layout     the core's layout (layout/core.tcl in Magic): build/layout/core.gds
+#   make layout-png the picture of the drawn core, doc/core_layout.png (KLayout)
 SHELL := /bin/bash
 CONFIGS := signoff/rovingbeam.toml signoff/core.toml
 CELLS := cells/top.spice cells/afe.spice cells/core.spice cells/gilbert.spice cells/dac.spice \
@@ -12,7 +13,7 @@ CELLS := cells/top.spice cells/afe.spice cells/core.spice cells/gilbert.spice ce
          passives/balun.spice passives/lload.spice
 SIM = signoff sim signoff/rovingbeam.toml
 
-.PHONY: all build test meas-test signoff weights plot rates layout clean
+.PHONY: all build test meas-test signoff weights plot rates layout layout-png clean
 all: build
 	$(SIM) sweep --corner typ | tee build/sweep_typ.log
 	tclsh doc/plot_states.tcl build/signoff/rovingbeam.sim.sweep/spec/sweep/typ/sweep.txt doc/phase_gain.png
@@ -57,6 +58,9 @@ build/layout/core.gds: layout/core.tcl
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl > magic.log 2>&1
 	@grep -i "error" build/layout/magic.log && exit 1 || true
+
+layout-png: build/layout/core.gds layout/core_png.py
+	klayout -zz -r layout/core_png.py -rd gds=build/layout/core.gds -rd png=doc/core_layout.png
 
 meas-test:
 	tclsh bench/meas/tests/all.tcl

@@ -212,9 +212,9 @@ gilbert_unit_draw
 # y of the rows (half coordinates)
 set YL 31.0                    ;# lower pairs
 set YQA [expr {$YL + $YQ}]     ;# quads
-set YCC [expr {$YL - 16.6}]    ;# DAC cascodes
+set YCC [expr {$YL - 17.0}]    ;# DAC cascodes
 set YM [expr {$YCC - $YC}]     ;# DAC mirrors
-set AXIS [expr {$YQA + 6.85}]  ;# OUTP bus centre: Q is I mirrored about it
+set AXIS [expr {$YQA + 7.15}]  ;# OUTP bus centre: Q is I mirrored about it
 
 set GX0 0.0      ;# Gilbert row: units at GX0 + 28.8 j
 set DP 19.4      ;# DAC pitch (cascode thick-oxide regions 0.94 um apart)
@@ -252,20 +252,23 @@ proc half_draw {} {
     # ---- buses of the main rows
     bus VBN [expr {$YM - 2.95}] [expr {$YM - 2.45}] [expr {$XS(VBN) - 0.3}] 187.6
     bus VSS [expr {$YM - 1.1}] [expr {$YM - 0.3}] [expr {$XS(VSS) - 0.3}] 248.0
-    bus G2 [expr {$YL - 13.05}] [expr {$YL - 12.45}] 16.0 248.0
-    bus G1 [expr {$YL - 12.2}] [expr {$YL - 11.6}] 16.0 248.0
-    bus G0 [expr {$YL - 11.35}] [expr {$YL - 10.75}] 16.0 248.0
-    bus T2 [expr {$YL - 10.5}] [expr {$YL - 9.5}] 12.0 190.0
-    bus T1 [expr {$YL - 9.1}] [expr {$YL - 8.1}] 12.0 190.0
-    bus T0 [expr {$YL - 7.7}] [expr {$YL - 6.7}] 12.0 190.0
-    bus INP [expr {$YL - 6.3}] [expr {$YL - 5.5}] $XL 202.0
-    bus INN [expr {$YL - 5.1}] [expr {$YL - 4.3}] $XL 202.0
+    bus G2 [expr {$YL - 13.8}] [expr {$YL - 13.2}] 16.0 248.0
+    bus G1 [expr {$YL - 12.95}] [expr {$YL - 12.35}] 16.0 248.0
+    bus G0 [expr {$YL - 12.1}] [expr {$YL - 11.5}] 16.0 248.0
+    bus T2 [expr {$YL - 10.9}] [expr {$YL - 9.9}] 12.0 190.0
+    bus T1 [expr {$YL - 9.5}] [expr {$YL - 8.5}] 12.0 190.0
+    bus T0 [expr {$YL - 8.1}] [expr {$YL - 7.1}] 12.0 190.0
+    # RF inputs: narrow and 1 um apart (their coupling loads the balun)
+    bus INP [expr {$YL - 6.1}] [expr {$YL - 5.5}] $XL 202.0
+    bus INN [expr {$YL - 4.5}] [expr {$YL - 3.9}] $XL 202.0
     bus GVSS [expr {$YL - 0.15}] [expr {$YL + 0.45}] [expr {$XS(VSS) - 0.3}] 268.2
     bus GPDA [expr {$YL + 0.7}] [expr {$YL + 1.1}] [expr {$XS(PDA) - 0.3}] 246.0
     bus SP [expr {$YL + 4.0}] [expr {$YL + 4.6}] 1.0 250.8
     bus SN [expr {$YL + 5.2}] [expr {$YL + 5.8}] 1.0 248.9
-    bus OUTN [expr {$YQA + 4.2}] [expr {$YQA + 5.7}] $XL [expr {$XR + 0.3}]
-    bus OUTP [expr {$YQA + 6.1}] [expr {$YQA + 7.6}] $XL 202.0
+    # summing bus: OUTN over the quads' collectors, OUTP on the axis 2 um away (their coupling
+    # counts twice in the differential load)
+    bus OUTN [expr {$YQA + 2.9}] [expr {$YQA + 4.4}] $XL [expr {$XR + 0.3}]
+    bus OUTP [expr {$YQA + 6.4}] [expr {$YQA + 7.9}] $XL 202.0
 
     # ---- DAC row: D B2 B1 B2 B0 B2 B1 B2 D
     for {set i 0} {$i < 9} {incr i} {

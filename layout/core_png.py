@@ -19,5 +19,5 @@ if "box" in globals():
     view.zoom_box(pya.DBox(x1, y1, x2, y2))
 else:
     view.zoom_fit()
-w = int(globals().get("width", "1600"))
-view.save_image(png, w, int(w * 0.4))
+w = int(globals().get("width", "1400"))
+view.save_image(png, w, int(w * 0.36))
