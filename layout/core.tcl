@@ -2,13 +2,15 @@
 # Run by `make layout` in build/layout: writes core.gds. Devices come from the kit's Magic
 # generators (MOS, cap_cmim) and from sg13g2_pr.gds (npn13G2, read as it is); every wire is
 # drawn here. Units are um. Metal use: M1/M2 in the devices, M3 horizontal buses, M4 vertical
-# drops and straps, M5/TopMetal1 the quad-line MIM capacitors.
+# drops and straps, M5 the summing bus (OUTP, OUTN) and, with TopMetal1, the quad-line MIM
+# capacitors.
 #
 # Floorplan (y up): one channel half, drawn once, is placed as I and again mirrored about the
 # OUTP bus as Q, so I and Q are mirror images about the summing bus.
 #   half, bottom to top: DAC row (D B2 B1 B2 B0 B2 B1 B2 D, common centroid, dummies at both
 #   ends) with VBN/VSS buses under it and G0..G2 above; tail buses T0..T2; INP/INN; the lower
-#   pairs (with the power-down pull-downs); SP/SN; the quads; OUTN; OUTP on the axis.
+#   pairs (with the power-down pull-downs); SP/SN; the quads. OUTP and OUTN lie between the
+#   halves, in the top cell.
 #   Gilbert units S2 S1 S2 S0 S2 S1 S2 (slice of each unit), one pitch, one orientation.
 #   Right of the rows: the DAC's cascode-gate switches, the sign switches and quad-line
 #   pull-downs, the two quad-line capacitors.
@@ -214,7 +216,7 @@ set YL 31.0                    ;# lower pairs
 set YQA [expr {$YL + $YQ}]     ;# quads
 set YCC [expr {$YL - 17.0}]    ;# DAC cascodes
 set YM [expr {$YCC - $YC}]     ;# DAC mirrors
-set AXIS [expr {$YQA + 7.15}]  ;# OUTP bus centre: Q is I mirrored about it
+set AXIS [expr {$YQA + 5.325}] ;# Q is I mirrored about this line, between OUTP and OUTN
 
 set GX0 0.0      ;# Gilbert row: units at GX0 + 28.8 j
 set DP 19.4      ;# DAC pitch (cascode thick-oxide regions 0.94 um apart)
@@ -225,10 +227,10 @@ set DBIT {D 2 1 2 0 2 1 2 D}
 # buses: name y1 y2 x1 x2 (M3)
 set XL -7.0
 set BUS [dict create]
-proc bus {name y1 y2 x1 x2} {
+proc bus {name y1 y2 x1 x2 {m 3}} {
     global BUS
     dict set BUS $name [list $y1 $y2 $x1 $x2]
-    R metal3 $x1 $y1 $x2 $y2
+    R metal$m $x1 $y1 $x2 $y2
 }
 proc by {name} {
     global BUS
@@ -237,11 +239,10 @@ proc by {name} {
 }
 
 # strap positions (M4, in the top cell) joining the halves
-set XS(OUTN) -1.5
 set XS(VBN) -2.7
 set XS(VSS) -3.9
 set XS(PDA) -5.1
-set XR 203.2       ;# right OUTN strap
+set XR 203.2       ;# the switches' PDA strap is at XR + 1.2
 set XS(VQH) 271.0
 set XS(VQL) 272.2
 set XS(VDDA) 273.4
@@ -265,10 +266,6 @@ proc half_draw {} {
     bus GPDA [expr {$YL + 0.7}] [expr {$YL + 1.1}] [expr {$XS(PDA) - 0.3}] 246.0
     bus SP [expr {$YL + 4.0}] [expr {$YL + 4.6}] 1.0 250.8
     bus SN [expr {$YL + 5.2}] [expr {$YL + 5.8}] 1.0 248.9
-    # summing bus: OUTN over the quads' collectors, OUTP on the axis 2 um away (their coupling
-    # counts twice in the differential load)
-    bus OUTN [expr {$YQA + 2.9}] [expr {$YQA + 4.4}] $XL [expr {$XR + 0.3}]
-    bus OUTP [expr {$YQA + 6.4}] [expr {$YQA + 7.9}] $XL 202.0
 
     # ---- DAC row: D B2 B1 B2 B0 B2 B1 B2 D
     for {set i 0} {$i < 9} {incr i} {
@@ -301,11 +298,6 @@ proc half_draw {} {
         # quad bases: Q3, Q6 to SP; Q4, Q5 to SN
         foreach {dx n} {3.6 SP 10.8 SN 18.0 SP 25.2 SN} {
             W 2 [expr {$x + $dx}] [expr {$YQA - 2.4}] [by $n]
-            V 2 3 [expr {$x + $dx}] [by $n]
-        }
-        # quad collectors: Q3, Q5 to OUTP; Q4, Q6 to OUTN
-        foreach {dx n} {3.6 OUTP 10.8 OUTN 18.0 OUTN 25.2 OUTP} {
-            W 2 [expr {$x + $dx}] [expr {$YQA + 2.4}] [by $n]
             V 2 3 [expr {$x + $dx}] [by $n]
         }
     }
@@ -431,14 +423,24 @@ getcell core_half v child 0 0 parent 0 [u [expr {2 * $AXIS}]]
 proc yq {y} { global AXIS; return [expr {2 * $AXIS - $y}] }
 
 # straps joining the two halves' buses (M4, vias to each half's bus)
-proc strap {x yi} {
+proc strap {x yi {m 3}} {
     set yo [yq $yi]
-    V 3 4 $x $yi
-    V 3 4 $x $yo
+    V [expr {min($m, 4)}] [expr {max($m, 4)}] $x $yi
+    V [expr {min($m, 4)}] [expr {max($m, 4)}] $x $yo
     W 4 $x $yi $yo
 }
-strap $XS(OUTN) [by OUTN]
-strap $XR [by OUTN]
+# summing bus (top cell, Metal5, the highest thin metal): one OUTP and one OUTN line between
+# the halves, 2.45 um apart (their coupling counts twice in the differential load). Each
+# collector column is one M2 line from an I quad to its mirror Q quad (same net), tapped once.
+bus OUTP [expr {$AXIS - 2.425}] [expr {$AXIS - 1.225}] $XL 202.0 5
+bus OUTN [expr {$AXIS + 1.225}] [expr {$AXIS + 2.425}] $XL 202.0 5
+for {set j 0} {$j < 7} {incr j} {
+    foreach {dx n} {3.6 OUTP 10.8 OUTN 18.0 OUTN 25.2 OUTP} {
+        set x [expr {$GX0 + 28.8 * $j + $dx}]
+        W 2 $x [expr {$YQA + 2.4}] [yq [expr {$YQA + 2.4}]]
+        V 2 5 $x [by $n]
+    }
+}
 strap $XS(VBN) [by VBN]
 strap $XS(VSS) [by VSS]
 V 3 4 $XS(VSS) [by GVSS]
@@ -456,20 +458,20 @@ foreach f {0 1} {
 }
 
 # ports: labels on M3 in the top cell, over the bus ends
-proc pin {name bus x {mirror 0}} {
+proc pin {name bus x {mirror 0} {m 3}} {
     set y [by $bus]
     if {$mirror} { set y [yq $y] }
     box [u [expr {$x - 0.2}]] [u [expr {$y - 0.2}]] [u [expr {$x + 0.2}]] [u [expr {$y + 0.2}]]
-    paint metal3
-    label $name c metal3
+    paint metal$m
+    label $name c metal$m
     port make
 }
 pin INIP INP -6.6
 pin ININ INN -6.6
 pin INQP INP -6.6 1
 pin INQN INN -6.6 1
-pin OUTP OUTP -6.6
-pin OUTN OUTN -6.6
+pin OUTP OUTP -6.6 0 5
+pin OUTN OUTN -6.6 0 5
 pin SI SI 245.6
 pin SIB SIB 245.6
 pin SQ SI 245.6 1
