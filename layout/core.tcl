@@ -5,8 +5,8 @@
 # drops and straps, M5 the summing bus (OUTP, OUTN) and, with TopMetal1, the quad-line MIM
 # capacitors.
 #
-# Floorplan (y up): one channel half, drawn once, is placed as I and again mirrored about the
-# OUTP bus as Q, so I and Q are mirror images about the summing bus.
+# Floorplan (y up): one channel half, drawn once, is placed as I and again mirrored as Q about
+# the line between OUTP and OUTN, so I and Q are mirror images about the summing bus.
 #   half, bottom to top: DAC row (D B2 B1 B2 B0 B2 B1 B2 D, common centroid, dummies at both
 #   ends) with VBN/VSS buses under it and G0..G2 above; tail buses T0..T2; INP/INN; the lower
 #   pairs (with the power-down pull-downs); SP/SN; the quads. OUTP and OUTN lie between the
@@ -93,7 +93,7 @@ proc mos {type w l nf g x y} {
     getcell [mosdef $type $w $l $nf $g] child 0 0 parent [u $x] [u $y]
     select clear
 }
-# Geometry of such a MOS around its origin: strip k's x, strip y range, gate-bar y.
+# Geometry of such a MOS around its origin: x of source/drain strip k, y of the gate bar.
 proc sx {l nf k} { return [expr {-$nf * ($l + 0.38) / 2.0 + $k * ($l + 0.38)}] }
 proc gy {w g} { return [expr {$g eq "t" ? $w / 2.0 + 0.22 : -$w / 2.0 - 0.22}] }
 # x of gate finger k
@@ -113,16 +113,15 @@ proc dac_unit_draw {dummy} {
     global YC
     mos sg13_hv_nmos 5 0.5 10 b 0 0
     mos sg13_hv_nmos 5 0.45 20 t 0 $YC
-    # mirror: M bar (drains) at +1.5, VSS bar (sources) at -0.7, gate bar at -2.625
+    # mirror: M bar (drains) at +1.5, VSS bar (sources) at -0.7, gate bar at -2.72
     for {set k 0} {$k <= 10} {incr k} {
         set x [sx 0.5 10 $k]
         if {$k % 2 == 0} { VS $x 1.5 } else { VS $x -0.7 }
     }
-    H 2 -0.7 -4.33 4.33 0.6
     # the guard ring (substrate tap) on the sources' VSS: one VSS, the substrate's
-    foreach sx {-1 1} {
-        R metal1 [expr {$sx * 4.83}] -1.0 [expr {$sx * 5.23}] -0.4
-        R via1 [expr {$sx * 5.03 - 0.1}] -0.8 [expr {$sx * 5.03 + 0.1}] -0.6
+    foreach side {-1 1} {
+        R metal1 [expr {$side * 4.83}] -1.0 [expr {$side * 5.23}] -0.4
+        R via1 [expr {$side * 5.03 - 0.1}] -0.8 [expr {$side * 5.03 + 0.1}] -0.6
     }
     H 2 -0.7 -4.93 4.93 0.6
     # M: one M2 plate from the mirror drains to the cascode sources
@@ -224,7 +223,7 @@ set DX0 [expr {100.8 - 4 * $DP}]  ;# DAC row centred on the Gilbert row
 set SLICE {2 1 2 0 2 1 2}
 set DBIT {D 2 1 2 0 2 1 2 D}
 
-# buses: name y1 y2 x1 x2 (M3)
+# buses: name y1 y2 x1 x2 (M3 unless m is given)
 set XL -7.0
 set BUS [dict create]
 proc bus {name y1 y2 x1 x2 {m 3}} {
@@ -423,10 +422,10 @@ getcell core_half v child 0 0 parent 0 [u [expr {2 * $AXIS}]]
 proc yq {y} { global AXIS; return [expr {2 * $AXIS - $y}] }
 
 # straps joining the two halves' buses (M4, vias to each half's bus)
-proc strap {x yi {m 3}} {
+proc strap {x yi} {
     set yo [yq $yi]
-    V [expr {min($m, 4)}] [expr {max($m, 4)}] $x $yi
-    V [expr {min($m, 4)}] [expr {max($m, 4)}] $x $yo
+    V 3 4 $x $yi
+    V 3 4 $x $yo
     W 4 $x $yi $yo
 }
 # summing bus (top cell, Metal5, the highest thin metal): one OUTP and one OUTN line between
@@ -457,7 +456,7 @@ foreach f {0 1} {
     W 4 [expr {$XR + 1.2}] $y1 $y2
 }
 
-# ports: labels on M3 in the top cell, over the bus ends
+# ports: labels in the top cell on the bus metal (M3; OUTP, OUTN on M5), at the bus ends
 proc pin {name bus x {mirror 0} {m 3}} {
     set y [by $bus]
     if {$mirror} { set y [yq $y] }
