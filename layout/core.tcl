@@ -215,7 +215,7 @@ set YL 31.0                    ;# lower pairs
 set YQA [expr {$YL + $YQ}]     ;# quads
 set YCC [expr {$YL - 17.0}]    ;# DAC cascodes
 set YM [expr {$YCC - $YC}]     ;# DAC mirrors
-set AXIS [expr {$YQA + 5.325}] ;# Q is I mirrored about this line, between OUTP and OUTN
+set AXIS [expr {$YQA + 4.2}]   ;# Q is I mirrored about this line, between OUTP and OUTN
 
 set GX0 0.0      ;# Gilbert row: units at GX0 + 28.8 j
 set DP 19.4      ;# DAC pitch (cascode thick-oxide regions 0.94 um apart)
