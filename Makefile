@@ -1,6 +1,7 @@
 # rovingbeam: 5-bit active phase shifter, 57 to 64 GHz, IHP SG13G2.
 #   make            simulate the macro at typical (sweep) and plot the 32 states' phase and gain
 #   make test       what CI runs: the measurement tests, then signoff run on each configuration
+#                   (after make build and make layout)
 #   make build      the generated files the benches read (controller netlist, states, HBT probe)
 #   make weights    the weights bench at typ, the weights file and the code table from it
 #   make rates      each transient bench's rate on a 2 ns slice (time points, CPU)
@@ -65,7 +66,7 @@ layout-png: build/layout/core.gds layout/core_png.py
 meas-test:
 	tclsh bench/meas/tests/all.tcl
 
-test: meas-test build
+test: meas-test build layout
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
 weights: build
