@@ -213,7 +213,7 @@ gilbert_unit_draw
 # y of the rows (half coordinates)
 set YL 31.0                    ;# lower pairs
 set YQA [expr {$YL + $YQ}]     ;# quads
-set YCC [expr {$YL - 18.5}]    ;# DAC cascodes
+set YCC [expr {$YL - 19.5}]    ;# DAC cascodes
 set YM [expr {$YCC - $YC}]     ;# DAC mirrors
 set AXIS [expr {$YQA + 4.2}]   ;# Q is I mirrored about this line, between OUTP and OUTN
 
@@ -253,13 +253,13 @@ proc half_draw {} {
     bus VBN [expr {$YM - 2.95}] [expr {$YM - 2.45}] [expr {$XS(VBN) - 0.3}] 187.6
     bus VSS [expr {$YM - 1.1}] [expr {$YM - 0.3}] [expr {$XS(VSS) - 0.3}] 248.0
     # cascode-gate lines 1 um apart: a bit's edge couples little into the others
-    bus G2 [expr {$YL - 15.3}] [expr {$YL - 14.7}] 16.0 248.0
-    bus G1 [expr {$YL - 13.7}] [expr {$YL - 13.1}] 16.0 248.0
-    bus G0 [expr {$YL - 12.1}] [expr {$YL - 11.5}] 16.0 248.0
-    bus T2 [expr {$YL - 10.9}] [expr {$YL - 9.9}] 12.0 190.0
-    bus T1 [expr {$YL - 9.5}] [expr {$YL - 8.5}] 12.0 190.0
-    bus T0 [expr {$YL - 8.1}] [expr {$YL - 7.1}] 12.0 190.0
-    # RF inputs: narrow and 1 um apart (their coupling loads the balun)
+    bus G2 [expr {$YL - 16.3}] [expr {$YL - 15.7}] 16.0 248.0
+    bus G1 [expr {$YL - 14.7}] [expr {$YL - 14.1}] 16.0 248.0
+    bus G0 [expr {$YL - 13.1}] [expr {$YL - 12.5}] 16.0 248.0
+    bus T2 [expr {$YL - 11.9}] [expr {$YL - 10.9}] 12.0 190.0
+    bus T1 [expr {$YL - 10.5}] [expr {$YL - 9.5}] 12.0 190.0
+    bus T0 [expr {$YL - 9.1}] [expr {$YL - 8.1}] 12.0 190.0
+    # RF inputs: narrow, 1 um apart (their coupling loads the balun) and 2 um from the tails
     bus INP [expr {$YL - 6.1}] [expr {$YL - 5.5}] $XL 202.0
     bus INN [expr {$YL - 4.5}] [expr {$YL - 3.9}] $XL 202.0
     bus GVSS [expr {$YL - 0.15}] [expr {$YL + 0.45}] [expr {$XS(VSS) - 0.3}] 268.2
