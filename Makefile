@@ -1,9 +1,12 @@
 # rovingbeam: 5-bit active phase shifter, 57 to 64 GHz, IHP SG13G2.
 #   make            simulate the macro at typical (sweep) and plot the 32 states' phase and gain
 #   make test       what CI runs: the measurement tests, then signoff run on each configuration
+#                   (after make build and make layout)
 #   make build      the generated files the benches read (controller netlist, states, HBT probe)
 #   make weights    the weights bench at typ, the weights file and the code table from it
 #   make rates      each transient bench's rate on a 2 ns slice (time points, CPU)
+#   make layout     the core's layout (layout/core.tcl in Magic): build/layout/core.gds
+#   make layout-png the picture of the drawn core, doc/core_layout.png (KLayout)
 SHELL := /bin/bash
 CONFIGS := signoff/rovingbeam.toml signoff/core.toml
 CELLS := cells/top.spice cells/afe.spice cells/core.spice cells/gilbert.spice cells/dac.spice \
@@ -11,7 +14,7 @@ CELLS := cells/top.spice cells/afe.spice cells/core.spice cells/gilbert.spice ce
          passives/balun.spice passives/lload.spice
 SIM = signoff sim signoff/rovingbeam.toml
 
-.PHONY: all build test meas-test signoff weights plot rates clean
+.PHONY: all build test meas-test signoff weights plot rates layout layout-png clean
 all: build
 	$(SIM) sweep --corner typ | tee build/sweep_typ.log
 	tclsh doc/plot_states.tcl build/signoff/rovingbeam.sim.sweep/spec/sweep/typ/sweep.txt doc/phase_gain.png
@@ -20,11 +23,14 @@ build: build/ctrl/ctrl.spice build/ctrl/ctrl_cosim.vvp build/bench/states.inc bu
        build/bench/hbt_afe.inc build/core/core.spice
 
 # The core's schematic as one file (core, gilbert, dac and their units), for signoff/core.toml:
-# a drawn block's schematic must hold every subcircuit that it uses.
+# a drawn block's schematic must hold every subcircuit that it uses. The core is drawn, so its
+# estimated wire loads (a C line under a "wire estimate" comment) are left out: the extraction
+# carries the wiring, and LVS refuses ideal elements.
 build/core/core.spice: cells/core.spice cells/gilbert.spice cells/dac.spice
 	@mkdir -p build/core
 	{ echo "* GENERATED FILE: made by 'make build' (Makefile) from cells/core.spice, cells/gilbert.spice"; \
-	  echo "* and cells/dac.spice, concatenated; do not edit."; cat $^; } > $@
+	  echo "* and cells/dac.spice, concatenated, without the wire estimates; do not edit."; \
+	  awk 'w && /^C/ { print "* (drawn) " $$0; w = 0; next } { w = /wire estimate/; print }' $^; } > $@
 
 build/ctrl/ctrl.v: rtl/ctrl.sv rtl/code_table.svh rtl/ctrl_spice.tcl
 	@mkdir -p build/ctrl
@@ -46,10 +52,21 @@ build/bench/hbt_top.inc: $(CELLS) build/ctrl/ctrl.spice bench/meas/hbtprobe.tcl
 build/bench/hbt_afe.inc: $(CELLS) bench/meas/hbtprobe.tcl
 	tclsh bench/meas/hbtprobe.tcl afe xdut $@ $(CELLS)
 
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl > magic.log 2>&1
+	@grep -i "error" build/layout/magic.log && exit 1 || true
+
+layout-png: build/layout/core.gds layout/core_png.py
+	klayout -zz -r layout/core_png.py -rd gds=build/layout/core.gds -rd png=doc/core_layout.png
+
 meas-test:
 	tclsh bench/meas/tests/all.tcl
 
-test: meas-test build
+test: meas-test build layout
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
 weights: build
