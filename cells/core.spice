@@ -42,28 +42,7 @@ XPIN QIN PDA VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPQP QQP PDA VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPQN QQN PDA VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 
-* ---- long nets: wire estimate (plain C, to be replaced by extraction) ----
-* summing bus from the cell I and cell Q collectors to the load taps, ~100 um at 0.1 fF/um
-* wire estimate
-CWOP OUTP VSS 10f
-* wire estimate
-CWON OUTN VSS 10f
-* tail routes DAC array -> slice rows, ~50 um each
-* wire estimate
-CWTI0 TI0 VSS 5f
-* wire estimate
-CWTI1 TI1 VSS 5f
-* wire estimate
-CWTI2 TI2 VSS 5f
-* wire estimate
-CWTQ0 TQ0 VSS 5f
-* wire estimate
-CWTQ1 TQ1 VSS 5f
-* wire estimate
-CWTQ2 TQ2 VSS 5f
-* bias lines across both DAC arrays, ~300 um each
-* wire estimate
-CWBN VBN VSS 30f
-* wire estimate
-CWCN VCN VSS 30f
+* ---- long nets: drawn (layout/core.tcl); the extracted layout carries their wiring capacitance
+* (summing bus about 32 fF a side, tails 46 to 109 fF, VBN 168 fF, VCN 77 fF: signoff extract of
+* the drawn core), so this schematic holds no wire estimates
 .ends core
