@@ -1,6 +1,7 @@
-* rovingbeam sweep: S21 and S11 of the macro in each of the 32 states, 57 to 64 GHz
+* rovingbeam sweep: S21, S11 and S22 of the macro in each of the 32 states, 57 to 64 GHz
 * Figures (architecture, "Figures"): rms_phase_deg, rms_gain_db (worst of the 15 points),
-* gain_avg_db (61 GHz), s11_max_db (worst of states and points). Computed by
+* gain_avg_db (61 GHz), s11_max_db and s22_max_db (worst of states and points; s22_max_db is a
+* datasheet figure with no row). Computed by
 * bench/meas/sweep_post.tcl from sweep.txt.
 * The analog blocks are transistors with the lumped passives. The controller holds still in an
 * AC analysis, so its outputs are bench sources per state (bench/lib/logic_static.inc), set from
@@ -53,7 +54,7 @@ while k < 32
   let x = st_cq2[k] * vlv
   alter vcq2 dc = $&x
   sp lin 15 57g 64g
-  wrdata sweep.txt s_2_1 s_1_1
+  wrdata sweep.txt s_2_1 s_1_1 s_2_2
   let k = k + 1
 end
 .endc
