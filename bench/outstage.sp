@@ -2,7 +2,7 @@ rovingbeam outstage: tail current, HBT VCE, gain and S22 at 61 GHz, power-down V
 * Stand-ins: the core output is a differential bench current source (the Gilbert
 * collectors) on lload with 68 fF per side (quad collectors 53 fF + wire 15 fF); bias lines
 * from bench sources through 1 kohm; VBN from a bench diode-connected DAC unit at 0.6 mA.
-* Output balun (lp=45p ls=200p k=0.8 cs=65f) into a 50 ohm load at RFOUT.
+* Output balun (lp=60p ls=200p k=0.8 cs=65f, as cells/afe.spice) into a 50 ohm load at RFOUT.
 * Copy A: AC gain V(RFOUT)/(V(INP)-V(INN)) and tank resonance; copy B: S22 at RFOUT;
 * copy T: transient, 0.2 V peak differential 61 GHz input (VCE swing), then ENA low and
 * PDA high (100 ps edges, bias lines to 0 V as the bias block does): largest |VBE|.
@@ -34,7 +34,7 @@ Vena_a ena_a 0 {vdd}
 Vpda_a pda_a 0 0
 Vcta cta 0 {vdd}
 Xda inap inan oap oan vbo_a vcb_a vbn vcn_a ena_a pda_a vdda 0 outstage
-Xoba rfa oap oan cta 0 balun lp=45p ls=200p k=0.8 kc=0.6 q=15 cp=0 cs=65f
+Xoba rfa oap oan cta 0 balun lp=60p ls=200p k=0.8 kc=0.6 q=15 cp=0 cs=65f
 Rla rfa 0 50
 
 * ---- copy B: S22 (RFOUT driven by 2 V behind 50 ohm: S22 = V(rfb) - 1) --------------
@@ -42,7 +42,7 @@ Xlb inbp inbn vdda lload l=70p
 Cqb1 inbp 0 {cq}
 Cqb2 inbn 0 {cq}
 Xdb inbp inbn obp obn vbo_a vcb_a vbn vcn_a ena_a pda_a vdda 0 outstage
-Xobb rfb obp obn vdda 0 balun lp=45p ls=200p k=0.8 kc=0.6 q=15 cp=0 cs=65f
+Xobb rfb obp obn vdda 0 balun lp=60p ls=200p k=0.8 kc=0.6 q=15 cp=0 cs=65f
 Vsb sb 0 dc 0 ac 2
 Rsb sb rfb 50
 
@@ -64,7 +64,7 @@ Rcn_t vcnt vcn_t 1k
 Vena_t ena_t 0 pwl(0 {vdd} 0.9n {vdd} 1.0n 0)
 Vpda_t pda_t 0 pwl(0 0 1n 0 1.1n {vdd})
 Xdt intp intn otp otn vbo_t vcb_t vbn vcn_t ena_t pda_t vdda 0 outstage
-Xobt rft otp otn vdda 0 balun lp=45p ls=200p k=0.8 kc=0.6 q=15 cp=0 cs=65f
+Xobt rft otp otn vdda 0 balun lp=60p ls=200p k=0.8 kc=0.6 q=15 cp=0 cs=65f
 Rlt rft 0 50
 
 .control

@@ -56,11 +56,18 @@ XCctq VB1 VSS cap_cmim w=20u l=20u
 * ---- vector-modulator core and its loads -------------------------------------------------------
 Xcore INIP ININ INQP INQN OUTP OUTN SIA SIAB SQA SQAB CIA0 CIA1 CIA2 CIA0B CIA1B CIA2B
 +     CQA0 CQA1 CQA2 CQA0B CQA1B CQA2B VBN VCN VQH VQL PDA VDDA VSS core
-Xload OUTP OUTN VDDA lload l=60p
+* L_load 62 pH a side: the in-place peak of the summed collectors with this output stage's
+* input (the degenerated CE pair loads the tank less than the first cut's; sweep, typ: 60 pH
+* peaked at 62 GHz). Rdq, 150 ohm a side across each inductor (rppd 2u x 1u, with heads), de-Qs
+* the tank: about 3.5 dB less core gain, and a gain that moves less with the tank's capacitance
+* (process, cap corners) and across the band (architecture revision 2, "Gain at 61 GHz")
+Xload OUTP OUTN VDDA lload l=62p
+XRdqp OUTP VDDA VSS rppd w=2u l=1u b=0
+XRdqn OUTN VDDA VSS rppd w=2u l=1u b=0
 
 * ---- output stage and output balun (used reversed: collectors on the secondary) ---------------
 Xout OUTP OUTN OCP OCN VBO VCB VBN VCN ENA PDA VDDA VSS outstage
-Xbo  RFOUT OCP OCN VDDA VSS balun lp=45p ls=200p k=0.8 kc=0.6 q=15 cp=0 cs=65f
+Xbo  RFOUT OCP OCN VDDA VSS balun lp=60p ls=200p k=0.8 kc=0.6 q=15 cp=0 cs=65f
 
 * ---- supply decoupling (cap_cmim, 4 x 30 um square = 5.4 pF on VDDA) -------------------------
 XCd1 VDDA VSS cap_cmim w=30u l=30u
