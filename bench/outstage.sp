@@ -5,7 +5,9 @@ rovingbeam outstage: tail current, HBT VCE, gain and S22 at 61 GHz, power-down V
 * Output balun (lp=60p ls=200p k=0.8 cs=65f, as cells/afe.spice) into a 50 ohm load at RFOUT.
 * Copy A: AC gain V(RFOUT)/(V(INP)-V(INN)) and tank resonance; copy B: S22 at RFOUT;
 * copy T: transient, 0.2 V peak differential 61 GHz input (VCE swing), then ENA low and
-* PDA high (100 ps edges, bias lines to 0 V as the bias block does): largest |VBE|.
+* PDA high at 1 ns (100 ps edges, bias lines to 0 V as the bias block does): largest |VBE| from
+* 150 to 170 ns after it, where the powerdown bench reads the row pd_vbe (the long ties that put
+* the cascode bases at their emitters take tens of ns, on purpose: cells/outstage.spice).
 .include passives/lload.spice
 .include passives/balun.spice
 .include cells/outstage.spice
@@ -100,7 +102,7 @@ repeat 57
 end
 let zd_ohm = zin[22]/2e-3
 print fr[22] gain_db s22_db s22_band_db f_res_ghz zd_ohm
-tran 0.5p 4n
+tran 0.5p 171n 0 20p
 let vdt = v(intp)-v(intn)
 meas tran vin_pk max vdt from=0.5n to=0.9n
 let vq1 = v(xdt.xp)-v(xdt.tail)
@@ -125,10 +127,10 @@ let be1 = abs(v(xdt.bp)-v(xdt.tail))
 let be2 = abs(v(xdt.bn)-v(xdt.tail))
 let be3 = abs(v(xdt.cb)-v(xdt.xp))
 let be4 = abs(v(xdt.cb)-v(xdt.xn))
-meas tran pbe1 max be1 from=3n to=4n
-meas tran pbe2 max be2 from=3n to=4n
-meas tran pbe3 max be3 from=3n to=4n
-meas tran pbe4 max be4 from=3n to=4n
+meas tran pbe1 max be1 from=151n to=171n
+meas tran pbe2 max be2 from=151n to=171n
+meas tran pbe3 max be3 from=151n to=171n
+meas tran pbe4 max be4 from=151n to=171n
 let vbe_max_v = pbe1
 if pbe2 > vbe_max_v
   let vbe_max_v = pbe2

@@ -14,28 +14,35 @@
 * - rppd shunts from each collector to VDDA: a resistive 50 ohm output match through the balun
 *   (the cascode collectors alone are nearly open: S22 was about -3 dB).
 *
-* Wake and power-down order (design review R16, R17): the cascode emitters xp/xn must never be
-* charged, and the CE pair never conduct, through a cascode at high VCE.
-* - power-down (ENA low, PDA high): cb at VSS through Rcd, xp/xn switched to cb (every cascode
-*   base at its own emitter), CE bases and the tail node at VSS;
-* - wake, PDA low and ENA still low: cb, with xp/xn tied to it, rises to a pre-level about
-*   0.5 VDDA (Rcu over Rcd, 1.3 ns): the cascodes see VBE = 0, the CE pair charges its tail node
-*   with its collectors at the pre-level (VCE under 1.35 V);
-* - ENA rises: the ties open and Rcd is cut at once, cb goes to VDDA through Mcu (0.3 ns) while
-*   the tail's gate takes about 1 ns to reach the tail threshold, so the cascodes take their
-*   current with xp already at the pre-level: VCE = VDDA - xp, at most about 1.3 V;
-* - power-down entry (ENA falls with PDA rising): the tail gate is cut in about 0.3 ns (Ms2);
-*   the ties and Rcd act only after a slow-rising gate (xs, about 1 ns), so cb is still at
-*   VDDA while the tail current dies, then falls with its emitters tied to it.
+* Wake and power-down order (design review R16, R17). The HBT probe counts a device from 1 uA of
+* collector current, its junction charging included, so no node of this stage may move fast
+* while a device across it sits above 1.4 V VCE. Signals: enb = not ENA (fast), xs = not ENA
+* with a slow rise (about 1.5 ns), xsb = not xs, pdab = not PDA.
+* - power-down: cb at VDDA (Rcu), the cascode emitters xp/xn tied to cb by long pMOS (Mwp/Mwn,
+*   every cascode base at its own emitter), CE bases at VBO = VSS and the tail node at VSS
+*   through weak clamps; nothing conducts and no supply current flows here;
+* - wake, PDA low and ENA still low: Rcd (through Mcd1/Mcd2) pulls cb down to a pre-level of
+*   about 0.56 VDDA (0.5 ns) and the pMOS ties (Mtp1-3, Mtn1-3) hold xp/xn on it: the cascodes
+*   see VBE = 0, and the CE pair, charging its tail node as VBO rises, works from collectors at
+*   the pre-level (VCE under 1.45 V; outseq bench);
+* - ENA rises: the ties open at once (gate ENA), Rcd is cut (enb) and Mcu lifts cb to VDDA
+*   (0.4 ns), before the tail's gate reaches its threshold (about 0.7 ns): the cascodes take
+*   their current with xp near the pre-level, VCE = VDDA - xp under 1.45 V;
+* - power-down entry (ENA falls with PDA rising): the tail gate is cut in about 0.3 ns (Ms2,
+*   48u); cb stays at VDDA; the CE bases fall slowly behind their 4 kohm feeds and the tail node
+*   slowly through its 8u-long clamp, so the CE pair stays off with VCE under 1.35 V while xp
+*   drifts up to cb through the long ties.
 .subckt outstage INP INN OUTP OUTN VBO VCB VBN VCN ENA PDA VDDA VSS
 * ---- input coupling and CE base bias -------------------------------------------------
 * 400 fF (16.3 um square, 1.5 fF/um2): about 10x the CE input capacitance, ~10 % divider loss
 XCip INP bp cap_cmim w=16.3u l=16.3u
 XCin INN bn cap_cmim w=16.3u l=16.3u
-* 2 kohm base feed from VBO: light load on the 61 GHz tank, 20 mV drop at 10 uA base current,
-* 2k x 0.4p = 0.8 ns wake
-XRbp VBO bp VSS rppd w=1u l=7.5u b=0
-XRbn VBO bn VSS rppd w=1u l=7.5u b=0
+* 4 kohm base feed from VBO: light load on the 61 GHz tank, 40 mV drop at 10 uA base current;
+* 4k x 0.45p = 1.8 ns, so that at a power-down entry the CE bases fall behind VBO slowly
+* (a 2 kohm feed let the bases' fall drive the CE pair's collector current over 1 uA at 1.9 V
+* VCE: outseq-type run, typ)
+XRbp VBO bp VSS rppd w=1u l=15u b=0
+XRbn VBO bn VSS rppd w=1u l=15u b=0
 * ---- common-emitter pair, emitter-degenerated -------------------------------------------
 * Nx=3: 1.2 mA per emitter at 3.6 mA, near peak fT; ikf = 6.75 mA keeps it out of high injection
 XQ1 xp bp ep VSS npn13G2 Nx=3
@@ -57,45 +64,65 @@ XRsn OUTN VDDA VSS rppd w=4u l=2u b=0
 * ---- cascode base cb ---------------------------------------------------------------------
 * 2 pF bypass (36.5 um square) = RF ground at 61 GHz (1.3 ohm)
 XCcb cb VSS cap_cmim w=36.5u l=36.5u
-* Mcu: the feed while ENA is high: 56u pMOS, about 150 ohm, so cb reaches VDDA in about 0.3 ns
+* Mcu: the feed while ENA is high: 56u pMOS, about 150 ohm, so cb reaches VDDA in about 0.4 ns
 * after ENA rises; base current (7.2 mA / beta) drops a few mV
 XMcu cb enb VDDA VDDA sg13_hv_pmos w=56u l=0.45u ng=8
-* pre-level divider while PDA is low and ENA low: Rcu (1.2 kohm, through Mpu, off in power-down)
-* over Rcd (1.3 kohm, through Mcd, gate xs): cb about 0.52 VDDA, 1.3 ns, about 1 mA while it lasts
-XMpu cu PDA VDDA VDDA sg13_hv_pmos w=4u l=0.45u
-XRcu cu cb VSS rppd w=1u l=4.5u b=0
-XRcd cb cd VSS rppd w=1u l=4.9u b=0
-XMcd cd xs VSS VSS sg13_hv_nmos w=4u l=0.45u
-* ties of the cascode emitters to cb (gate xs): 4u hv nMOS, off while ENA is high (their
-* off capacitance, a few fF, sits on the low-impedance cascode emitters)
-XMtp xp xs cb VSS sg13_hv_nmos w=4u l=0.45u
-XMtn xn xs cb VSS sg13_hv_nmos w=4u l=0.45u
-* xs: not ENA, falling at once (4u nMOS) and rising slowly (1u x 1u pMOS, about 50 uA, into the ties' and
-* Mcd's gates, about 1 ns), so that the ties close only after the tail is cut
-XMx1 xs ENA VDDA VDDA sg13_hv_pmos w=1u l=1u
+* pre-level: Rcu (2u x 3u, about 410 ohm, always there: cb at VDDA in power-down, no current)
+* over Rcd (2u x 2.2u, about 300 ohm, with Mcd1 (gate enb) and Mcd2 (gate pdab), 20u each):
+* cb about 0.56 VDDA while PDA and ENA are low, 0.5 ns, about 2.7 mA for those few ns
+XRcu VDDA cb VSS rppd w=2u l=3u b=0
+XRcd cb cd VSS rppd w=2u l=2.2u b=0
+XMcd1 cd enb cd2 VSS sg13_hv_nmos w=20u l=0.45u ng=4
+XMcd2 cd2 pdab VSS VSS sg13_hv_nmos w=20u l=0.45u ng=4
+* ties of the cascode emitters to cb while PDA and ENA are low: three pMOS in series, n-well on
+* cb (no body effect at the 1.4 V pre-level), 20u each (the CE pair's tail-charging current,
+* about 60 uA, drops under 0.2 V): gate ENA opens them at once when ENA rises; gates xsb (falls
+* 1.5 ns after ENA falls) and PDA keep them open through a power-down entry
+XMtp1 xp ENA tp cb sg13_hv_pmos w=20u l=0.45u ng=4
+XMtp2 tp xsb tp2 cb sg13_hv_pmos w=20u l=0.45u ng=4
+XMtp3 tp2 PDA cb cb sg13_hv_pmos w=20u l=0.45u ng=4
+XMtn1 xn ENA tn cb sg13_hv_pmos w=20u l=0.45u ng=4
+XMtn2 tn xsb tn2 cb sg13_hv_pmos w=20u l=0.45u ng=4
+XMtn3 tn2 PDA cb cb sg13_hv_pmos w=20u l=0.45u ng=4
+* long ties (0.45u x 10u pMOS, gate at VSS, near 1 Mohm): the cascode bases at their emitters
+* in power-down, slowly (about 50 ns, a few tenths of a uA of junction current on xp/xn at an
+* entry) yet within the 150 ns after which the powerdown bench reads |VBE| (with 20u, 0.16 V
+* was left at 150 ns: outstage bench, fast); about 1 uA into xp/xn while biased
+XMwp xp VSS cb cb sg13_hv_pmos w=0.45u l=10u
+XMwn xn VSS cb cb sg13_hv_pmos w=0.45u l=10u
+* xs: not ENA, falling at once (4u nMOS) and rising slowly (0.5u x 2u pMOS); xsb its inverse
+XMx1 xs ENA VDDA VDDA sg13_hv_pmos w=0.5u l=2u
 XMx2 xs ENA VSS VSS sg13_hv_nmos w=4u l=0.45u
+XMx3 xsb xs VDDA VDDA sg13_hv_pmos w=2u l=0.45u
+XMx4 xsb xs VSS VSS sg13_hv_nmos w=1u l=0.45u
+* pdab: not PDA, for Mcd2
+XMq1 pdab PDA VDDA VDDA sg13_hv_pmos w=4u l=0.45u
+XMq2 pdab PDA VSS VSS sg13_hv_nmos w=2u l=0.45u
 * ---- tail: 12 DAC units under a cascode ----------------------------------------------------
 * mirror: 12 x the DAC unit (W=50u L=0.5u ng=10, 0.6 mA at VBN); no matching needed, m= is fine
 XMm mid VBN VSS VSS sg13_hv_nmos w=50u l=0.5u ng=10 m=12
 * cascode: 24 units (2x the mirror): low VGS so the mirror keeps ~0.4 V VDS under the
 * tail node (VBO - VBE - 0.08 V); gate switched between VCN (ENA high) and VSS (ENA low)
 XMc tail gc mid VSS sg13_hv_nmos w=50u l=0.5u ng=10 m=24
-* ENA inverter: drives the tail pull-down, the transmission gate's pMOS and Mcu (about 0.2 pF)
-XMi1 enb ENA VDDA VDDA sg13_hv_pmos w=8u l=0.45u ng=2
-XMi2 enb ENA VSS VSS sg13_hv_nmos w=4u l=0.45u
+* ENA inverter: drives the tail pull-down, the transmission gate's pMOS, Mcu and Mcd1 (about
+* 0.35 pF); 24u/12u so enb moves in about 0.2 ns
+XMi1 enb ENA VDDA VDDA sg13_hv_pmos w=24u l=0.45u ng=4
+XMi2 enb ENA VSS VSS sg13_hv_nmos w=12u l=0.45u ng=2
 * transmission gate VCN -> gc: nMOS (gate ENA) beside pMOS (gate enb, n-well on VCN), 16u + 32u,
 * about 350 ohm near VCN; gc (24 units, ~3 pF) settles in about 3 ns by estimate (with a 4u
 * nMOS alone, body effect leaving it ~0.4 V of overdrive, the wake's gain rose in two steps over
 * about 10 ns after release: func, typ)
 XMs1 gc ENA VCN VSS sg13_hv_nmos w=16u l=0.45u ng=2
 XMs3 gc enb VCN VCN sg13_hv_pmos w=32u l=0.45u ng=4
-* pull-down of gc when ENA is low: cuts the tail without touching VBN; 24u (about 150 ohm on
-* ~3 pF) so the tail is off well before cb may fall at a power-down entry
-XMs2 gc enb VSS VSS sg13_hv_nmos w=24u l=0.45u ng=4
+* pull-down of gc when ENA is low: cuts the tail without touching VBN; 48u so the tail is off
+* about 0.5 ns after ENA falls, before the CE bases have fallen far
+XMs2 gc enb VSS VSS sg13_hv_nmos w=48u l=0.45u ng=8
 * ---- power-down clamps (PDA high) ----------------------------------------------------------
-* small (1u): only to hold nodes at VSS; their off capacitance sits on RF nodes
-XMp1 bp PDA VSS VSS sg13_hv_nmos w=1u l=0.45u
-XMp2 bn PDA VSS VSS sg13_hv_nmos w=1u l=0.45u
-* tail: 10u, the 24-unit cascode's overlap kicks the tail ~0.1 V below VSS when gc falls
-XMp5 tail PDA VSS VSS sg13_hv_nmos w=10u l=0.45u
+* weak (0.45u x 2u on the CE bases, 0.45u x 8u on the tail node, tens of ns): they only hold
+* the nodes at VSS in power-down (with VBO at VSS); at an entry the tail node must fall after
+* the bases, or the CE pair would conduct with its collectors high (their off capacitance on
+* the RF inputs is under 1 fF)
+XMp1 bp PDA VSS VSS sg13_hv_nmos w=0.45u l=2u
+XMp2 bn PDA VSS VSS sg13_hv_nmos w=0.45u l=2u
+XMp5 tail PDA VSS VSS sg13_hv_nmos w=0.45u l=8u
 .ends outstage
