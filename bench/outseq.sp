@@ -12,8 +12,9 @@ rovingbeam outseq: the output stage through a cold wake, a -20 dBm tone and a po
 * Figures: the HBT probe (build/bench/hbt_afe.inc: the largest VCE of any HBT whose collector
 * current is over 1 uA) over three windows: wake_vce_max_v (0 to 10 ns), rf_vce_max_v (10.5 to
 * 14 ns), pde_vce_max_v (14 to 18 ns); and, for the output stage, cb_at_ena_v (its cascode base
-* when ENA crosses half VDDA), ena_ns (that time), cb_fall_ns (cb falls through 1 V after the
-* entry) and tail_off_ns (the tail's gate gc falls through 0.3 V after the entry).
+* when ENA crosses half VDDA), ena_ns (that time), cb_entry_v (cb 2 ns after the entry: it
+* stays near VDDA by design) and tail_off_ns (the tail's gate gc falls through 0.3 V after the
+* entry).
 .include bench/lib/includes.inc
 .include bench/lib/supplies.inc
 
@@ -47,12 +48,11 @@ tran 0.41p 18n 0 0.82p
 let vh = v(vdda)[0]/2
 meas tran ena_t when v(xdut.ena)=vh rise=1
 meas tran cb_at_ena_v find v(xdut.xout.cb) when v(xdut.ena)=vh rise=1
-meas tran cbf_t when v(xdut.xout.cb)=1.0 fall=1 from=13n
+meas tran cb_entry_v find v(xdut.xout.cb) at=16n
 meas tran gcf_t when v(xdut.xout.gc)=0.3 fall=1 from=13n
 let ena_ns = ena_t*1e9
-let cb_fall_ns = cbf_t*1e9 - 14
 let tail_off_ns = gcf_t*1e9 - 14
-print ena_ns cb_at_ena_v cb_fall_ns tail_off_ns
+print ena_ns cb_at_ena_v cb_entry_v tail_off_ns
 let hbt_mask = time le 10n
 .endc
 .include $ROOT/build/bench/hbt_afe.inc

@@ -58,14 +58,19 @@ Xcore INIP ININ INQP INQN OUTP OUTN SIA SIAB SQA SQAB CIA0 CIA1 CIA2 CIA0B CIA1B
 +     CQA0 CQA1 CQA2 CQA0B CQA1B CQA2B VBN VCN VQH VQL PDA VDDA VSS core
 * L_load 62 pH a side: the in-place peak of the summed collectors with this output stage's
 * input (the degenerated CE pair loads the tank less than the first cut's; sweep, typ: 60 pH
-* peaked at 62 GHz). Rdq, 150 ohm a side across each inductor (rppd 2u x 1u, with heads), de-Qs
-* the tank: about 3.5 dB less core gain, and a gain that moves less with the tank's capacitance
-* (process, cap corners) and across the band (architecture revision 2, "Gain at 61 GHz")
+* peaked at 62 GHz). Rdq, 164 ohm a side across each inductor (rppd 2u x 1u with its heads, op,
+* typ), de-Qs the tank: about 4 dB less gain (sweep, typ: 10.7 to 5.8 dB), and a gain that
+* moves less with the tank's capacitance (process, cap corners) and with temperature: 8.8 dB
+* from the lowest- to the highest-gain point of the ranges, 15.9 dB before (sweep at ss 85 C
+* and ff -40 C) (architecture revision 2, "Gain at 61 GHz")
 Xload OUTP OUTN VDDA lload l=62p
 XRdqp OUTP VDDA VSS rppd w=2u l=1u b=0
 XRdqn OUTN VDDA VSS rppd w=2u l=1u b=0
 
 * ---- output stage and output balun (used reversed: collectors on the secondary) ---------------
+* lp 60 pH (45 pH in the first cut): with the output stage's rppd shunts, the best output match
+* over 57 to 64 GHz (S22 -13.6 dB worst at typ, -12.8 dB at ff -40 C: outstage bench scan of lp
+* 35 to 80 pH and cs 50 to 80 fF); a lower collector load, so less swing a side per dBm out
 Xout OUTP OUTN OCP OCN VBO VCB VBN VCN ENA PDA VDDA VSS outstage
 Xbo  RFOUT OCP OCN VDDA VSS balun lp=60p ls=200p k=0.8 kc=0.6 q=15 cp=0 cs=65f
 
