@@ -56,11 +56,23 @@ XCctq VB1 VSS cap_cmim w=20u l=20u
 * ---- vector-modulator core and its loads -------------------------------------------------------
 Xcore INIP ININ INQP INQN OUTP OUTN SIA SIAB SQA SQAB CIA0 CIA1 CIA2 CIA0B CIA1B CIA2B
 +     CQA0 CQA1 CQA2 CQA0B CQA1B CQA2B VBN VCN VQH VQL PDA VDDA VSS core
-Xload OUTP OUTN VDDA lload l=60p
+* L_load 62 pH a side: the in-place peak of the summed collectors with this output stage's
+* input (the degenerated CE pair loads the tank less than the first cut's; sweep, typ: 60 pH
+* peaked at 62 GHz). Rdq, 164 ohm a side across each inductor (rppd 2u x 1u with its heads, op,
+* typ), de-Qs the tank: about 4 dB less gain (sweep, typ: 10.7 to 5.8 dB), and a gain that
+* moves less with the tank's capacitance (process, cap corners) and with temperature: 8.8 dB
+* from the lowest- to the highest-gain point of the ranges, 15.9 dB before (sweep at ss 85 C
+* and ff -40 C) (architecture revision 2, "Gain at 61 GHz")
+Xload OUTP OUTN VDDA lload l=62p
+XRdqp OUTP VDDA VSS rppd w=2u l=1u b=0
+XRdqn OUTN VDDA VSS rppd w=2u l=1u b=0
 
 * ---- output stage and output balun (used reversed: collectors on the secondary) ---------------
+* lp 60 pH (45 pH in the first cut): with the output stage's rppd shunts, the best output match
+* over 57 to 64 GHz (S22 -13.6 dB worst at typ, -12.8 dB at ff -40 C: outstage bench scan of lp
+* 35 to 80 pH and cs 50 to 80 fF); a lower collector load, so less swing a side per dBm out
 Xout OUTP OUTN OCP OCN VBO VCB VBN VCN ENA PDA VDDA VSS outstage
-Xbo  RFOUT OCP OCN VDDA VSS balun lp=45p ls=200p k=0.8 kc=0.6 q=15 cp=0 cs=65f
+Xbo  RFOUT OCP OCN VDDA VSS balun lp=60p ls=200p k=0.8 kc=0.6 q=15 cp=0 cs=65f
 
 * ---- supply decoupling (cap_cmim, 4 x 30 um square = 5.4 pF on VDDA) -------------------------
 XCd1 VDDA VSS cap_cmim w=30u l=30u
