@@ -56,14 +56,17 @@ XCctq VB1 VSS cap_cmim w=20u l=20u
 * ---- vector-modulator core and its loads -------------------------------------------------------
 Xcore INIP ININ INQP INQN OUTP OUTN SIA SIAB SQA SQAB CIA0 CIA1 CIA2 CIA0B CIA1B CIA2B
 +     CQA0 CQA1 CQA2 CQA0B CQA1B CQA2B VBN VCN VQH VQL PDA VDDA VSS core
-* L_load 62 pH a side: the in-place peak of the summed collectors with this output stage's
-* input (the degenerated CE pair loads the tank less than the first cut's; sweep, typ: 60 pH
-* peaked at 62 GHz). Rdq, 164 ohm a side across each inductor (rppd 2u x 1u with its heads, op,
-* typ), de-Qs the tank: about 4 dB less gain (sweep, typ: 10.7 to 5.8 dB), and a gain that
-* moves less with the tank's capacitance (process, cap corners) and with temperature: 8.8 dB
-* from the lowest- to the highest-gain point of the ranges, 15.9 dB before (sweep at ss 85 C
-* and ff -40 C) (architecture revision 2, "Gain at 61 GHz")
-Xload OUTP OUTN VDDA lload l=62p
+* L_load 50 pH a side: the in-place peak of the summed collectors, with the drawn core (its
+* extracted summing bus, about 32 fF a side) and this output stage's input: sweep at typ on the
+* extracted core, mean gain peaks at 60.2 GHz with 50 pH (3.25 dB at 57, 4.02 at 60, 2.95 at
+* 64 GHz), at 58.5 GHz with 54 pH and below 57 GHz with 58 pH (62 pH peaked in band on the
+* schematic, whose summing bus was a 10 fF estimate). Rdq, 164 ohm a side across each inductor
+* (rppd 2u x 1u with its heads, op, typ), de-Qs the tank: about 4 dB less gain (sweep, typ, on
+* the schematic: 10.7 to 5.8 dB), and a gain that moves less with the tank's capacitance
+* (process, cap corners) and with temperature: 8.8 dB from the lowest- to the highest-gain
+* point of the ranges, 15.9 dB before (sweep at ss 85 C and ff -40 C, schematic)
+* (architecture revision 2, "Gain at 61 GHz")
+Xload OUTP OUTN VDDA lload l=50p
 XRdqp OUTP VDDA VSS rppd w=2u l=1u b=0
 XRdqn OUTN VDDA VSS rppd w=2u l=1u b=0
 
