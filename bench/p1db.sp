@@ -1,52 +1,72 @@
-* rovingbeam p1db: output 1 dB compression at 61 GHz in states 0 and 4 (stretch row op1db).
-* The controller holds still (bench/lib/logic_static.inc). For each state one transient of the
-* 61 GHz tone from a 50 ohm source, its available power stepped from -30 to 0 dBm in 3 dB steps
-* every 0.6 ns (11 steps), into the macro with a 50 ohm load. bench/meas/p1db_post.tcl takes the
-* gain of each step over its last 0.2 ns against the incident wave and interpolates the output
-* power at which the gain is 1 dB below the small-signal gain (the -30 dBm step): op1db_dbm,
-* the lower of the two states.
+* rovingbeam p1db: output 1 dB compression at 61 GHz in states 0 and 4 (stretch row op1db, typ).
+* One transient (repeated transients in one session stopped on 'timestep too small' at the first
+* point of the second: doc/failures.rst). The controller holds still; its lines are bench sources
+* behind 200 ohm that switch from state 0 to state 4 at 45 ns (values from the code table through
+* build/bench/states.inc). The available power of the 61 GHz tone from a 50 ohm source steps every
+* 9 ns, five time constants of the output stage's 4 kohm, 0.45 pF base feed (design review R13):
+*   state 0:  0 to  9 ns -30 dBm (small signal),  9 -14, 18 -12, 27 -10, 36 to 45 ns  -8 dBm
+*   state 4: 45 to 54 ns -30 dBm, 54 -14, 63 -12, 72 to 97 ns -10 dBm (held 25 ns, five thermal
+*            time constants of the HBTs' self-heating), 97 to 106 ns -8 dBm
+* Only the small-signal step and steps around compression are run (input P1dB about -12 dBm at
+* typ: headroom bench on the schematic); the measurement fails unless two steps bracket it.
+* bench/meas/p1db_post.tcl takes each step's gain over its last 2 ns against the incident wave,
+* op1db_dbm (the lower of the two states) and p1db_heat_db (the gain's drift from 8 to 25 ns of
+* the held step: self-heating, which the plan bounds at 0.3 dB).
 .include bench/lib/includes.inc
 .include bench/lib/supplies.inc
-.include bench/lib/logic_static.inc
 .include $ROOT/build/bench/states.inc
 
-* the bench's RF source: open-circuit amplitude 2 sqrt(2 x 50 ohm x P), P stepped every 0.6 ns
-* (a 20 ps ramp between steps)
-.param ps0=-30
-Brf   rf_s 0 v = 2*sqrt(0.1*pwr(10, (ps0 + 3*min(floor(max(time - 0.02n, 0)/0.6n), 10))/10)) * sin(2*pi*61g*time)
+* ---- the controller's lines: state 0 until tsw, then state 4 (set by the control block)
+.param tsw=45n
+.param s0_si=0 s0_sq=0 s0_ci0=0 s0_ci1=0 s0_ci2=0 s0_cq0=0 s0_cq1=0 s0_cq2=0
+.param s4_si=0 s4_sq=0 s4_ci0=0 s4_ci1=0 s4_ci2=0 s4_cq0=0 s4_cq1=0 s4_cq2=0
+Vben  ben_s  0 dc {vddl}
+Rben  ben_s  ben  200
+Vrfen rfen_s 0 dc {vddl}
+Rrfen rfen_s rfen 200
+Vsi   si_s   0 pwl(0 {s0_si*vddl}  {tsw} {s0_si*vddl}  {tsw+50p} {s4_si*vddl})
+Rsi   si_s   si   200
+Vsq   sq_s   0 pwl(0 {s0_sq*vddl}  {tsw} {s0_sq*vddl}  {tsw+50p} {s4_sq*vddl})
+Rsq   sq_s   sq   200
+Vci0  ci0_s  0 pwl(0 {s0_ci0*vddl} {tsw} {s0_ci0*vddl} {tsw+50p} {s4_ci0*vddl})
+Rci0  ci0_s  ci0  200
+Vci1  ci1_s  0 pwl(0 {s0_ci1*vddl} {tsw} {s0_ci1*vddl} {tsw+50p} {s4_ci1*vddl})
+Rci1  ci1_s  ci1  200
+Vci2  ci2_s  0 pwl(0 {s0_ci2*vddl} {tsw} {s0_ci2*vddl} {tsw+50p} {s4_ci2*vddl})
+Rci2  ci2_s  ci2  200
+Vcq0  cq0_s  0 pwl(0 {s0_cq0*vddl} {tsw} {s0_cq0*vddl} {tsw+50p} {s4_cq0*vddl})
+Rcq0  cq0_s  cq0  200
+Vcq1  cq1_s  0 pwl(0 {s0_cq1*vddl} {tsw} {s0_cq1*vddl} {tsw+50p} {s4_cq1*vddl})
+Rcq1  cq1_s  cq1  200
+Vcq2  cq2_s  0 pwl(0 {s0_cq2*vddl} {tsw} {s0_cq2*vddl} {tsw+50p} {s4_cq2*vddl})
+Rcq2  cq2_s  cq2  200
+
+* ---- the bench's RF source: available power (dBm) on node pdbm, 20 ps between steps; open-circuit
+* amplitude 2 sqrt(2 x 50 ohm x P)
+Vpw   pdbm 0 pwl(0 -30 9n -30 9.02n -14 18n -14 18.02n -12 27n -12 27.02n -10 36n -10 36.02n -8
++ 45n -8 45.02n -30 54n -30 54.02n -14 63n -14 63.02n -12 72n -12 72.02n -10 97n -10 97.02n -8)
+Brf   rf_s 0 v = 2*sqrt(0.1*pwr(10, v(pdbm)/10)) * sin(2*pi*61g*time)
 Rrf   rf_s  rfin 50
 Rout  rfout 0 50
 Xdut rfin rfout ben rfen si sq ci0 ci1 ci2 cq0 cq1 cq2 outp outn iref vdda vddl 0 afe
 
 .control
 shell rm -f p1db.txt
-save v(rf_s) v(rfout) v(vl_ref)
+* states 0 and 4 from the code table (the vectors st_* of states.inc)
+foreach b si sq ci0 ci1 ci2 cq0 cq1 cq2
+  let x = st_{$b}[0]
+  alterparam s0_{$b} = $&x
+  let x = st_{$b}[4]
+  alterparam s4_{$b} = $&x
+end
+reset
+save v(rf_s) v(rfout)
 set wr_singlescale
 set wr_vecnames
-set appendwrite
-op
-setplot const
-let vlv = op1.v(vl_ref)
+* trapezoidal integration at reltol 1e-3, maximum step T/20 (as func and wake)
 option method=trap reltol=1e-3
-foreach k 0 4
-  let x = st_si[$k] * vlv
-  alter vsi dc = $&x
-  let x = st_sq[$k] * vlv
-  alter vsq dc = $&x
-  let x = st_ci0[$k] * vlv
-  alter vci0 dc = $&x
-  let x = st_ci1[$k] * vlv
-  alter vci1 dc = $&x
-  let x = st_ci2[$k] * vlv
-  alter vci2 dc = $&x
-  let x = st_cq0[$k] * vlv
-  alter vcq0 dc = $&x
-  let x = st_cq1[$k] * vlv
-  alter vcq1 dc = $&x
-  let x = st_cq2[$k] * vlv
-  alter vcq2 dc = $&x
-  tran 0.41p 6.6n 0 0.82p
-  wrdata p1db.txt v(rf_s) v(rfout)
-end
+tran 0.41p 106n 0 0.82p
+wrdata p1db.txt v(rf_s) v(rfout)
+rusage all
 .endc
 .end

@@ -122,3 +122,72 @@ the bench and corner that showed them.
        self-heating).
      - Open, listed in signoff/pending: longer runs (about 110 ns after each edge, near CI's
        time limit with the held case) or a faster settle.
+   * - outstage
+     - The output cascodes reached 1.99 V VCE at over 1 uA in a cold wake (outseq bench, typ,
+       first version of the pre-levelled cascode base).
+     - The pre-level divider on the cascode base was too weak: cb stood at 0.43 V when ENA rose,
+       and the cascodes then lifted their emitter nodes with VDDA across them.
+     - A stiffer divider (Rcu over Rcd, about 0.56 VDDA within 0.5 ns of PDA falling).
+   * - outstage
+     - The CE pair reached 1.98 V VCE at a power-down entry (outseq bench, typ).
+     - The emitter ties closed while the CE pair still conducted, and its bases fell with the
+       tail node clamped to VSS.
+     - The tail gate is cut first (48u pull-down, about 0.3 ns), the CE bases fall slowly behind
+       4 kohm feeds and the tail node through a weak clamp.
+   * - outstage
+     - The cascode emitters stuck at 2.46 V while they should have sat at the pre-level (a run
+       of the output stage at typ).
+     - nMOS ties had too little gate voltage to pass a level of about 2 V.
+     - pMOS ties with their n-well on cb.
+   * - outstage
+     - The cascode emitters rose with cb at ENA (a run of the output stage at typ).
+     - The ties were opened by a delayed copy of ENA.
+     - The ties are gated by ENA itself.
+   * - outstage
+     - 0.16 V of |VBE| was left on the cascodes 150 ns after PD (outstage bench, fast), against
+       the pd_vbe row's 0.1 V.
+     - The long pMOS ties that put each cascode base at its emitter were 20 um long: too slow.
+     - 10 um long ties: 0.040 V on the cascodes, 0.026 V on the CE pair (outstage bench, fast).
+   * - outstage
+     - At slow the CE pair Q1/Q2 reached 1.62 V VCE at over 1 uA about 3 ns after ENA in a cold
+       wake (outseq bench, slow, with the first cut's bias block).
+     - At ss and -40 C the tail needs its gate near 0.9 V before it conducts, while the cascode
+       lets the CE collectors float up to about 2.0 V; VBO was still at 1.09 V when ENA rose.
+     - Bleeds of about 3 uA on the CE collectors mended slow (1.44 V) but moved typ to 1.61 V and
+       were taken out again; what stands is in signoff/pending (hbt_vce).
+   * - core layout
+     - The first drawn core gave 2.5 dB of mean gain at 61 GHz against 19.8 dB on the schematic
+       (sweep at typ on the extracted core).
+     - An OUTN line in each half ran 0.4 um beside a shared OUTP line: about 120 fF a side in the
+       summed-collector load, where L_load assumed 15 fF of wiring.
+     - One Metal5 line a net between the halves, 2.45 um apart (31.8 fF a net), and L_load
+       retuned to 50 pH for the drawn core.
+   * - core layout
+     - 56 pSD.i and 610 pSD.j errors in the kit's DRC deck on the first drawn core.
+     - Magic's hv MOS generator with gate contacts on one side leaves the pSD of the guard ring
+       0.22 um from the open gate end; the rule asks 0.4 um.
+     - ``gate_extension 0.4`` on every MOS.
+   * - core layout
+     - signoff's extraction reported VBN and VSS shorted.
+     - After ``getcell`` Magic's ``cellname list self`` named the device cell just placed, so the
+       DAC unit's wiring went into the mirror's generated cell, shared with the dummy unit.
+     - The script keeps the cell being edited itself (``proc edit``).
+   * - core layout
+     - LVS refused the core's schematic: it holds ideal elements (CWOP and nine more).
+     - The wire-estimate capacitors in cells/core.spice.
+     - The drawn core's schematic keeps no wire estimates; the extraction carries the wiring.
+   * - core layout
+     - 6 M3.b and 32 M2.b spacing errors; M1.d on the 0.3 um pull-downs' contact strips; the
+       substrate extracted as a node of its own; Magic's ``port`` command hidden.
+     - Buses 0.2 um apart and a via pad beside a gate tab; strips under the minimum area; no
+       substrate tap tied to VSS by metal; a Tcl proc named ``port``.
+     - Gaps of at least 0.25 um and pads on gate fingers; longer strips; guard rings tied to the
+       sources; the proc renamed ``pin``.
+   * - p1db
+     - The bench's second transient (state 4 after state 0) stopped with 'timestep too small' at
+       its first time point, on a core lower-pair HBT, whichever state ran second (p1db, typ,
+       with the degenerated output stage).
+     - Repeated transients in one ngspice session, as in the first cut's 42-transient version;
+       not traced further.
+     - One transient: the controller's lines switch from state 0 to state 4 at 45 ns by bench
+       sources, the available power steps every 9 ns (five base-feed time constants, R13).

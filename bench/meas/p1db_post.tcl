@@ -1,48 +1,35 @@
-# Post script of the p1db bench: p1db.txt holds 2 runs (states 0 and 4), columns time, v(rf_s),
-# v(rfout); in each, the available input power steps from -30 to 0 dBm by 3 dB every 0.6 ns. The
-# gain of each step is the mean of the per-cycle gains over its last 0.2 ns against the incident
-# wave v(rf_s)/2; the output power at 1 dB compression is interpolated between the two steps
-# that straddle it.
+# Post script of the p1db bench: p1db.txt holds one run (columns time, v(rf_s), v(rfout)) whose
+# available input power steps as bench/p1db.sp states: state 0 from 0 to 45 ns, state 4 from 45
+# to 106 ns. Each step's gain is the mean of the per-cycle gains over its last 2 ns against the
+# incident wave v(rf_s)/2; rf::op1db interpolates the output power at 1 dB compression between
+# the two steps that bracket it (it fails when none do). p1db_heat_db is the gain of state 4's
+# held -10 dBm step over its last 2 ns less its gain over 8 to 10 ns into the step.
 source [file join [file dirname [info script]] rf.tcl]
 set dir [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : "."}]
-set blocks [rf::read_blocks [file join $dir p1db.txt] 3]
-set npow 11
-set p0 -30.0; set dp 3.0; set tstep 0.6e-9
-if {[llength $blocks] != 2} { error "p1db: expected 2 runs, found [llength $blocks]" }
+set rows [rf::read_table [file join $dir p1db.txt] 3]
+if {[lindex $rows end 0] < 106e-9 - 1e-12} { error "p1db: the run ends at [expr {[lindex $rows end 0]*1e9}] ns, before 106 ns" }
 set T [expr {1.0/61e9}]
+# mean per-cycle gain over [a, b] (seconds)
+proc gain {rows a b} {
+    global T
+    set t {}; set vi {}; set vo {}
+    foreach r $rows { lassign $r x s o; if {$x >= $a - 1e-13 && $x <= $b + 1e-13} { lappend t $x; lappend vi [expr {$s/2.0}]; lappend vo $o } }
+    set cyc [rf::cycle_gain_phase [rf::demod $t $vo $T] [rf::demod $t $vi $T]]
+    if {[llength $cyc] < 100} { error "p1db: only [llength $cyc] cycles in [expr {$a*1e9}] to [expr {$b*1e9}] ns" }
+    set g 0.0; foreach c $cyc { set g [expr {$g + [lindex $c 1]}] }
+    expr {$g/[llength $cyc]}
+}
+set pins {-30 -14 -12 -10 -8}
 set res {}
-foreach {si state} {0 0 1 4} {
+# state: the end of each step (ns)
+foreach {state ends} {0 {9 18 27 36 45} 4 {54 63 72 97 106}} {
     set gains {}
-    set b [lindex $blocks $si]
-    if {[lindex $b end 0] < $npow*$tstep} { error "p1db: state $state's run ends before [expr {$npow*$tstep*1e9}] ns" }
-    for {set i 0} {$i < $npow} {incr i} {
-        set a0 [expr {($i+1)*$tstep - 0.2e-9}]; set a1 [expr {($i+1)*$tstep}]
-        set t {}; set vi {}; set vo {}
-        foreach r $b { lassign $r x a o; if {$x >= $a0 - 1e-13 && $x <= $a1 + 1e-13} { lappend t $x; lappend vi [expr {$a/2.0}]; lappend vo $o } }
-        set cyc [rf::cycle_gain_phase [rf::demod $t $vo $T] [rf::demod $t $vi $T]]
-        set g 0.0; foreach c $cyc { set g [expr {$g + [lindex $c 1]}] }
-        lappend gains [expr {$g/[llength $cyc]}]
-    }
-    set g0 [lindex $gains 0]
-    set op ""
-    for {set i 1} {$i < $npow} {incr i} {
-        set c1 [expr {$g0 - [lindex $gains [expr {$i-1}]]}]
-        set c2 [expr {$g0 - [lindex $gains $i]}]
-        if {$c1 < 1.0 && $c2 >= 1.0} {
-            set p1 [expr {$p0 + $dp*($i-1)}]
-            set f [expr {(1.0 - $c1)/($c2 - $c1)}]
-            set pin [expr {$p1 + $dp*$f}]
-            set op [expr {$pin + $g0 - 1.0}]
-            break
-        }
-    }
-    if {$op eq ""} {
-        puts [format "p1db: state %d does not compress by 1 dB up to 0 dBm in (gain %.2f to %.2f dB)" $state $g0 [lindex $gains end]]
-        set op [expr {$p0 + $dp*($npow-1) + [lindex $gains end]}]
-        puts [format "p1db: state %d: output at 0 dBm in, %.2f dBm, stands as a lower bound" $state $op]
-    } else {
-        puts [format "p1db: state %d: small-signal gain %.2f dB, OP1dB %.2f dBm" $state $g0 $op]
-    }
+    foreach e $ends { lappend gains [gain $rows [expr {($e - 2.0)*1e-9}] [expr {$e*1e-9}]] }
+    lassign [rf::op1db $pins $gains] op pin
+    puts [format "p1db: state %d: step gains %s dB; input P1dB %.2f dBm, OP1dB %.2f dBm" $state [join [lmap g $gains {format %.2f $g}] " "] $pin $op]
     lappend res $op
 }
+set heat [expr {[gain $rows 95e-9 97e-9] - [gain $rows 80e-9 82e-9]}]
+puts [format "p1db: state 4 held at -10 dBm from 72 to 97 ns: gain %+.3f dB from 8 to 25 ns (self-heating)" $heat]
 puts "op1db_dbm = [format %.3f [rf::worst_min $res]]"
+puts "p1db_heat_db = [format %.3f $heat]"

@@ -303,6 +303,36 @@ proc rf::worst_min {values} {
     return $w
 }
 
+# ---- output 1 dB compression ------------------------------------------------------------------
+
+# pins: available input power of each step (dBm), rising, the first the small-signal step; gains:
+# the gain of each step (dB). Returns {op1db_dbm pin1db_dbm}: the output and input power at which
+# the gain is 1 dB under the first step's, interpolated in dB between the two steps that bracket
+# it. Fails when no pair of steps brackets it (the steps must straddle compression), when the
+# powers do not rise, or when the lists differ in length.
+proc rf::op1db {pins gains} {
+    set n [llength $pins]
+    if {$n != [llength $gains]} { error "rf: op1db: [llength $gains] gains for $n power steps" }
+    if {$n < 3} { error "rf: op1db: a small-signal step and two bracketing steps are needed" }
+    set p {}; set g {}
+    foreach x $pins y $gains { lappend p [rf::num $x "an input power"]; lappend g [rf::num $y "a gain"] }
+    for {set i 1} {$i < $n} {incr i} {
+        if {[lindex $p $i] <= [lindex $p [expr {$i-1}]]} { error "rf: op1db: the input powers do not rise" }
+    }
+    set g0 [lindex $g 0]
+    for {set i 2} {$i < $n} {incr i} {
+        set c1 [expr {$g0 - [lindex $g [expr {$i-1}]]}]
+        set c2 [expr {$g0 - [lindex $g $i]}]
+        if {$c1 < 1.0 && $c2 >= 1.0} {
+            set p1 [lindex $p [expr {$i-1}]]; set p2 [lindex $p $i]
+            set pin [expr {$p1 + ($p2 - $p1)*(1.0 - $c1)/($c2 - $c1)}]
+            return [list [expr {$pin + $g0 - 1.0}] $pin]
+        }
+    }
+    if {$g0 - [lindex $g 1] >= 1.0} { error "rf: op1db: already compressed by 1 dB at the first large-signal step" }
+    error "rf: op1db: no pair of steps brackets 1 dB of compression (at most [format %.2f [expr {$g0 - [lindex $g end]}]] dB)"
+}
+
 # ---- code table and weights files --------------------------------------------------------------
 
 # The code table file written by bench/codegen.tcl: returns the list of 8 {nI nQ} pairs.

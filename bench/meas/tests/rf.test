@@ -193,4 +193,22 @@ test table-empty {an empty file fails} -body {
     rf::read_table $f 3
 } -returnCodes error -match glob -result {*no data*}
 
+# ---- op1db
+test op1db-known {1 dB falls halfway between -12 and -10 dBm: -11 dBm in, gain - 1 dB out} -body {
+    lassign [rf::op1db {-30 -14 -12 -10 -8} {6.0 5.8 5.4 4.6 3.5}] op pin
+    list [near $pin -11.0 1e-9] [near $op [expr {-11.0 + 6.0 - 1.0}] 1e-9]
+} -result {1 1}
+test op1db-not-bracketed {compression under 1 dB at the last step fails} -body {
+    rf::op1db {-30 -14 -12 -10} {6.0 5.9 5.7 5.2}
+} -returnCodes error -match glob -result {*no pair of steps brackets*}
+test op1db-too-late {compressed past 1 dB at the first large-signal step fails} -body {
+    rf::op1db {-30 -14 -12} {6.0 4.0 3.0}
+} -returnCodes error -match glob -result {*already compressed*}
+test op1db-order {powers that do not rise fail} -body {
+    rf::op1db {-30 -10 -12 -14} {6.0 5.8 5.4 4.6}
+} -returnCodes error -match glob -result {*do not rise*}
+test op1db-garbled {a gain that is no number fails} -body {
+    rf::op1db {-30 -14 -12} {6.0 x 4.6}
+} -returnCodes error -match glob -result {*not a number*}
+
 cleanupTests
