@@ -4,6 +4,7 @@
 #   make build      the generated files the benches read (controller netlist, states, HBT probe)
 #   make weights    the weights bench at typ, the weights file and the code table from it
 #   make rates      each transient bench's rate on a 2 ns slice (time points, CPU)
+#   make wake-held  the held wake (20 ns of power-down, then release) at typ, outside CI
 SHELL := /bin/bash
 CONFIGS := signoff/rovingbeam.toml signoff/core.toml
 CELLS := cells/top.spice cells/afe.spice cells/core.spice cells/gilbert.spice cells/dac.spice \
@@ -11,7 +12,7 @@ CELLS := cells/top.spice cells/afe.spice cells/core.spice cells/gilbert.spice ce
          passives/balun.spice passives/lload.spice
 SIM = signoff sim signoff/rovingbeam.toml
 
-.PHONY: all build test meas-test signoff weights plot rates clean
+.PHONY: all build test meas-test signoff weights plot rates wake-held clean
 all: build
 	$(SIM) sweep --corner typ | tee build/sweep_typ.log
 	tclsh doc/plot_states.tcl build/signoff/rovingbeam.sim.sweep/spec/sweep/typ/sweep.txt doc/phase_gain.png
@@ -54,6 +55,9 @@ rates: build
 	{ echo "# Rates of the transient benches (make rates, bench/rates.tcl): the first 2 ns of each"; \
 	  echo "# deck as signoff last wrote it, on one ngspice thread, run while other runs shared the cores."; \
 	  tclsh bench/rates.tcl wake func powerdown; } > doc/rates.txt
+
+wake-held: build
+	$(SIM) wake_held --corner typ | tee build/wake_held_typ.log
 
 clean:
 	rm -rf build

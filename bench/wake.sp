@@ -1,23 +1,23 @@
-* rovingbeam wake (design reviews R5, R7): a 61 GHz tone at -20 dBm, power-down released from
-* the cold case, then (held case) power-down for 20 ns and released again.
+* rovingbeam wake (design reviews R5, R7, R11, R18): a 61 GHz tone at -20 dBm, power-down
+* released from the cold case at 12.5 ns (CLK high); the run ends 80 ns after that edge, enough
+* for a wake up to 26.7 ns (the measurement refuses a run under 3 times the figure).
 * Cold case: the run starts in power-down, its operating point is every line's power-down
 * leakage balance (the drivers off, VBN isolated, every other line pulled to 0 V).
 * The controller is its RTL co-simulated through d_cosim (Icarus), driving the macro through the
 * kit's standard-cell buffers at transistor level (design review R8); phase word k = 5.
-* Figures (bench/meas/wake_post.tcl, from wake.txt and wake_edges.txt): wake_ns (cold) and
-* wake_held_ns: from the PD edge to the end of the first 61 GHz cycle after which every cycle
-* stays within 0.5 dB and 3 deg of the final state (mean of the last 5 ns); each run lasts 100 ns
-* after its edge, and the measurement fails if the last 10 ns drift by more than 0.05 dB or
-* 0.3 deg, or if the run is shorter than 3 times the figure.
+* Figure (bench/meas/wake_post.tcl, from wake.txt and wake_edges.txt): wake_ns, from the PD edge
+* to the end of the first 61 GHz cycle after which every cycle stays within 0.5 dB and 3 deg of
+* the final state (mean of the last 5 ns); the measurement fails if the last 10 ns drift by more
+* than 0.05 dB or 0.3 deg. The held case (power-down for 20 ns, then release) is
+* bench/wake_held.sp, outside CI (make wake-held).
 * Maximum time step T/20 = 0.82 ps.
 .include bench/lib/includes.inc
 .include bench/lib/supplies.inc
 .include bench/lib/clocking.inc
 .include bench/lib/ctrl_cosim.inc
 
-* PD: high from the start, released at 12.5 ns (CLK high), high again at 116.5 ns, released at
-* 136.5 ns; each edge 50 ps
-Vpd   pd_s  0 pwl(0 {vddl} 12.5n {vddl} 12.55n 0 116.5n 0 116.55n {vddl} 136.5n {vddl} 136.55n 0)
+* PD: high from the start, released at 12.5 ns (CLK high); 50 ps edge
+Vpd   pd_s  0 pwl(0 {vddl} 12.5n {vddl} 12.55n 0)
 Rpd   pd_s  pd 200
 * phase word k = 5 (binary 00101)
 Vph0  ph0_s 0 dc {vddl}
@@ -47,10 +47,9 @@ save v(rfout) v(rf_s) v(pd)
 * trapezoidal integration at reltol 1e-3 holds the step near its 0.82 ps bound on the 61 GHz
 * tone; gear at 1e-4 took 0.19 ps a step (doc/rates.txt)
 option method=trap reltol=1e-3
-tran 0.41p 236.6n 0 0.82p
+tran 0.41p 92.6n 0 0.82p
 meas tran tpd1 when v(pd)=0.5 fall=1
-meas tran tpd2 when v(pd)=0.5 fall=2
-echo "$&tpd1 $&tpd2" > wake_edges.txt
+echo "$&tpd1" > wake_edges.txt
 wrdata wake.txt v(rfout) v(rf_s)
 .endc
 .end

@@ -46,6 +46,13 @@ XMCR  NBA VCN NBM VSS sg13_hv_nmos w=50u l=0.45u ng=10
 XMBR  NBM NBA VSS VSS sg13_hv_nmos w=25u l=0.5u ng=5
 * line switch: on at VGS ~1.5 V (~150 ohm), opens in power-down so VBN is held (review R5)
 XSBN  NBA PDA_B VBN VSS sg13_hv_nmos w=10u l=0.45u ng=2
+* wake boost: 1.2 mA more into NBA through 1.15 kohm while BSTB is low, taken by a 4x copy of
+* the replica mirror (its drain switched in by BST), so VBN comes up at about 5x the rate of
+* the 300 uA alone and the boost itself sits near the final VBN
+XBNP  BNP BSTB VDDA VDDA sg13_hv_pmos w=20u l=0.45u ng=4
+XRBN  BNP NBA VSS rppd w=2u l=8.8u b=0
+XBNS  NBA BST NBD VSS sg13_hv_nmos w=20u l=0.45u ng=4
+XMBB  NBD NBA VSS VSS sg13_hv_nmos w=100u l=0.5u ng=20
 
 * ===================== VCN: cascode gate =====================
 * 120 uA into the VCN replica stack (charges the follower's gate, 0.3 pF, in about 5 ns)
@@ -58,16 +65,23 @@ XMCR2 BCN BCN ECN VSS sg13_hv_nmos w=120u l=0.45u ng=24
 XMCC  ECN ECN SCN VSS sg13_hv_nmos w=20u l=0.45u ng=4
 * 0.4 V of mirror VDS at 120 uA: 3.33 kohm (w=1u)
 XRCN  SCN VSS VSS rppd w=1u l=12.3u b=0
-* source follower onto VCN (cascode gates and the reservoir, no DC): 40u/0.45u at 40 uA, the
-* density of XMCR2, so VCN = ECN; an hv device, so VDDA across it while it charges the line is
-* no stress
-XMCN  VDDA BCN VCN VSS sg13_hv_nmos w=40u l=0.45u ng=8
+* source follower onto VCN (cascode gates and the reservoir, no DC): 240u/0.45u at 240 uA, the
+* density of XMCR2, so VCN = ECN. 240 uA (not 40) for its gm (about 6 mS): the reservoir's 5 pF
+* then recovers from the dip of a code change or ENA in about 1 ns, not 5 (the creep after
+* release, design review R11). An hv device, so VDDA across it while it charges the line is no
+* stress
+XMCN  VDDA BCN VCN VSS sg13_hv_nmos w=240u l=0.45u ng=48
 * VCN reservoir: 3 pF (45 um square cap_cmim). A code change connects up to seven cascode
-* gates (about 0.1 pF each) at 0 V to VCN, and ENA the outstage's (about 3 pF); the reservoir
+* gates (about 0.2 pF each) at 0 V to VCN, and ENA the outstage's (about 3 pF); the reservoir
 * keeps the dip a fraction of VCN while the follower recovers it
 XCVC  VCN VSS cap_cmim w=45u l=45u
-* follower's bias sink, 40 uA from NREF
-XMNC  VCN NREF VSS VSS sg13_hv_nmos w=8u l=1u ng=2
+* follower's bias sink: 240 uA at 1.23 V in 5.1 kohm of rppd (a resistor, not a mirror from
+* NREF: 48u of mirror gate would slow NREF at wake)
+XRNC  VCN VSS VSS rppd w=1u l=19.6u b=0
+* wake lift: an nMOS follower from VDDA lifts BCN to about VDDA - 1 V while BST is high (it
+* stops there by itself, below BCN's final 1.9 to 2.2 V), so the 120 uA finishes only the last
+* 0.8 V; off (gate at 0) after the boost and in power-down
+XLBC  VDDA BST BCN VSS sg13_hv_nmos w=4u l=0.45u ng=1
 * power-down: follower gate and line to VSS
 XPBC  BCN PDA VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XPCN  VCN PDA VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
@@ -83,16 +97,25 @@ XRG   VG15 VSS VSS rppd w=1u l=51u b=0
 XRQH  VDDA XQH VSS rppd w=1u l=35u b=0
 XRPQ  XQH VGQH VGQH XQH sg13_hv_pmos w=4.5u l=0.5u ng=1
 XMNQ  VGQH NREF VSS VSS sg13_hv_nmos w=5u l=1u ng=1
+* VGQH to VSS in power-down: at wake the diode pulls it up (fast, it can source) instead of the
+* 25 uA pulling it down from near VDDA (slow: the shunts stayed off and VQH, VCB overshot to
+* 2.2 V at 6 ns after PD, bias bench at slow)
+XPGH  VGQH PDA VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 * VGQL: gate of the VQL shunt, same scheme: 25 uA in 22 kohm = 0.55 V; replica 4.2u (6 uA/um)
 XRQL  VDDA XQL VSS rppd w=1u l=84u b=0
 XRPL  XQL VGQL VGQL XQL sg13_hv_pmos w=4.2u l=0.5u ng=1
 XMNL  VGQL NREF VSS VSS sg13_hv_nmos w=5u l=1u ng=1
+* VGQL to VSS in power-down, as VGQH
+XPGL  VGQL PDA VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
 * ===================== VB1 (1.5 V, 2 pF, up to 40 uA) =====================
 * pull-up switch, opens in power-down
 XSU1  UB1 PDA VDDA VDDA sg13_hv_pmos w=10u l=0.45u ng=2
 * 3.75 kohm: 267 uA at 1 V of drop; RC ~8 ns typ, ~11 ns slow-cold (rppd rises when cold)
 XRU1  UB1 VB1 VSS rppd w=2u l=27u b=0
+* wake boost: 1 kohm more from VDDA while BSTB is low (RC ~1.6 ns with the shunt clamping)
+XBU1  BU1 BSTB VDDA VDDA sg13_hv_pmos w=20u l=0.45u ng=4
+XRB1  BU1 VB1 VSS rppd w=2u l=7.7u b=0
 * shunt: 20u/0.5u, own well on VB1; carries 267 uA minus the load
 XSH1  VSS VG15 VB1 VB1 sg13_hv_pmos w=20u l=0.5u ng=4
 * power-down pull-down
@@ -102,6 +125,9 @@ XPD1  VB1 PDA VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XSUO  UBO PDA VDDA VDDA sg13_hv_pmos w=5u l=0.45u ng=1
 * 6.5 kohm: 153 uA; the shunt (half of XSH1) then runs at XSH1's density with 40 uA of load
 XRUO  UBO VBO VSS rppd w=1u l=23.4u b=0
+* wake boost: 2 kohm more while BSTB is low
+XBUO  BUO BSTB VDDA VDDA sg13_hv_pmos w=10u l=0.45u ng=2
+XRBO  BUO VBO VSS rppd w=1u l=7.7u b=0
 XSHO  VSS VG15 VBO VBO sg13_hv_pmos w=10u l=0.5u ng=2
 XPDO  VBO PDA VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 
@@ -109,6 +135,9 @@ XPDO  VBO PDA VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XSUQ  UQH PDA VDDA VDDA sg13_hv_pmos w=20u l=0.45u ng=4
 * 1.67 kohm: 150 uA at 0.25 V (shunt 110 uA + 40 uA of load)
 XRUQ  UQH VQH VSS rppd w=4u l=24u b=0
+* wake boost: 500 ohm more while BSTB is low
+XBUQ  BUQ BSTB VDDA VDDA sg13_hv_pmos w=40u l=0.45u ng=8
+XRBQ  BUQ VQH VSS rppd w=4u l=7.7u b=0
 XSHQ  VSS VGQH VQH VQH sg13_hv_pmos w=20u l=0.5u ng=4
 * wake-up lift: nMOS follower, gate PDA_B
 XLFQ  VDDA PDA_B VQH VSS sg13_hv_nmos w=5u l=0.45u ng=1
@@ -118,6 +147,9 @@ XPDQ  VQH PDA VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XSUL  UQL PDA VDDA VDDA sg13_hv_pmos w=10u l=0.45u ng=2
 * 4.6 kohm: 120 uA at 0.55 V, all in the shunt (the off quad draws nothing)
 XRUL  UQL VQL VSS rppd w=2u l=35u b=0
+* wake boost: 800 ohm more while BSTB is low
+XBUL  BUL BSTB VDDA VDDA sg13_hv_pmos w=20u l=0.45u ng=4
+XRBL  BUL VQL VSS rppd w=2u l=6.2u b=0
 XSHL  VSS VGQL VQL VQL sg13_hv_pmos w=20u l=0.5u ng=4
 XLFL  VDDA PDA_B VQL VSS sg13_hv_nmos w=5u l=0.45u ng=1
 XPDL  VQL PDA VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
@@ -126,8 +158,29 @@ XPDL  VQL PDA VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XSUC  UCB PDA VDDA VDDA sg13_hv_pmos w=10u l=0.45u ng=2
 * 2.63 kohm: 95 uA at 0.25 V (shunt 55 uA at XSHQ's density + 40 uA of load)
 XRUC  UCB VCB VSS rppd w=2u l=19u b=0
+* wake boost: 800 ohm more while BSTB is low
+XBUC  BUC BSTB VDDA VDDA sg13_hv_pmos w=20u l=0.45u ng=4
+XRBC  BUC VCB VSS rppd w=2u l=6.2u b=0
 XSHC  VSS VGQH VCB VCB sg13_hv_pmos w=10u l=0.5u ng=2
 XLFC  VDDA PDA_B VCB VSS sg13_hv_nmos w=2.5u l=0.45u ng=1
 XPDC  VCB PDA VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+
+* ===================== wake boost one-shot =====================
+* DLY follows PDA through rppd and cap_cmim, the materials of the lines' own RC, so the boost
+* tracks the lines over the res and cap corners. BS0 = NAND(PDA_B, DLY) is low from PDA falling
+* until DLY falls through the NAND's threshold (raised to ~1.3 V by its wide DLY pMOS); two
+* inverters square the edge: BST (high while boosting) and BSTB (low while boosting). Off in
+* power-down (PDA_B low) and in steady state (DLY low).
+XRDL  PDA DLY VSS rppd w=1u l=24u b=0
+XCDL  DLY VSS cap_cmim w=16u l=16u
+XBP1  BS0 PDA_B VDDA VDDA sg13_hv_pmos w=2u l=0.45u ng=1
+XBP2  BS0 DLY VDDA VDDA sg13_hv_pmos w=16u l=0.45u ng=2
+XBN1  BS0 PDA_B BSN VSS sg13_hv_nmos w=4u l=0.45u ng=1
+XBN2  BSN DLY VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
+XBIP  BST BS0 VDDA VDDA sg13_hv_pmos w=4u l=0.45u ng=1
+XBIN  BST BS0 VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+* BSTB drives the boost switches' gates (about 0.3 pF)
+XBOP  BSTB BST VDDA VDDA sg13_hv_pmos w=12u l=0.45u ng=2
+XBON  BSTB BST VSS VSS sg13_hv_nmos w=6u l=0.45u ng=1
 
 .ends bias

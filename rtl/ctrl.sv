@@ -10,13 +10,14 @@
 //   Wake (pd falls while clk is high, as from a rising-edge flop of the radar's sequencer):
 //   bias_en rises at once; the clock restarts at the next rising edge; rf_en and the codes are
 //   released at the WAKE_EDGES-th rising edge after pd falls, when every bias line has settled
-//   (bias settles from 0 V within 20 ns at the slow corner; 6 edges of the 250 MHz clock put the
-//   release at 22 to 24 ns). rf_en also gates the output stage's tail.
+//   (the bias block's wake boost brings the lines from 0 V within about 5 ns at the slow corner,
+//   design review R11; 2 edges of the 250 MHz clock put the release at 4 to 8 ns after pd
+//   falls). rf_en also gates the output stage's tail.
 //   Reset: rst_n low holds bias_en, rf_en and every code low (asynchronous assert, release
 //   synchronised to clk; the synchroniser's clock is held too once released and in power-down).
 `timescale 1ns/1ps
 module ctrl #(
-    parameter int WAKE_EDGES = 6
+    parameter int WAKE_EDGES = 2
 ) (
     input  logic       clk,
     input  logic       rst_n,
