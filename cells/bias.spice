@@ -94,7 +94,9 @@ XRG   VG15 VSS VSS rppd w=1u l=51u b=0
 * a replica of the shunt (4.5u: the shunts' 5.5 uA/um; well on its source like theirs) drops
 * |VGS| below it, so the shunts hold their sources at XQH whatever the pMOS threshold. The
 * diode makes VGQH a ~5 kohm node: line edges coupled through the shunts' Cgs die in ~1 ns.
-XRQH  VDDA XQH VSS rppd w=1u l=35u b=0
+* the 10 kohm is opened in power-down (XSQH; 20u: under 5 mV of drop at 25 uA), so that VGQH can sit at VSS there without a path
+XSQH  SQH PDA VDDA VDDA sg13_hv_pmos w=20u l=0.45u ng=4
+XRQH  SQH XQH VSS rppd w=1u l=35u b=0
 XRPQ  XQH VGQH VGQH XQH sg13_hv_pmos w=4.5u l=0.5u ng=1
 XMNQ  VGQH NREF VSS VSS sg13_hv_nmos w=5u l=1u ng=1
 * VGQH to VSS in power-down: at wake the diode pulls it up (fast, it can source) instead of the
@@ -102,7 +104,8 @@ XMNQ  VGQH NREF VSS VSS sg13_hv_nmos w=5u l=1u ng=1
 * 2.2 V at 6 ns after PD, bias bench at slow)
 XPGH  VGQH PDA VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 * VGQL: gate of the VQL shunt, same scheme: 25 uA in 22 kohm = 0.55 V; replica 4.2u (6 uA/um)
-XRQL  VDDA XQL VSS rppd w=1u l=84u b=0
+XSQL  SQL PDA VDDA VDDA sg13_hv_pmos w=20u l=0.45u ng=4
+XRQL  SQL XQL VSS rppd w=1u l=84u b=0
 XRPL  XQL VGQL VGQL XQL sg13_hv_pmos w=4.2u l=0.5u ng=1
 XMNL  VGQL NREF VSS VSS sg13_hv_nmos w=5u l=1u ng=1
 * VGQL to VSS in power-down, as VGQH
