@@ -21,20 +21,30 @@ XLcq0 CQ0  CQA0  CQA0B VDDL VDDA VSS lshift nbuf=1
 XLcq1 CQ1  CQA1  CQA1B VDDL VDDA VSS lshift nbuf=1
 XLcq2 CQ2  CQA2  CQA2B VDDL VDDA VSS lshift nbuf=1
 * wire estimates: the PD line runs to every block (about 1 mm of minimum metal, 0.1 fF/um);
-* each code and sign line about 300 um
+* each code and sign line about 300 um (plain C, to be replaced by extraction)
+* wire estimate
 Cw_pda  PDA   VSS 100f
+* wire estimate
 Cw_pdab PDA_B VSS 100f
+* wire estimate
 Cw_ena  ENA   VSS 30f
+* wire estimate
 Cw_si   SIA   VSS 30f
+* wire estimate
 Cw_sib  SIAB  VSS 30f
+* wire estimate
 Cw_sq   SQA   VSS 30f
+* wire estimate
 Cw_sqb  SQAB  VSS 30f
 
 * ---- bias --------------------------------------------------------------------------------------
 Xbias IREF PDA PDA_B VBN VCN VB1 VQH VQL VBO VCB VDDA VSS bias
 * wire estimates on the bias lines (about 500 um each)
+* wire estimate
 Cw_vbn VBN VSS 50f
+* wire estimate
 Cw_vcn VCN VSS 50f
+* wire estimate
 Cw_vb1 VB1 VSS 50f
 
 * ---- input: Lange hybrid, isolated port in rppd 50 ohm, two baluns with rppd terminations -------
