@@ -31,13 +31,22 @@ Rlb1  vb1 0 37.5k
 Xcqh  vqh 0 cap_cmim w=36.5u l=36.5u
 Rlqh  vqh 0 56k
 Xcql  vql 0 cap_cmim w=36.5u l=36.5u
-* VBO and VCB: 1 pF, 40 uA each
+* VBO: 1 pF of line, and the output stage's two base feeds as they are in cells/outstage.spice
+* (1.95 kohm of rppd into the base node, whose 0.4 pF coupling cap is an RF short to the core
+* output, an AC ground here), 20 uA of base current each
 Xcbo  vbo 0 cap_cmim w=25.8u l=25.8u
-Rlbo  vbo 0 37.5k
+XRlbp vbo lbp 0 rppd w=1u l=7.5u b=0
+Xclbp lbp 0 cap_cmim w=16.3u l=16.3u
+Rlbp  lbp 0 75k
+XRlbn vbo lbn 0 rppd w=1u l=7.5u b=0
+Xclbn lbn 0 cap_cmim w=16.3u l=16.3u
+Rlbn  lbn 0 75k
+* VCB: 1 pF of line and 40 uA of base current. The output stage's cascode base behind its 2.9
+* kohm feed (2 pF) is charged at wake by that stage's own pull-up, not through VCB
 Xccb  vcb 0 cap_cmim w=25.8u l=25.8u
 Rlcb  vcb 0 56k
 
-.ic v(vbn)=0 v(vcn)=0 v(vb1)=0 v(vqh)=0 v(vql)=0 v(vbo)=0 v(vcb)=0
+.ic v(vbn)=0 v(vcn)=0 v(vb1)=0 v(vqh)=0 v(vql)=0 v(vbo)=0 v(vcb)=0 v(lbp)=0 v(lbn)=0
 .tran 0.05n 400n 0 0.1n
 
 .control

@@ -14,6 +14,13 @@
 *        takes the current the load does not. Open loop: no amplifier, nothing to compensate.
 *        The lines near VDDA also get an nMOS follower (gate PDA_B) that lifts them to
 *        ~VDDA - 1 V within ~1 ns at wake and is off (VGS < 0.55 V) once they settle.
+* Wake boost (design review R11): a one-shot from PDA's fall (an rppd-cap_cmim delay and a
+* NAND, so it tracks the lines' own RC over the res and cap corners) is on for about 3 ns
+* (BST high, BSTB low). Meanwhile each pull-up line gets a second, lower rppd from VDDA (its
+* shunt clamps it), VBN gets 1.2 mA into its replica with a switched copy of the replica
+* mirror, and BCN an nMOS lift. Off in power-down (PDA_B low) and in steady state (DLY low).
+* Settling from 0 V to 1 % of the final value, bias bench, slow: VBN 6.5 ns, VCN 4.7, VB1 8.9
+* (a 1.2 % overshoot that decays), VQH 6.7, VQL 3.5, VBO 8.3, VCB 7.2; 15 to 17 ns before.
 * Power-down (PDA = VDDA, PDA_B = 0): IREF pulled to VDDA and cut from NREF, NREF -> VSS,
 * PREF -> VDDA (every mirror off), pull-up paths opened, lines VB1 VQH VQL VBO VCB VCN and every
 * HBT base pulled to VSS; VBN isolated and held on its capacitance.
@@ -25,12 +32,14 @@
 XPIR  IREF PDA_B VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1
 * IREF -> NREF series switch (opens in power-down); 4u: ~0.05 V drop at 50 uA
 XSIR  IREF PDA_B NREF VSS sg13_hv_nmos w=4u l=0.45u ng=1
-* NREF diode at 50 uA; L=1u for mirror accuracy (its mirrors see 1.1 to 2 V of VDS)
-XMN0  NREF NREF VSS VSS sg13_hv_nmos w=10u l=1u ng=2
+* NREF diode at 50 uA, two fingers of 2.5u/0.5u like every NREF mirror (equal fingers: a 2.5u
+* mirror against a 5u diode gave 1.5x its current). L=0.5u, not 1u: a quarter of the gate area,
+* so NREF is up within 1 ns at wake on 50 uA (3 to 4 ns at L=1u, bias bench, slow)
+XMN0  NREF NREF VSS VSS sg13_hv_nmos w=5u l=0.5u ng=2
 * NREF to VSS in power-down (every nMOS mirror off); 1u, discharge only
 XPNR  NREF PDA VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-* 2x mirror feeding the pMOS diode: 100 uA so PREF settles in ~2 ns
-XMN1  PREF NREF VSS VSS sg13_hv_nmos w=20u l=1u ng=4
+* 2x mirror feeding the pMOS diode: 100 uA so PREF settles in under 2 ns
+XMN1  PREF NREF VSS VSS sg13_hv_nmos w=9.6u l=0.5u ng=4
 * PREF diode: 100 uA in 10u/0.5u; pMOS mirrors below scale as 10 uA per um. L=0.5u keeps
 * PREF's gate load small (it must fall 1.2 V within ~2 ns at wake on 100 uA)
 XMP0  PREF PREF VDDA VDDA sg13_hv_pmos w=10u l=0.5u ng=2
@@ -46,13 +55,14 @@ XMCR  NBA VCN NBM VSS sg13_hv_nmos w=50u l=0.45u ng=10
 XMBR  NBM NBA VSS VSS sg13_hv_nmos w=25u l=0.5u ng=5
 * line switch: on at VGS ~1.5 V (~150 ohm), opens in power-down so VBN is held (review R5)
 XSBN  NBA PDA_B VBN VSS sg13_hv_nmos w=10u l=0.45u ng=2
-* wake boost: 1.2 mA more into NBA through 1.15 kohm while BSTB is low, taken by a 4x copy of
+* wake boost: 1.2 mA more into NBA through 1.15 kohm while BSTB is low, taken by a 2x copy of
 * the replica mirror (its drain switched in by BST), so VBN comes up at about 5x the rate of
-* the 300 uA alone and the boost itself sits near the final VBN
+* the 300 uA alone; 2x (not 4x) so that VBN sits a little high rather than low at the boost
+* end (the replica pulls a high VBN down faster than 300 uA lifts a low one)
 XBNP  BNP BSTB VDDA VDDA sg13_hv_pmos w=20u l=0.45u ng=4
 XRBN  BNP NBA VSS rppd w=2u l=8.8u b=0
 XBNS  NBA BST NBD VSS sg13_hv_nmos w=20u l=0.45u ng=4
-XMBB  NBD NBA VSS VSS sg13_hv_nmos w=100u l=0.5u ng=20
+XMBB  NBD NBA VSS VSS sg13_hv_nmos w=50u l=0.5u ng=10
 
 * ===================== VCN: cascode gate =====================
 * 120 uA into the VCN replica stack (charges the follower's gate, 0.3 pF, in about 5 ns)
@@ -94,20 +104,20 @@ XRG   VG15 VSS VSS rppd w=1u l=51u b=0
 * a replica of the shunt (4.5u: the shunts' 5.5 uA/um; well on its source like theirs) drops
 * |VGS| below it, so the shunts hold their sources at XQH whatever the pMOS threshold. The
 * diode makes VGQH a ~5 kohm node: line edges coupled through the shunts' Cgs die in ~1 ns.
-* the 10 kohm is opened in power-down (XSQH; 20u: under 5 mV of drop at 25 uA), so that VGQH can sit at VSS there without a path
+* The 10 kohm is opened in power-down (XSQH; 20u: under 5 mV of drop at 25 uA), so that VGQH
+* can sit at VSS there without a path from VDDA
 XSQH  SQH PDA VDDA VDDA sg13_hv_pmos w=20u l=0.45u ng=4
 XRQH  SQH XQH VSS rppd w=1u l=35u b=0
 XRPQ  XQH VGQH VGQH XQH sg13_hv_pmos w=4.5u l=0.5u ng=1
-XMNQ  VGQH NREF VSS VSS sg13_hv_nmos w=5u l=1u ng=1
+XMNQ  VGQH NREF VSS VSS sg13_hv_nmos w=2.5u l=0.5u ng=1
 * VGQH to VSS in power-down: at wake the diode pulls it up (fast, it can source) instead of the
-* 25 uA pulling it down from near VDDA (slow: the shunts stayed off and VQH, VCB overshot to
-* 2.2 V at 6 ns after PD, bias bench at slow)
+* 25 uA pulling it down from near VDDA
 XPGH  VGQH PDA VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 * VGQL: gate of the VQL shunt, same scheme: 25 uA in 22 kohm = 0.55 V; replica 4.2u (6 uA/um)
 XSQL  SQL PDA VDDA VDDA sg13_hv_pmos w=20u l=0.45u ng=4
 XRQL  SQL XQL VSS rppd w=1u l=84u b=0
 XRPL  XQL VGQL VGQL XQL sg13_hv_pmos w=4.2u l=0.5u ng=1
-XMNL  VGQL NREF VSS VSS sg13_hv_nmos w=5u l=1u ng=1
+XMNL  VGQL NREF VSS VSS sg13_hv_nmos w=2.5u l=0.5u ng=1
 * VGQL to VSS in power-down, as VGQH
 XPGL  VGQL PDA VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
@@ -125,13 +135,16 @@ XSH1  VSS VG15 VB1 VB1 sg13_hv_pmos w=20u l=0.5u ng=4
 XPD1  VB1 PDA VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 
 * ===================== VBO (1.5 V, 1 pF, up to 40 uA) =====================
-XSUO  UBO PDA VDDA VDDA sg13_hv_pmos w=5u l=0.45u ng=1
-* 6.5 kohm: 153 uA; the shunt (half of XSH1) then runs at XSH1's density with 40 uA of load
-XRUO  UBO VBO VSS rppd w=1u l=23.4u b=0
-* wake boost: 2 kohm more while BSTB is low
+* pull-up switch, opens in power-down
+XSUO  UBO PDA VDDA VDDA sg13_hv_pmos w=10u l=0.45u ng=2
+* 2.2 kohm: 400 uA, so that VBO can charge the output stage's base feeds (1.95 kohm into
+* 0.4 pF a side) at wake and when ENA turns the stage on; at 6.5 kohm VBO sagged 0.2 V at ENA and
+* took 10 ns back (pdentry, typ). The shunt, 35u, runs at XSH1's density with 40 uA of load
+XRUO  UBO VBO VSS rppd w=3u l=23.4u b=0
+* wake boost: 1 kohm more while BSTB is low
 XBUO  BUO BSTB VDDA VDDA sg13_hv_pmos w=10u l=0.45u ng=2
-XRBO  BUO VBO VSS rppd w=1u l=7.7u b=0
-XSHO  VSS VG15 VBO VBO sg13_hv_pmos w=10u l=0.5u ng=2
+XRBO  BUO VBO VSS rppd w=2u l=7.7u b=0
+XSHO  VSS VG15 VBO VBO sg13_hv_pmos w=35u l=0.5u ng=7
 XPDO  VBO PDA VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 
 * ===================== VQH (VDDA - 0.25 V, 2 pF, up to 40 uA) =====================
