@@ -21,7 +21,8 @@
 * mirror, and BCN an nMOS lift. Off in power-down (PDA_B low) and in steady state (DLY low).
 * Settling from 0 V to 1 % of the final value, bias bench, slow: VBN 6.5 ns, VCN 4.7, VB1 8.9
 * (a 1.2 % overshoot that decays), VQH 6.7, VQL 3.5, VBO 8.3, VCB 7.2; 15 to 17 ns before.
-* Power-down (PDA = VDDA, PDA_B = 0): IREF pulled to VDDA and cut from NREF, NREF -> VSS,
+* Power-down (PDA = VDDA, PDA_B = 0; the lines follow PDD, PDA delayed by 2 ns at entry only):
+* IREF pulled to VDDA and cut from NREF, NREF -> VSS,
 * PREF -> VDDA (every mirror off), pull-up paths opened, lines VB1 VQH VQL VBO VCB VCN and every
 * HBT base pulled to VSS; VBN isolated and held on its capacitance.
 
@@ -29,22 +30,22 @@
 
 * ===================== reference =====================
 * IREF pulled to VDDA in power-down: the external pMOS mirror drops out (review R4); small, off-state only
-XPIR  IREF PDA_B VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1
+XPIR  IREF PDDB VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1
 * IREF -> NREF series switch (opens in power-down); 4u: ~0.05 V drop at 50 uA
-XSIR  IREF PDA_B NREF VSS sg13_hv_nmos w=4u l=0.45u ng=1
+XSIR  IREF PDDB NREF VSS sg13_hv_nmos w=4u l=0.45u ng=1
 * NREF diode at 50 uA, two fingers of 2.5u/0.5u like every NREF mirror (equal fingers: a 2.5u
 * mirror against a 5u diode gave 1.5x its current). L=0.5u, not 1u: a quarter of the gate area,
 * so NREF is up within 1 ns at wake on 50 uA (3 to 4 ns at L=1u, bias bench, slow)
 XMN0  NREF NREF VSS VSS sg13_hv_nmos w=5u l=0.5u ng=2
 * NREF to VSS in power-down (every nMOS mirror off); 1u, discharge only
-XPNR  NREF PDA VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XPNR  NREF PDD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 * 2x mirror feeding the pMOS diode: 100 uA so PREF settles in under 2 ns
 XMN1  PREF NREF VSS VSS sg13_hv_nmos w=9.6u l=0.5u ng=4
 * PREF diode: 100 uA in 10u/0.5u; pMOS mirrors below scale as 10 uA per um. L=0.5u keeps
 * PREF's gate load small (it must fall 1.2 V within ~2 ns at wake on 100 uA)
 XMP0  PREF PREF VDDA VDDA sg13_hv_pmos w=10u l=0.5u ng=2
 * PREF to VDDA in power-down (every pMOS mirror off)
-XPPR  PREF PDA_B VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1
+XPPR  PREF PDDB VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1
 
 * ===================== VBN: DAC mirror gate =====================
 * 300 uA into the replica: 30u at 10 uA/um
@@ -54,7 +55,7 @@ XMCR  NBA VCN NBM VSS sg13_hv_nmos w=50u l=0.45u ng=10
 * replica mirror: half a dac_unit mirror (25u/0.5u, 5 fingers of 5u) at 300 uA: unit = 2 x 300 uA
 XMBR  NBM NBA VSS VSS sg13_hv_nmos w=25u l=0.5u ng=5
 * line switch: on at VGS ~1.5 V (~150 ohm), opens in power-down so VBN is held (review R5)
-XSBN  NBA PDA_B VBN VSS sg13_hv_nmos w=10u l=0.45u ng=2
+XSBN  NBA PDDB VBN VSS sg13_hv_nmos w=10u l=0.45u ng=2
 * wake boost: 1.2 mA more into NBA through 1.15 kohm while BSTB is low, taken by a 2x copy of
 * the replica mirror (its drain switched in by BST), so VBN comes up at about 5x the rate of
 * the 300 uA alone; 2x (not 4x) so that VBN sits a little high rather than low at the boost
@@ -93,8 +94,8 @@ XRNC  VCN VSS VSS rppd w=1u l=19.6u b=0
 * 0.8 V; off (gate at 0) after the boost and in power-down
 XLBC  VDDA BST BCN VSS sg13_hv_nmos w=4u l=0.45u ng=1
 * power-down: follower gate and line to VSS
-XPBC  BCN PDA VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XPCN  VCN PDA VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+XPBC  BCN PDD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XPCN  VCN PDD VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 
 * ===================== shunt references =====================
 * VG15: gate of the VB1/VBO shunts, 1.5 V - |VGS(shunt)|: 25 uA into rppd
@@ -106,24 +107,24 @@ XRG   VG15 VSS VSS rppd w=1u l=51u b=0
 * diode makes VGQH a ~5 kohm node: line edges coupled through the shunts' Cgs die in ~1 ns.
 * The 10 kohm is opened in power-down (XSQH; 20u: under 5 mV of drop at 25 uA), so that VGQH
 * can sit at VSS there without a path from VDDA
-XSQH  SQH PDA VDDA VDDA sg13_hv_pmos w=20u l=0.45u ng=4
+XSQH  SQH PDD VDDA VDDA sg13_hv_pmos w=20u l=0.45u ng=4
 XRQH  SQH XQH VSS rppd w=1u l=35u b=0
 XRPQ  XQH VGQH VGQH XQH sg13_hv_pmos w=4.5u l=0.5u ng=1
 XMNQ  VGQH NREF VSS VSS sg13_hv_nmos w=2.5u l=0.5u ng=1
 * VGQH to VSS in power-down: at wake the diode pulls it up (fast, it can source) instead of the
 * 25 uA pulling it down from near VDDA
-XPGH  VGQH PDA VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XPGH  VGQH PDD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 * VGQL: gate of the VQL shunt, same scheme: 25 uA in 22 kohm = 0.55 V; replica 4.2u (6 uA/um)
-XSQL  SQL PDA VDDA VDDA sg13_hv_pmos w=20u l=0.45u ng=4
+XSQL  SQL PDD VDDA VDDA sg13_hv_pmos w=20u l=0.45u ng=4
 XRQL  SQL XQL VSS rppd w=1u l=84u b=0
 XRPL  XQL VGQL VGQL XQL sg13_hv_pmos w=4.2u l=0.5u ng=1
 XMNL  VGQL NREF VSS VSS sg13_hv_nmos w=2.5u l=0.5u ng=1
 * VGQL to VSS in power-down, as VGQH
-XPGL  VGQL PDA VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XPGL  VGQL PDD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
 * ===================== VB1 (1.5 V, 2 pF, up to 40 uA) =====================
 * pull-up switch, opens in power-down
-XSU1  UB1 PDA VDDA VDDA sg13_hv_pmos w=10u l=0.45u ng=2
+XSU1  UB1 PDD VDDA VDDA sg13_hv_pmos w=10u l=0.45u ng=2
 * 3.75 kohm: 267 uA at 1 V of drop; RC ~8 ns typ, ~11 ns slow-cold (rppd rises when cold)
 XRU1  UB1 VB1 VSS rppd w=2u l=27u b=0
 * wake boost: 1 kohm more from VDDA while BSTB is low (RC ~1.6 ns with the shunt clamping)
@@ -132,11 +133,11 @@ XRB1  BU1 VB1 VSS rppd w=2u l=7.7u b=0
 * shunt: 20u/0.5u, own well on VB1; carries 267 uA minus the load
 XSH1  VSS VG15 VB1 VB1 sg13_hv_pmos w=20u l=0.5u ng=4
 * power-down pull-down
-XPD1  VB1 PDA VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+XPD1  VB1 PDD VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 
 * ===================== VBO (1.5 V, 1 pF, up to 40 uA) =====================
 * pull-up switch, opens in power-down
-XSUO  UBO PDA VDDA VDDA sg13_hv_pmos w=10u l=0.45u ng=2
+XSUO  UBO PDD VDDA VDDA sg13_hv_pmos w=10u l=0.45u ng=2
 * 2.2 kohm: 400 uA, so that VBO can charge the output stage's base feeds (1.95 kohm into
 * 0.4 pF a side) at wake and when ENA turns the stage on; at 6.5 kohm VBO sagged 0.2 V at ENA and
 * took 10 ns back (pdentry, typ). The shunt, 35u, runs at XSH1's density with 40 uA of load
@@ -145,10 +146,10 @@ XRUO  UBO VBO VSS rppd w=3u l=23.4u b=0
 XBUO  BUO BSTB VDDA VDDA sg13_hv_pmos w=10u l=0.45u ng=2
 XRBO  BUO VBO VSS rppd w=2u l=7.7u b=0
 XSHO  VSS VG15 VBO VBO sg13_hv_pmos w=35u l=0.5u ng=7
-XPDO  VBO PDA VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+XPDO  VBO PDD VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 
 * ===================== VQH (VDDA - 0.25 V, 2 pF, up to 40 uA) =====================
-XSUQ  UQH PDA VDDA VDDA sg13_hv_pmos w=20u l=0.45u ng=4
+XSUQ  UQH PDD VDDA VDDA sg13_hv_pmos w=20u l=0.45u ng=4
 * 1.67 kohm: 150 uA at 0.25 V (shunt 110 uA + 40 uA of load)
 XRUQ  UQH VQH VSS rppd w=4u l=24u b=0
 * wake boost: 500 ohm more while BSTB is low
@@ -157,10 +158,10 @@ XRBQ  BUQ VQH VSS rppd w=4u l=7.7u b=0
 XSHQ  VSS VGQH VQH VQH sg13_hv_pmos w=20u l=0.5u ng=4
 * wake-up lift: nMOS follower, gate PDA_B
 XLFQ  VDDA PDA_B VQH VSS sg13_hv_nmos w=5u l=0.45u ng=1
-XPDQ  VQH PDA VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+XPDQ  VQH PDD VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 
 * ===================== VQL (VDDA - 0.55 V, 2 pF, off quad: ~no current) =====================
-XSUL  UQL PDA VDDA VDDA sg13_hv_pmos w=10u l=0.45u ng=2
+XSUL  UQL PDD VDDA VDDA sg13_hv_pmos w=10u l=0.45u ng=2
 * 4.6 kohm: 120 uA at 0.55 V, all in the shunt (the off quad draws nothing)
 XRUL  UQL VQL VSS rppd w=2u l=35u b=0
 * wake boost: 800 ohm more while BSTB is low
@@ -168,10 +169,10 @@ XBUL  BUL BSTB VDDA VDDA sg13_hv_pmos w=20u l=0.45u ng=4
 XRBL  BUL VQL VSS rppd w=2u l=6.2u b=0
 XSHL  VSS VGQL VQL VQL sg13_hv_pmos w=20u l=0.5u ng=4
 XLFL  VDDA PDA_B VQL VSS sg13_hv_nmos w=5u l=0.45u ng=1
-XPDL  VQL PDA VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+XPDL  VQL PDD VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 
 * ===================== VCB (VDDA - 0.25 V, 1 pF, up to 40 uA) =====================
-XSUC  UCB PDA VDDA VDDA sg13_hv_pmos w=10u l=0.45u ng=2
+XSUC  UCB PDD VDDA VDDA sg13_hv_pmos w=10u l=0.45u ng=2
 * 2.63 kohm: 95 uA at 0.25 V (shunt 55 uA at XSHQ's density + 40 uA of load)
 XRUC  UCB VCB VSS rppd w=2u l=19u b=0
 * wake boost: 800 ohm more while BSTB is low
@@ -179,7 +180,7 @@ XBUC  BUC BSTB VDDA VDDA sg13_hv_pmos w=20u l=0.45u ng=4
 XRBC  BUC VCB VSS rppd w=2u l=6.2u b=0
 XSHC  VSS VGQH VCB VCB sg13_hv_pmos w=10u l=0.5u ng=2
 XLFC  VDDA PDA_B VCB VSS sg13_hv_nmos w=2.5u l=0.45u ng=1
-XPDC  VCB PDA VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+XPDC  VCB PDD VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 
 * ===================== wake boost one-shot =====================
 * DLY follows PDA through rppd and cap_cmim, the materials of the lines' own RC, so the boost
@@ -198,5 +199,22 @@ XBIN  BST BS0 VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 * BSTB drives the boost switches' gates (about 0.3 pF)
 XBOP  BSTB BST VDDA VDDA sg13_hv_pmos w=12u l=0.45u ng=2
 XBON  BSTB BST VSS VSS sg13_hv_nmos w=6u l=0.45u ng=1
+
+* ===================== delayed power-down for the lines (design review R17) =====================
+* PDD = PDA and DLY: it follows PDA down at once at wake, but rises only when DLY has charged
+* through the half-way point, about 2 ns after PDA at power-down entry. Every line driver, pull-
+* down and reference in this block switches on PDD/PDDB, so at entry every base line (VB1 VBO
+* VQH VQL VCB) is still driven for those 2 ns, while the codes and ENA (cleared with PD) turn the
+* DAC tails off within about 1 ns: the tails are off before any base falls.
+* NAND2 (PDDB): a wide pMOS on PDA for the wake edge (PDDB drives about 40 fF of gates plus the
+* inverter), a narrow one on DLY and a narrow nMOS stack, so that at entry it switches when DLY
+* is near half of VDDA
+XDP1  PDDB PDA VDDA VDDA sg13_hv_pmos w=8u l=0.45u ng=2
+XDP2  PDDB DLY VDDA VDDA sg13_hv_pmos w=2u l=0.45u ng=1
+XDN1  PDDB PDA DDN VSS sg13_hv_nmos w=2u l=0.45u ng=1
+XDN2  DDN DLY VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+* PDD drives about 140u of switch gates (about 0.3 pF): it falls within ~0.3 ns at wake
+XDIP  PDD PDDB VDDA VDDA sg13_hv_pmos w=12u l=0.45u ng=2
+XDIN  PDD PDDB VSS VSS sg13_hv_nmos w=12u l=0.45u ng=2
 
 .ends bias
