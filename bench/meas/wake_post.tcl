@@ -1,6 +1,6 @@
 # Post script of the wake benches: per-cycle gain and phase of v(rfout) against the incident
-# wave v(rf_s)/2 at 61 GHz, from the PD release edge in wake_edges.txt over the 80 ns that follow
-# it. Prints wake_ns (bench/wake.sp, the cold case), or wake_held_ns when called with the
+# wave v(rf_s)/2 at 61 GHz, from the PD release edge in wake_edges.txt to the end of the run
+# (at least 80 ns after the edge). Prints wake_ns (bench/wake.sp, the cold case), or wake_held_ns when called with the
 # argument "held" (bench/wake_held.sp, the release after 20 ns of power-down).
 source [file join [file dirname [info script]] rf.tcl]
 set name wake_ns
@@ -12,12 +12,12 @@ if {[llength $edges] != 1} { error "wake: expected one PD edge, got '$edges'" }
 set tpd [rf::num [lindex $edges 0] "PD edge"]
 set rows [rf::read_table [file join $dir wake.txt] 3]
 set T [expr {1.0/61e9}]
-set tend [expr {$tpd + 80e-9}]
-if {[lindex $rows end 0] < $tend - 0.5e-9} { error "wake: the run ends before [expr {$tend*1e9}] ns" }
+# every cycle from 2 ns before the edge to the end of the run (rf::wake refuses a run whose last
+# cycle ends under 80 ns after the edge)
 set t {}; set vo {}; set vr {}
 foreach r $rows {
     lassign $r x o s
-    if {$x >= $tpd - 2e-9 && $x <= $tend} { lappend t $x; lappend vo $o; lappend vr [expr {$s/2.0}] }
+    if {$x >= $tpd - 2e-9} { lappend t $x; lappend vo $o; lappend vr [expr {$s/2.0}] }
 }
 set cyc [rf::cycle_gain_phase [rf::demod $t $vo $T] [rf::demod $t $vr $T]]
 lassign [rf::wake $cyc $tpd] w g p
