@@ -19,9 +19,10 @@
 * (BST high, BSTB low). Meanwhile each pull-up line gets a second, lower rppd from VDDA (its
 * shunt clamps it), VBN gets 1.2 mA into its replica with a switched copy of the replica
 * mirror, and BCN an nMOS lift. Off in power-down (PDA_B low) and in steady state (DLY low).
-* Settling from 0 V to 1 % of the final value, bias bench, slow: VBN 6.5 ns, VCN 4.7, VB1 8.9
-* (a 1.2 % overshoot that decays), VQH 6.7, VQL 3.5, VBO 8.3, VCB 7.2; 15 to 17 ns before.
-* Power-down (PDA = VDDA, PDA_B = 0; the lines follow PDD, PDA delayed by 2 ns at entry only):
+* Settling from 0 V to 1 % of the final value, bias bench, slow: VBN 4.0 ns, VCN 5.0, VB1 8.7
+* (an overshoot of about 1.3 % that decays), VQH 6.6, VQL 3.5, VBO 7.6, VCB 7.2; 15 to 17 ns
+* before the boost.
+* Power-down (PDA = VDDA, PDA_B = 0; the lines follow PDD, PDA delayed by ~3 ns at entry only):
 * IREF pulled to VDDA and cut from NREF, NREF -> VSS,
 * PREF -> VDDA (every mirror off), pull-up paths opened, lines VB1 VQH VQL VBO VCB VCN and every
 * HBT base pulled to VSS; VBN isolated and held on its capacitance.
@@ -202,9 +203,10 @@ XBON  BSTB BST VSS VSS sg13_hv_nmos w=6u l=0.45u ng=1
 
 * ===================== delayed power-down for the lines (design review R17) =====================
 * PDD = PDA and DLY: it follows PDA down at once at wake, but rises only when DLY has charged
-* through the half-way point, about 2 ns after PDA at power-down entry. Every line driver, pull-
+* through the half-way point, about 3 ns after PDA at power-down entry (pdentry, typ: the lines
+* fall 3.4 ns after PDA). Every line driver, pull-
 * down and reference in this block switches on PDD/PDDB, so at entry every base line (VB1 VBO
-* VQH VQL VCB) is still driven for those 2 ns, while the codes and ENA (cleared with PD) turn the
+* VQH VQL VCB) is still driven for those 3 ns, while the codes and ENA (cleared with PD) turn the
 * DAC tails off within about 1 ns: the tails are off before any base falls.
 * NAND2 (PDDB): a wide pMOS on PDA for the wake edge (PDDB drives about 40 fF of gates plus the
 * inverter), a narrow one on DLY and a narrow nMOS stack, so that at entry it switches when DLY
