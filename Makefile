@@ -8,6 +8,7 @@
 #   make rates      each transient bench's rate on a 2 ns slice (time points, CPU)
 #   make layout     the core's layout (layout/core.tcl in Magic): build/layout/core.gds
 #   make layout-png the picture of the drawn core, doc/core_layout.png (KLayout)
+#   make wake-held  the held wake (20 ns of power-down, then release) at typ, outside CI
 SHELL := /bin/bash
 CONFIGS := signoff/rovingbeam.toml signoff/core.toml
 # the netlists the benches simulate: the core as its extracted layout (signoff's own extraction,
@@ -17,7 +18,7 @@ CELLS := cells/top.spice cells/afe.spice build/extracted/core.spice \
          passives/balun.spice passives/lload.spice
 SIM = signoff sim signoff/rovingbeam.toml
 
-.PHONY: all build test meas-test signoff weights plot rates layout layout-png clean
+.PHONY: all build test meas-test signoff weights plot rates layout layout-png wake-held clean
 all: build
 	$(SIM) sweep --corner typ | tee build/sweep_typ.log
 	tclsh doc/plot_states.tcl build/signoff/rovingbeam.sim.sweep/spec/sweep/typ/sweep.txt doc/phase_gain.png
@@ -84,6 +85,9 @@ rates: build
 	{ echo "# Rates of the transient benches (make rates, bench/rates.tcl): the first 2 ns of each"; \
 	  echo "# deck as signoff last wrote it, on one ngspice thread, run while other runs shared the cores."; \
 	  tclsh bench/rates.tcl wake func powerdown; } > doc/rates.txt
+
+wake-held: build
+	$(SIM) wake_held --corner typ | tee build/wake_held_typ.log
 
 clean:
 	rm -rf build
