@@ -18,7 +18,7 @@ CELLS := cells/top.spice cells/afe.spice build/extracted/core.spice \
          passives/balun.spice passives/lload.spice
 SIM = signoff sim signoff/rovingbeam.toml
 
-.PHONY: all build test meas-test signoff weights plot rates layout layout-png wake-held clean
+.PHONY: all build test meas-test signoff weights plot rates layout layout-png wake-held crossings clean
 all: build
 	$(SIM) sweep --corner typ | tee build/sweep_typ.log
 	tclsh doc/plot_states.tcl build/signoff/rovingbeam.sim.sweep/spec/sweep/typ/sweep.txt doc/phase_gain.png
@@ -91,3 +91,8 @@ wake-held: build
 
 clean:
 	rm -rf build
+
+# The crossings of the specification's ranges, outside CI (bench/crossings.tcl): each block's
+# shortest bench at each case, two runs at a time; writes doc/crossings.rst
+crossings: build
+	tclsh bench/crossings.tcl

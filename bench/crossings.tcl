@@ -1,0 +1,202 @@
+# The crossings run (specification, "The check": each block's shortest bench once, outside CI, at
+# the crossings that the specification's ranges allow). Runs each case's benches with
+# `signoff sim` (one thread a run, two runs at a time), each in its own folder under
+# build/crossings/, reads the figures from the summary line that signoff sim prints for the run,
+# and writes the table doc/crossings.rst. A run that prints no figure, or a figure that is no
+# number, is written as a failure of that run, never as met.
+#   tclsh bench/crossings.tcl            (from the project's root; `make crossings`)
+#
+# Transistor cases: the corners of signoff/rovingbeam.limits.toml crossed with the other end of
+# a range (supply or temperature). Passive cases: the lumped passives (hybrid, baluns, load
+# inductors) with every inductance and Q at one end of a stated spread (L +-10 %, Q at 0.7x and
+# 1.3x of its stated value), against the slow and the fast transistors: a copy of the project
+# under build/crossings/ whose passives' instance values are scaled, simulated from that copy.
+
+set root [pwd]
+set out build/crossings
+file mkdir $out
+
+# case: name, words, corner, --at arguments, passive scale {L Q} or {}
+set cases {
+    slow_cold_hi  "ss, -40 C, VDDA 2.625 V, VDDL 1.32 V (slow and cold at high supply)"  slow {vdd=2.625 vddl=1.32} {}
+    fast_hot_lo   "ff, 85 C, VDDA 2.375 V, VDDL 1.08 V (fast and hot at low supply)"     fast {vdd=2.375 vddl=1.08} {}
+    fast_cold     "ff, -40 C, VDDA 2.625 V (the highest-gain point of the ranges)"       fast {temp=-40} {}
+    slow_hot      "ss, 85 C, VDDA 2.375 V (the lowest-gain point of the ranges)"         slow {temp=85} {}
+    pass_lo_slow  "passives L +10 %, Q 0.7x, against ss, -40 C, 2.375 V"                  slow {} {1.1 0.7}
+    pass_lo_fast  "passives L +10 %, Q 0.7x, against ff, 85 C, 2.625 V"                   fast {} {1.1 0.7}
+    pass_hi_slow  "passives L -10 %, Q 1.3x, against ss, -40 C, 2.375 V"                  slow {} {0.9 1.3}
+    pass_hi_fast  "passives L -10 %, Q 1.3x, against ff, 85 C, 2.625 V"                   fast {} {0.9 1.3}
+}
+set tbenches {bias lshift outstage sweep headroom}
+set pbenches {sweep stability}
+
+# targets: figure -> {op bound source}
+array set target {
+    rms_phase_deg      {<= 6.0  "row rms_phase"}
+    rms_gain_db        {<= 1.5  "row rms_gain"}
+    gain_avg_db        {>= -9.0 "row gain_avg"}
+    s11_max_db         {<= -10.0 "row input_match"}
+    s22_max_db         {<= -10.0 "output match (plan, no row)"}
+    mu_min             {>= 1.0  "row stability"}
+    vce20_max_v        {<= 1.5  "row hbt_vce (static, -20 dBm)"}
+    settle_ns          {<= 5.0  "bias lines from 0 V (plan, revision 2)"}
+    pda_delay_rise_ns  {<= 2.0  "level shifter (design review R6)"}
+    pda_delay_fall_ns  {<= 2.0  "level shifter (design review R6)"}
+    code_delay_rise_ns {<= 2.0  "level shifter (design review R6)"}
+    code_delay_fall_ns {<= 2.0  "level shifter (design review R6)"}
+}
+
+# a copy of the project with the passives' values scaled (L by lk, Q by qk): the instance
+# values in cells/afe.spice and the Q default of passives/hybrid.spice and lload
+proc passive_copy {dir lk qk} {
+    global root
+    file delete -force $dir
+    file mkdir $dir
+    foreach d {cells passives bench signoff rtl} { file copy $root/$d $dir/$d }
+    file mkdir $dir/build
+    foreach d {ctrl bench core extracted layout} { if {[file exists $root/build/$d]} { file copy $root/build/$d $dir/build/$d } }
+    set f [open $dir/cells/afe.spice r]; set t [read $f]; close $f
+    set n 0
+    # balun and load instances: every lp=, ls=, l= value, and q=
+    set lines {}
+    foreach line [split $t "\n"] {
+        if {[regexp {^X\S+\s.*\s(balun|lload)\s} $line]} {
+            foreach key {lp ls l} {
+                if {[regexp "\\s$key=(\[0-9.\]+)p" $line -> v]} {
+                    regsub "\\s$key=\[0-9.\]+p" $line " $key=[format %.4g [expr {$v*$lk}]]p" line; incr n
+                }
+            }
+            if {[regexp {\sq=([0-9.]+)} $line -> v]} { regsub {\sq=[0-9.]+} $line " q=[format %.4g [expr {$v*$qk}]]" line }
+        }
+        lappend lines $line
+    }
+    if {$n < 4} { error "crossings: found only $n inductance values to scale in cells/afe.spice" }
+    set f [open $dir/cells/afe.spice w]; puts -nonewline $f [join $lines "\n"]; close $f
+    # the hybrid: every inductor's value by lk, its series R (w0 L / Q) by lk / qk
+    set f [open $dir/passives/hybrid.spice r]; set t [read $f]; close $f
+    set lines {}; set n 0
+    foreach line [split $t "\n"] {
+        if {[regexp {^(L\S+\s+\S+\s+\S+\s+)([0-9.]+)p\s*$} $line -> head v]} {
+            set line "$head[format %.5g [expr {$v*$lk}]]p"; incr n
+        } elseif {[regexp {^(R\S+\s+\S+\s+\S+\s+)([0-9.]+)\s*$} $line -> head v]} {
+            set line "$head[format %.5g [expr {$v*$lk/$qk}]]"
+        }
+        lappend lines $line
+    }
+    if {$n < 7} { error "crossings: found only $n inductors in passives/hybrid.spice" }
+    set f [open $dir/passives/hybrid.spice w]; puts -nonewline $f [join $lines "\n"]; close $f
+    # the load: Q 10 at 61 GHz in its series R (w0 l / 10)
+    set f [open $dir/passives/lload.spice r]; set t [read $f]; close $f
+    if {[regsub -all {\{w0\*l/10\}} $t "{w0*l/[format %.4g [expr {10.0*$qk}]]}" t] != 2} { error "crossings: passives/lload.spice has not the two series R of Q 10" }
+    set f [open $dir/passives/lload.spice w]; puts -nonewline $f $t; close $f
+}
+
+# run list: {case bench workdir args}
+set runs {}
+foreach {name words corner at scale} $cases {
+    set args [list --corner $corner --samples 0]
+    foreach a $at { lappend args --at $a }
+    if {[llength $scale]} {
+        set wd [file normalize $out/tree_$name]
+        passive_copy $wd {*}$scale
+        foreach b $pbenches { lappend runs [list $name $b $wd $args] }
+    } else {
+        foreach b $tbenches { lappend runs [list $name $b $root $args] }
+    }
+}
+
+# two at a time
+set pending $runs
+set active {}
+set results {}
+proc start {r} {
+    global out
+    lassign $r name b wd args
+    set log [file normalize $out/$name.$b.log]
+    set o [file normalize $out/$name.$b]
+    set pid [exec sh -c "cd $wd && signoff sim signoff/rovingbeam.toml $b $args --out $o > $log 2>&1; echo \$? > $log.rc" &]
+    return [list $r $log]
+}
+while {[llength $pending] || [llength $active]} {
+    while {[llength $active] < 2 && [llength $pending]} {
+        lappend active [start [lindex $pending 0]]
+        set pending [lrange $pending 1 end]
+    }
+    after 5000
+    set still {}
+    foreach a $active {
+        lassign $a r log
+        if {[file exists $log.rc]} { lappend results $a } else { lappend still $a }
+    }
+    set active $still
+}
+
+# table
+set rows {}
+foreach a $results {
+    lassign $a r log
+    lassign $r name b
+    set f [open $log r]; set text [read $f]; close $f
+    set f [open $log.rc r]; set rc [string trim [read $f]]; close $f
+    set figs {}
+    foreach line [split $text "\n"] {
+        if {[regexp "^$b \[^:\]*: (.*)\$" $line -> rest]} {
+            foreach kv [split $rest ","] {
+                if {[regexp {^\s*(\w+)=(\S+)\s*$} $kv -> k v]} { lappend figs $k $v }
+            }
+        }
+    }
+    if {$rc ne "0" || [llength $figs] == 0} {
+        lappend rows [list $name $b "(run)" "failed: exit $rc, no figures; see $log" "" "not met"]
+        continue
+    }
+    foreach {k v} $figs {
+        set verdict ""; set src ""
+        if {![string is double -strict $v]} {
+            set verdict "not met"; set src "not a number"
+        } elseif {[info exists target($k)]} {
+            lassign $target($k) op bound src
+            set ok [expr "$v $op $bound"]
+            set verdict [expr {$ok ? "met" : "not met"}]
+            set src "$op $bound, $src"
+        }
+        lappend rows [list $name $b $k $v $src $verdict]
+    }
+}
+set f [open doc/crossings.rst w]
+puts $f "Crossings"
+puts $f "========="
+puts $f ""
+puts $f "GENERATED FILE: written by bench/crossings.tcl (\`make crossings\`); do not edit by hand."
+puts $f ""
+puts $f "Each block's shortest bench, run once outside CI with \`signoff sim\` at the crossings that the"
+puts $f "specification's ranges allow, on the netlists of this commit (the core as its extracted layout,"
+puts $f "every other block as its schematic). A figure with a target is marked met or not met; the"
+puts $f "others are recorded. Run on [clock format [clock seconds] -format {%Y-%m-%d} -gmt 1]."
+puts $f ""
+puts $f "Cases:"
+puts $f ""
+foreach {name words corner at scale} $cases { puts $f "- ``$name``: $words" }
+puts $f ""
+puts $f ".. list-table::"
+puts $f "   :header-rows: 1"
+puts $f ""
+puts $f "   * - case"
+puts $f "     - bench"
+puts $f "     - figure"
+puts $f "     - value"
+puts $f "     - target"
+puts $f "     - verdict"
+foreach r $rows {
+    lassign $r a b c d e g
+    puts $f "   * - $a"
+    puts $f "     - $b"
+    puts $f "     - $c"
+    puts $f "     - $d"
+    puts $f "     - $e"
+    puts $f "     - $g"
+}
+close $f
+set miss 0
+foreach r $rows { if {[lindex $r 5] eq "not met"} { incr miss } }
+puts "crossings: [llength $results] runs, [llength $rows] figures, $miss not met; doc/crossings.rst"
