@@ -191,3 +191,33 @@ the bench and corner that showed them.
        not traced further.
      - One transient: the controller's lines switch from state 0 to state 4 at 45 ns by bench
        sources, the available power steps every 9 ns (five base-feed time constants, R13).
+   * - bias
+     - 150 uA of power-down current (bias bench, typ, first cut of the wake boost).
+     - Holding the shunt reference VGQH at VSS in power-down left a path from VDDA through its
+       10 kohm and the replica diode.
+     - Series switches (XSQH, XSQL) open the references' resistors in power-down.
+   * - wake
+     - The wake measurement refused every run of the cold-only wake bench (wake, typ).
+     - The post script cut its window at 80 ns after the edge, so a run could never show the
+       80 ns that rf::wake requires.
+     - The post script reads every cycle to the end of the run.
+   * - bias
+     - The NREF mirrors gave 1.5 times their current and pulled VQH 0.39 V under VDDA instead of
+       0.25 V (bias runs at slow).
+     - A 2.5u mirror finger against a 5u diode finger at L = 0.5u.
+     - Equal fingers of 2.5u on every NREF mirror, and XMN1 trimmed to 9.6u for the DAC unit's
+       current.
+   * - bias
+     - VBO sagged 0.2 V when ENA turned the output stage on, and took 10 ns to come back
+       (pdentry, typ).
+     - A 6.5 kohm pull-up could not charge the output stage's base feeds.
+     - 2.2 kohm and a 35u shunt on VBO.
+   * - bias, core
+     - At a power-down entry the core's quads carried over 1 uA at 2.24 to 2.38 V VCE (pdentry,
+       typ, with the lines held 3 ns after PDA; outseq, typ, with the first cut's bias).
+     - The core's power-down switches pull every quad emitter and tail node to VSS with PDA while
+       the quad base lines (and VB1) are still up: the quads are forward-biased with VDDA on
+       their collectors. At a wake the released emitter nodes are charged through the quads as
+       their bases rise (up to 2.21 V, pdentry, typ).
+     - Open (signoff/pending, hbt_vce): the specification's form of power-down, each base
+       switched to its own emitter, in the core's schematic and layout.
