@@ -221,3 +221,11 @@ the bench and corner that showed them.
        their bases rise (up to 2.21 V, pdentry, typ).
      - Open (signoff/pending, hbt_vce): the specification's form of power-down, each base
        switched to its own emitter, in the core's schematic and layout.
+   * - core
+     - With the quad emitters tied to their base lines in power-down (a prototype on the
+       schematic core), the slice-2 quads still reached 1.65 V VCE at an entry (pdentry, typ,
+       schematic).
+     - The quad-line pull-downs on PDA fought the sign switches while the slice-2 tails, the
+       slowest to turn off, still conducted.
+     - In the prototype each quad-line pull-down is stacked with the tie line (1.11 V worst at
+       an entry, pdentry, typ, schematic). Not in the drawn core yet: signoff/pending, hbt_vce.
