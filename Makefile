@@ -2,8 +2,8 @@
 #   make            simulate the macro at typical (sweep) and plot the 32 states' phase and gain
 #   make test       what CI runs: the measurement tests, then signoff run on each configuration
 #                   (after make build and make layout)
-#   make build      the generated files the benches read (controller netlist, states, the core's
-#                   layout and extraction, HBT probes)
+#   make build      the generated files the benches read (controller netlist, states, HBT probes,
+#                   the core's one-file schematic)
 #   make weights    the weights bench at typ, the weights file and the code table from it
 #   make rates      each transient bench's rate on a 2 ns slice (time points, CPU)
 #   make layout     the core's layout (layout/core.tcl in Magic): build/layout/core.gds
@@ -11,9 +11,9 @@
 #   make wake-held  the held wake (20 ns of power-down, then release) at typ, outside CI
 SHELL := /bin/bash
 CONFIGS := signoff/rovingbeam.toml signoff/core.toml
-# the netlists the benches simulate: the core as its extracted layout (signoff's own extraction,
-# whose device and net names the HBT probes must use), every other block as its schematic
-CELLS := cells/top.spice cells/afe.spice build/extracted/core.spice \
+# the netlists the macro's benches simulate: every block as its schematic (the drawn core with
+# wire estimates taken from its extraction; signoff/core.toml judges the extracted core itself)
+CELLS := cells/top.spice cells/afe.spice cells/core.spice cells/gilbert.spice cells/dac.spice \
          cells/bias.spice cells/lshift.spice cells/outstage.spice passives/hybrid.spice \
          passives/balun.spice passives/lload.spice
 SIM = signoff sim signoff/rovingbeam.toml
@@ -26,18 +26,15 @@ all: build
 build: build/ctrl/ctrl.spice build/ctrl/ctrl_cosim.vvp build/bench/states.inc build/bench/hbt_top.inc \
        build/bench/hbt_afe.inc build/core/core.spice
 
-# The core's schematic as one file (core, gilbert, dac and their units), for the configurations:
-# a drawn block's schematic must hold every subcircuit that it uses.
+# The core's schematic as one file (core, gilbert, dac and their units), for signoff/core.toml:
+# a drawn block's schematic must hold every subcircuit that it uses. Its wire estimates (a C
+# line under a "wire estimate" comment) are left out: the extraction carries the wiring, and
+# LVS refuses ideal elements.
 build/core/core.spice: cells/core.spice cells/gilbert.spice cells/dac.spice
 	@mkdir -p build/core
 	{ echo "* GENERATED FILE: made by 'make build' (Makefile) from cells/core.spice, cells/gilbert.spice"; \
-	  echo "* and cells/dac.spice, concatenated; do not edit."; cat $^; } > $@
-
-# The core's extracted netlist, as signoff extracts it for every bench (seconds); the HBT probes
-# are written from it, so that they name the drawn devices and nets as the runs do.
-build/extracted/core.spice: build/layout/core.gds build/core/core.spice signoff/core.toml
-	signoff extract signoff/core.toml core > build/extract.log 2>&1 || { cat build/extract.log; exit 1; }
-	@test -s $@
+	  echo "* and cells/dac.spice, concatenated, without the wire estimates; do not edit."; \
+	  awk 'w && /^C/ { print "* (drawn) " $$0; w = 0; next } { w = /wire estimate/; print }' $^; } > $@
 
 build/ctrl/ctrl.v: rtl/ctrl.sv rtl/code_table.svh rtl/ctrl_spice.tcl
 	@mkdir -p build/ctrl
@@ -73,7 +70,7 @@ layout-png: build/layout/core.gds layout/core_png.py
 meas-test:
 	tclsh bench/meas/tests/all.tcl
 
-test: meas-test build
+test: meas-test build layout
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
 weights: build
