@@ -10,9 +10,9 @@
 //   Wake (pd falls while clk is high, as from a rising-edge flop of the radar's sequencer):
 //   bias_en rises at once; the clock restarts at the next rising edge; rf_en and the codes are
 //   released at the WAKE_EDGES-th rising edge after pd falls, when every bias line has settled
-//   (the bias block's wake boost brings the lines from 0 V within about 5 ns at the slow corner,
-//   design review R11; 2 edges of the 250 MHz clock put the release at 4 to 8 ns after pd
-//   falls). rf_en also gates the output stage's tail.
+//   (the bias block's wake boost brings the lines from 0 V to 1 % within 3.5 to 8.7 ns at the
+//   slow corner, bias bench, design review R11; 2 edges of the 250 MHz clock put the release at
+//   4 to 8 ns after pd falls, 7.5 ns in the benches). rf_en also gates the output stage's tail.
 //   Reset: rst_n low holds bias_en, rf_en and every code low (asynchronous assert, release
 //   synchronised to clk; the synchroniser's clock is held too once released and in power-down).
 `timescale 1ns/1ps
