@@ -124,7 +124,8 @@ corner given, unless a row says otherwise.
      - Wake boost in the bias block (a 3 ns one-shot from PDA: second pull-ups, 1.2 mA into the
        VBN replica, a lift of the VCN follower's gate); a VCN follower of 240 uA; codes and ENA at
        the second edge (rtl/ctrl.sv, WAKE_EDGES = 2). Lines from 0 V within 3.5 to 8.7 ns at slow
-       (bias bench); wake 25.2 ns at typ with the first cut's output stage (wake bench).
+       (bias bench); wake 16.5 to 16.95 ns over typ, slow and fast (wake bench, the CI run the
+       README names), against 50 ns; the 15 ns stretch is missed by 2 ns.
      - ``wake`` at every corner (row wake; wake_stretch printed); ``bias`` bench.
    * - R12
      - CI far over its time aim: about 90 minutes on 8 cores and 560 CPU-minutes.
@@ -179,7 +180,7 @@ corner given, unless a row says otherwise.
      - The wake run was sized for the stretch: an 80 ns run accepts at most 26.7 ns.
      - margin (wake)
      - The wake bench is the cold case alone; it runs 80 ns after the edge while the figure
-       stays under 26.7 ns, and is lengthened with the figure.
+       stays under 26.7 ns (16.95 ns worst), and is lengthened with the figure.
      - ``wake`` (rf::wake_check refuses a run under 3 times the figure).
    * - R19
      - At the cold, highest-gain point the output cascode's DC VCE is 0.25 V + VBE = 1.25 V,
