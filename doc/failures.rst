@@ -229,3 +229,16 @@ the bench and corner that showed them.
        slowest to turn off, still conducted.
      - In the prototype each quad-line pull-down is stacked with the tie line (1.11 V worst at
        an entry, pdentry, typ, schematic). Not in the drawn core yet: signoff/pending, hbt_vce.
+   * - benches, core layout
+     - With the extracted core in every bench, a clean-clone CI run had wake still running after
+       56 minutes (92.5 simulated ns, limit 60) and func heading for about three hours a corner.
+     - The extracted core (about 1,000 parasitic capacitors, many of them between nets) costs 2.3
+       times as much a time point: a 3 ns slice of func at typ took 203 s of CPU against 87 s
+       with the core's schematic (both with every core busy).
+     - The macro's benches simulate the core's schematic with wire estimates taken from its
+       extraction; signoff/core.toml judges the extracted core (DRC, LVS, the RMS phase row in
+       the macro's sweep). The extracted reruns of the transient rows stand in signoff/pending.
+   * - doc
+     - doc/plot_states.tcl refused the sweep's record: 7 columns, not 5.
+     - The sweep bench now writes S22 beside S21 and S11.
+     - The plot reads 7 columns.

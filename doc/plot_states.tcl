@@ -4,7 +4,7 @@
 source [file join [file dirname [info script]] .. bench meas rf.tcl]
 lassign $argv in out title
 if {$title eq ""} { set title "rovingbeam, 32 states, schematic, typ" }
-set blocks [rf::read_blocks $in 5]
+set blocks [rf::read_blocks $in 7]
 if {[llength $blocks] != 32} { error "plot: expected 32 states" }
 set dat [file rootname $out].dat
 set f [open $dat w]
