@@ -141,7 +141,8 @@ corner given, unless a row says otherwise.
      - Steps of 9 ns (five time constants of the 4 kohm, 0.45 pF base feed), only the
        small-signal step and steps from -14 to -8 dBm, the step at -10 dBm in state 4 held 25 ns
        (p1db_heat_db, its gain drift from 8 to 25 ns). The measurement fails unless two steps
-       bracket compression (rf::op1db and its tests).
+       bracket compression (rf::op1db and its tests). In the CI run the README names: OP1dB
+       -7.57 dBm (state 4; the stretch's -5 dBm is missed), drift 0.000 dB over the held step.
      - ``p1db`` (row op1db, stretch).
    * - R14
      - mu_min 1.047 at every corner, where it falls not said.
