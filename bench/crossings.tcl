@@ -1,10 +1,12 @@
 # The crossings run (specification, "The check": each block's shortest bench once, outside CI, at
 # the crossings that the specification's ranges allow). Runs each case's benches with
-# `signoff sim` (one thread a run, two runs at a time), each in its own folder under
+# `signoff sim` (one thread a run, two runs at a time unless told), each in its own folder under
 # build/crossings/, reads the figures from the summary line that signoff sim prints for the run,
 # and writes the table doc/crossings.rst. A run that prints no figure, or a figure that is no
 # number, is written as a failure of that run, never as met.
-#   tclsh bench/crossings.tcl            (from the project's root; `make crossings`)
+#   tclsh bench/crossings.tcl ?JOBS?     (from the project's root; `make crossings`; JOBS runs at
+#                                         a time, 2 unless given)
+#   tclsh bench/crossings.tcl table      the table again from the logs of the last run
 #
 # Transistor cases: the corners of signoff/rovingbeam.limits.toml crossed with the other end of
 # a range (supply or temperature). Passive cases: the lumped passives (hybrid, baluns, load
@@ -14,6 +16,8 @@
 
 set root [pwd]
 set out build/crossings
+set table_only [expr {[llength $argv] == 1 && [lindex $argv 0] eq "table"}]
+if {!$table_only} { file delete -force $out }
 file mkdir $out
 
 # case: name, words, corner, --at arguments, passive scale {L Q} or {}
@@ -93,22 +97,45 @@ proc passive_copy {dir lk qk} {
 
 # run list: {case bench workdir args}
 set runs {}
+# signoff refuses a setting that a deck never uses: the logic supply goes only to the benches
+# whose deck, or a file of bench/lib that it includes, reads {vddl}
+proc uses {bench par} {
+    set f [open bench/$bench.sp r]; set t [read $f]; close $f
+    foreach inc [regexp -all -inline {\n\.include\s+(bench/lib/\S+)} $t] {
+        if {[string match bench/lib/* $inc] && [file readable $inc]} { set g [open $inc r]; append t [read $g]; close $g }
+    }
+    expr {[string first "{$par}" $t] >= 0}
+}
 foreach {name words corner at scale} $cases {
-    set args [list --corner $corner --samples 0]
-    foreach a $at { lappend args --at $a }
+    set bl [expr {[llength $scale] ? $pbenches : $tbenches}]
+    set wd $root
     if {[llength $scale]} {
         set wd [file normalize $out/tree_$name]
-        passive_copy $wd {*}$scale
-        foreach b $pbenches { lappend runs [list $name $b $wd $args] }
-    } else {
-        foreach b $tbenches { lappend runs [list $name $b $root $args] }
+        if {!$table_only} { passive_copy $wd {*}$scale }
+    }
+    foreach b $bl {
+        set args [list --corner $corner --samples 0]
+        foreach a $at {
+            if {[regexp {^(\w+)=} $a -> par] && $par ni {vdd temp} && ![uses $b $par]} continue
+            lappend args --at $a
+        }
+        lappend runs [list $name $b $wd $args]
     }
 }
 
-# two at a time
-set pending $runs
+# JOBS at a time
+set jobs [expr {[llength $argv] && !$table_only ? [lindex $argv 0] : 2}]
+if {![string is integer -strict $jobs] || $jobs < 1} { error "crossings: JOBS must be a whole number" }
+set pending [expr {$table_only ? {} : $runs}]
 set active {}
 set results {}
+if {$table_only} {
+    foreach r $runs {
+        set log [file normalize $out/[lindex $r 0].[lindex $r 1].log]
+        if {![file exists $log.rc]} { error "crossings: no finished run $log" }
+        lappend results [list $r $log]
+    }
+}
 proc start {r} {
     global out
     lassign $r name b wd args
@@ -118,7 +145,7 @@ proc start {r} {
     return [list $r $log]
 }
 while {[llength $pending] || [llength $active]} {
-    while {[llength $active] < 2 && [llength $pending]} {
+    while {[llength $active] < $jobs && [llength $pending]} {
         lappend active [start [lindex $pending 0]]
         set pending [lrange $pending 1 end]
     }

@@ -84,7 +84,9 @@ under 1.4 V at typ and waits to be drawn (signoff/pending). The drawn core is DR
 matched; the macro's rows run on its schematic with wire estimates from its extraction, because
 the extracted core costs 2.3 times as much a time point in the 61 GHz transients (pending,
 extracted_reruns), and the CI is over the plan's CPU budget (pending, cpu_budget). The
-crossings script is built but its run is not recorded yet.
+crossings (`make crossings`, doc/crossings.rst, run once after that CI run) meet every row's
+figure at all eight cases; the bias lines' 5 ns from 0 V and the output match at one end of the
+passives' spread are missed there (pending, crossings).
 
 Plots: `doc/phase_gain.png` (32 states, sweep, typ, the CI run above), `doc/func_typ.png`
 (per-cycle gain and phase of that run's func at typ), `doc/core_layout.png` (the drawn core, from
