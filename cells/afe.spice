@@ -70,7 +70,9 @@ Xcore INIP ININ INQP INQN OUTP OUTN SIA SIAB SQA SQAB CIA0 CIA1 CIA2 CIA0B CIA1B
 * extracted summing bus, about 32 fF a side) and this output stage's input: sweep at typ on the
 * extracted core, mean gain peaks at 60.2 GHz with 50 pH (3.25 dB at 57, 4.02 at 60, 2.95 at
 * 64 GHz), at 58.5 GHz with 54 pH and below 57 GHz with 58 pH (62 pH peaked in band on the
-* schematic, whose summing bus was a 10 fF estimate). Rdq, 164 ohm a side across each inductor
+* schematic, whose summing bus was a 10 fF estimate; the benches' schematic core with the wire
+* estimates from the extraction gives 4.66 dB at 61 GHz, sweep at typ in the CI run the README
+* names, against 4.00 dB on the extracted core). Rdq, 164 ohm a side across each inductor
 * (rppd 2u x 1u with its heads, op, typ), de-Qs the tank: about 4 dB less gain (sweep, typ, on
 * the schematic: 10.7 to 5.8 dB), and a gain that moves less with the tank's capacitance
 * (process, cap corners) and with temperature: 8.8 dB from the lowest- to the highest-gain

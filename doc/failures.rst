@@ -242,3 +242,17 @@ the bench and corner that showed them.
      - doc/plot_states.tcl refused the sweep's record: 7 columns, not 5.
      - The sweep bench now writes S22 beside S21 and S11.
      - The plot reads 7 columns.
+   * - p1db
+     - The first run of the one-transient p1db bench stopped unfinished after 30 minutes (typ,
+       with every core busy).
+     - 106 simulated ns at 20 to 29 CPU-s a ns under a 30-minute limit.
+     - The bench's limit is 60 minutes (signoff/rovingbeam.toml, from the measured rate); the
+       CI run the README names finished it.
+   * - crossings
+     - signoff sim refused the bias bench at a crossing: its deck never uses {vddl}, which the
+       run set; and the first table marked runs that had finished as failed.
+     - The script set the logic supply for every bench; and runs of an interrupted first
+       invocation wrote their exit files into the new run's folder.
+     - The logic supply goes only to benches whose deck or included bench file reads {vddl};
+       the script clears its folder before a run and can rewrite the table from the logs
+       (``tclsh bench/crossings.tcl table``).
