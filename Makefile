@@ -9,6 +9,8 @@
 #   make layout     the core's layout (layout/core.tcl in Magic): build/layout/core.gds
 #   make layout-png the picture of the drawn core, doc/core_layout.png (KLayout)
 #   make wake-held  the held wake (20 ns of power-down, then release) at typ, outside CI
+#   make logic      the controller's self-checking bench and reset test (Icarus, RTL and gates)
+#   make flow       the controller through the kit's stock OpenROAD flow, timed at slow and fast
 SHELL := /bin/bash
 CONFIGS := signoff/rovingbeam.toml signoff/core.toml
 # the netlists the macro's benches simulate: every block as its schematic (the drawn core with
@@ -18,7 +20,7 @@ CELLS := cells/top.spice cells/afe.spice cells/core.spice cells/gilbert.spice ce
          passives/balun.spice passives/lload.spice
 SIM = signoff sim signoff/rovingbeam.toml
 
-.PHONY: all build test meas-test signoff weights plot rates layout layout-png wake-held crossings clean
+.PHONY: all build test meas-test signoff weights plot rates layout layout-png wake-held crossings clean logic flow
 all: build
 	$(SIM) sweep --corner typ | tee build/sweep_typ.log
 	tclsh doc/plot_states.tcl build/signoff/rovingbeam.sim.sweep/spec/sweep/typ/sweep.txt doc/phase_gain.png
@@ -93,3 +95,13 @@ clean:
 # shortest bench at each case, two runs at a time; writes doc/crossings.rst
 crossings: build
 	tclsh bench/crossings.tcl
+
+# The controller's benches, as signoff runs them (signoff/rovingbeam.toml, benches logic and
+# flow): bench/logic/run.tcl (Icarus on the RTL and on the gate netlist; writes build/logic/)
+# and flow/run.tcl (OpenROAD-flow-scripts from scratch into build/flow/, then OpenSTA at the
+# slow and fast corners)
+logic: build/ctrl/ctrl.v
+	tclsh bench/logic/run.tcl
+
+flow:
+	tclsh flow/run.tcl
