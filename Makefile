@@ -13,9 +13,10 @@
 #   make flow       the controller through the kit's stock OpenROAD flow, timed at slow and fast
 SHELL := /bin/bash
 CONFIGS := signoff/rovingbeam.toml signoff/core.toml
-# the netlists the macro's benches simulate: every block as its schematic (the drawn core with
-# wire estimates taken from its extraction; signoff/core.toml judges the extracted core itself)
-CELLS := cells/top.spice cells/afe.spice cells/core.spice cells/gilbert.spice cells/dac.spice \
+# the netlists the macro's benches simulate: the core as its extracted layout with each MOS
+# transistor's fingers merged (build/extracted/core_lean.spice, layout/lean.tcl), whose device and
+# net names the HBT probes must use; every other block as its schematic
+CELLS := cells/top.spice cells/afe.spice build/extracted/core_lean.spice \
          cells/bias.spice cells/lshift.spice cells/outstage.spice passives/hybrid.spice \
          passives/balun.spice passives/lload.spice
 SIM = signoff sim signoff/rovingbeam.toml
@@ -26,17 +27,25 @@ all: build
 	tclsh doc/plot_states.tcl build/signoff/rovingbeam.sim.sweep/spec/sweep/typ/sweep.txt doc/phase_gain.png
 
 build: build/ctrl/ctrl.spice build/ctrl/ctrl_cosim.vvp build/bench/states.inc build/bench/hbt_top.inc \
-       build/bench/hbt_afe.inc build/core/core.spice
+       build/bench/hbt_afe.inc build/core/core.spice build/extracted/core_lean.spice
 
-# The core's schematic as one file (core, gilbert, dac and their units), for signoff/core.toml:
-# a drawn block's schematic must hold every subcircuit that it uses. Its wire estimates (a C
-# line under a "wire estimate" comment) are left out: the extraction carries the wiring, and
-# LVS refuses ideal elements.
+# The core's schematic as one file (core, gilbert, dac and their units), for the configurations:
+# a drawn block's schematic must hold every subcircuit that it uses.
 build/core/core.spice: cells/core.spice cells/gilbert.spice cells/dac.spice
 	@mkdir -p build/core
 	{ echo "* GENERATED FILE: made by 'make build' (Makefile) from cells/core.spice, cells/gilbert.spice"; \
-	  echo "* and cells/dac.spice, concatenated, without the wire estimates; do not edit."; \
-	  awk 'w && /^C/ { print "* (drawn) " $$0; w = 0; next } { w = /wire estimate/; print }' $^; } > $@
+	  echo "* and cells/dac.spice, concatenated; do not edit."; cat $^; } > $@
+
+# The drawn core as signoff extracts it (Magic, capacitance; seconds), and the same netlist with
+# each MOS transistor's fingers merged back into one device (layout/lean.tcl), which the macro's
+# benches simulate (signoff/rovingbeam.toml, the core's `extracted` key): the finger-by-finger
+# netlist cost 2.3 times as much a time point in the 61 GHz transients.
+build/extracted/core.spice: build/layout/core.gds build/core/core.spice signoff/core.toml
+	signoff extract signoff/core.toml core > build/extract.log 2>&1 || { cat build/extract.log; exit 1; }
+	@test -s $@
+
+build/extracted/core_lean.spice: build/extracted/core.spice layout/lean.tcl
+	tclsh layout/lean.tcl $< $@
 
 build/ctrl/ctrl.v: rtl/ctrl.sv rtl/code_table.svh rtl/ctrl_spice.tcl
 	@mkdir -p build/ctrl

@@ -13,7 +13,7 @@
 * biased HBT, collector current over 1 uA, over the whole run: power-down, wake, all 32 states and
 * the power-down entry) comes from the probe build/bench/hbt_afe.inc (made by 'make build' from
 * the netlists).
-* Maximum time step T/20 = 0.82 ps.
+* Maximum time step T/10 = 1.64 ps (trapezoidal, reltol 1e-2: see the control block).
 .include bench/lib/includes.inc
 .include bench/lib/supplies.inc
 .include bench/lib/clocking.inc
@@ -65,10 +65,15 @@ set wr_singlescale
 set wr_vecnames
 * keep only what the figures need (the HBT nodes are saved by the include above)
 save v(rfout) v(rf_s) v(vdda) v(vddl) i(vdda) i(vddl)
-* trapezoidal integration at reltol 1e-3 holds the step near its 0.82 ps bound on the 61 GHz
-* tone; gear at 1e-4 took 0.19 ps a step (doc/rates.txt)
-option method=trap reltol=1e-3
-tran 0.41p 162n 0 0.82p
+* trapezoidal integration at reltol 1e-2, maximum step T/10 = 1.64 ps, which then binds (about
+* 610 points a ns). At reltol 1e-3 the truncation error held the step at 0.74 ps (1,345 points a
+* ns, whatever the maximum step or trtol). On 40 ns of func at typ (the wake and states 0 to 3)
+* the two agreed within 0.4 deg on every state step and within 0.01 dB and 0.05 deg on the
+* wake's gain and phase trend; the absolute phase moved by 23 deg and the gain by 0.19 dB (low),
+* which no figure reads alone (each is a difference within one run, a power, or a voltage); CPU
+* 570 s against 1,286 s (doc/cpu.rst)
+option method=trap reltol=1e-2
+tran 0.41p 162n 0 1.64p
 let pa = v(vdda) * (-i(vdda))
 let pl = v(vddl) * (-i(vddl))
 wrdata func.txt v(rfout) v(rf_s) pa pl

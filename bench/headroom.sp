@@ -56,8 +56,9 @@ let x = st_cq1[k] * vlv
 alter vcq1 dc = $&x
 let x = st_cq2[k] * vlv
 alter vcq2 dc = $&x
-option method=trap reltol=1e-3
-tran 0.41p 5n 0 0.82p
+* trapezoidal at reltol 1e-2, maximum step T/10, as func (the reason is there)
+option method=trap reltol=1e-2
+tran 0.41p 5n 0 1.64p
 meas tran so30 pp v(rfout) from=0.6n to=1.0n
 meas tran si30 pp v(rf_s) from=0.6n to=1.0n
 meas tran so20 pp v(rfout) from=2.6n to=3.0n

@@ -43,8 +43,9 @@ Xdut rfin rfout ben rfen si sq ci0 ci1 ci2 cq0 cq1 cq2 outp outn iref vdda vddl 
 .include $ROOT/build/bench/hbt_afe_save.inc
 .control
 save v(xdut.ena) v(xdut.xout.cb) v(xdut.xout.gc) v(xdut.pda) v(vdda)
-option method=trap reltol=1e-3
-tran 0.41p 18n 0 0.82p
+* trapezoidal at reltol 1e-2, maximum step T/10, as func (the reason is there)
+option method=trap reltol=1e-2
+tran 0.41p 18n 0 1.64p
 let vh = v(vdda)[0]/2
 meas tran ena_t when v(xdut.ena)=vh rise=1
 meas tran cb_at_ena_v find v(xdut.xout.cb) when v(xdut.ena)=vh rise=1

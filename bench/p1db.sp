@@ -63,9 +63,10 @@ reset
 save v(rf_s) v(rfout)
 set wr_singlescale
 set wr_vecnames
-* trapezoidal integration at reltol 1e-3, maximum step T/20 (as func and wake)
-option method=trap reltol=1e-3
-tran 0.41p 106n 0 0.82p
+* trapezoidal integration at reltol 1e-2, maximum step T/10 (as func and wake, where the reason
+* is given); the gain reads 0.19 dB low against reltol 1e-3, so op1db_dbm reads up to 0.2 dB low
+option method=trap reltol=1e-2
+tran 0.41p 106n 0 1.64p
 wrdata p1db.txt v(rf_s) v(rfout)
 rusage all
 .endc

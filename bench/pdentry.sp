@@ -7,7 +7,7 @@
 * the same from the entry to the end (40.5 to 50 ns); each with the device. A design bench, no
 * row: hbt_vce (func) is the row.
 * The controller is its RTL co-simulated through d_cosim (Icarus); phase word k = 5.
-* Maximum time step T/20 = 0.82 ps.
+* Maximum time step T/10 = 1.64 ps, trapezoidal at reltol 1e-2, as func (the reason is there).
 .include bench/lib/includes.inc
 .include bench/lib/supplies.inc
 .include bench/lib/clocking.inc
@@ -42,8 +42,8 @@ set wr_singlescale
 set wr_vecnames
 save v(rfout) v(rf_s) v(pd) v(xdut.pda) v(xdut.ena) v(xdut.vbn) v(xdut.vcn) v(xdut.vb1)
 + v(xdut.vqh) v(xdut.vql) v(xdut.vbo) v(xdut.vcb) v(xdut.xout.cb) v(xdut.xout.tail)
-option method=trap reltol=1e-3
-tran 0.41p 50n 0 0.82p
+option method=trap reltol=1e-2
+tran 0.41p 50n 0 1.64p
 wrdata pdentry.txt v(rfout) v(rf_s) v(xdut.pda) v(xdut.ena) v(xdut.vbn) v(xdut.vcn) v(xdut.vb1)
 + v(xdut.vqh) v(xdut.vql) v(xdut.vbo) v(xdut.vcb) v(xdut.xout.cb) v(xdut.xout.tail)
 let hbt_mask = (time ge 12.5n) * (time lt 40.5n)

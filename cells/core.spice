@@ -42,40 +42,7 @@ XPIN QIN PDA VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPQP QQP PDA VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPQN QQN PDA VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 
-* ---- long nets: wire estimates taken from the drawn core's extraction (signoff extract of
-* layout/core.tcl: total capacitance of each net, coupling to its neighbours lumped to VSS). The
-* macro's benches simulate this schematic; signoff/core.toml judges the extracted core itself,
-* and its one-file schematic for LVS leaves these lines out.
-* summing bus, one Metal5 line a net between the halves: 31.8 / 31.6 fF
-* wire estimate
-CWOP OUTP VSS 32f
-* wire estimate
-CWON OUTN VSS 32f
-* tail buses T0, T1, T2 of each half: 45.8, 78.2, 108.6 fF
-* wire estimate
-CWTI0 TI0 VSS 46f
-* wire estimate
-CWTI1 TI1 VSS 78f
-* wire estimate
-CWTI2 TI2 VSS 109f
-* wire estimate
-CWTQ0 TQ0 VSS 46f
-* wire estimate
-CWTQ1 TQ1 VSS 78f
-* wire estimate
-CWTQ2 TQ2 VSS 109f
-* bias lines across both DAC rows: VBN 167.8 fF, VCN 77.0 fF
-* wire estimate
-CWBN VBN VSS 168f
-* wire estimate
-CWCN VCN VSS 77f
-* RF inputs: 24.2 / 22.7 fF (I), the same drawn for Q
-* wire estimate
-CWIIP INIP VSS 24f
-* wire estimate
-CWIIN ININ VSS 23f
-* wire estimate
-CWIQP INQP VSS 24f
-* wire estimate
-CWIQN INQN VSS 23f
+* ---- wiring: the core is drawn (layout/core.tcl); every bench simulates its extraction (the
+* macro's benches: signoff's extraction with each transistor's fingers merged, layout/lean.tcl;
+* signoff/core.toml: signoff's own), so this schematic carries no wire estimates ----
 .ends core

@@ -124,5 +124,21 @@ XMs2 gc enb VSS VSS sg13_hv_nmos w=48u l=0.45u ng=8
 * the RF inputs is under 1 fF)
 XMp1 bp PDA VSS VSS sg13_hv_nmos w=0.45u l=2u
 XMp2 bn PDA VSS VSS sg13_hv_nmos w=0.45u l=2u
+* ---- CE pair: each base tied to its emitter, the tail node to VBO, while ENA is low ----------
+* (the specification's power-down rule, carried through the wake until ENA). The bias block's
+* wake boost brings VBO up in under 1 ns (to 1.8 V at fast before it settles), so the CE bases
+* rose in about 0.5 ns while cb (and the cascode emitters tied to it) still fell from VDDA to its
+* pre-level: the CE pair charged its tail node from 0 V at 1.96 V VCE and up to 0.18 mA (outseq,
+* fast), and a hold of the bases for a fixed time moved the same race to the slow corner (1.80 V).
+* Tied, the tail node follows VBO and the CE pair sees VBE = 0 until ENA; at ENA the tail's
+* cascode pulls the tail node down from VBO, so the CE pair starts with its emitters near VBO
+* and its collectors at the pre-level (VCE near 0 V, then about 1.2 V as cb rises).
+* Tail to VBO: pMOS (gate ENA) beside nMOS (gate enb), 8u + 4u, about 0.3 kohm near VBO: the
+* tail node (about 1 pF) follows VBO within its wake. Bases to emitters: 2u pMOS (gate ENA),
+* only an equaliser (no DC current); each adds about 3 fF on its RF base and emitter.
+XMv1 tail ENA VBO VDDA sg13_hv_pmos w=8u l=0.45u ng=2
+XMv2 tail enb VBO VSS sg13_hv_nmos w=4u l=0.45u
+XMbp bp ENA ep VDDA sg13_hv_pmos w=2u l=0.45u
+XMbn bn ENA en VDDA sg13_hv_pmos w=2u l=0.45u
 XMp5 tail PDA VSS VSS sg13_hv_nmos w=0.45u l=8u
 .ends outstage

@@ -1,0 +1,47 @@
+CPU of the long transients
+==========================
+
+The plan's budget (architecture, "CPU", revision 2): CI at most 60 minutes of wall time on 8
+cores, no run over 60 minutes, the whole CI with the extracted core at most 300 CPU-minutes
+(goal 200). A 61 GHz transient of the whole macro is paid per time point and per evaluated
+device. Two measures were taken in this revision; each is recorded here with the runs that
+decided it.
+
+Integration tolerance
+---------------------
+
+At trapezoidal integration with reltol 1e-3 the local truncation error holds the step at about
+0.74 ps: 1,345 accepted points a simulated ns, in power-down and biased alike, whatever the
+maximum step (0.82 or 1.64 ps) or trtol (1, 7 or 20) (func deck at typ, 3 and 22 ns runs,
+2026-12-21). Three runs of the func deck at typ cut to 40 ns (power-down, the wake from 8.5 ns,
+states 0 to 3), one ngspice thread each, every core busy, compared by their per-cycle gain and
+phase (the figures' own demodulation, bench/meas/rf.tcl):
+
+=================  ==========  ========  =================  ===================  ============
+reltol, max step   points/ns   CPU (s)   state 0 gain, dB   state 0 phase, deg   steps 0-1-2-3
+=================  ==========  ========  =================  ===================  ============
+1e-3, 0.82 ps      1,343       1,286     4.347              -165.89              18.54, 7.24, 10.97
+3e-3, 0.82 ps      1,223       1,119     4.346              -167.03              18.57, 7.48, 10.80
+1e-2, 1.64 ps      613         570       4.161              171.20 (-23 deg)     18.70, 7.52, 10.59
+=================  ==========  ========  =================  ===================  ============
+
+The wake's trend (gain 19 to 28 ns, phase likewise) was 6.344 to 4.347 dB and 3.43 deg at 1e-3,
+6.156 to 4.161 dB and 3.44 deg at 1e-2. Every figure of the transient benches is a difference
+within one run (states_in_order, wake_ns, p1db's compression), a power or a voltage; at 1e-2 the
+state steps move by at most 0.4 deg against the 0 to 22.5 deg window and the wake's trend by
+0.01 dB. The absolute gain reads 0.19 dB low, which makes op1db_dbm read up to 0.2 dB low (on
+the safe side) and the signal swing in vce_max_v about 2 % low (under 0.01 V at -20 dBm). func,
+wake, wake_held, p1db and the design benches pdentry, outseq and headroom run at reltol 1e-2
+with a maximum step of T/10 = 1.64 ps, which then binds.
+
+The extracted core
+------------------
+
+signoff's extraction of the drawn core gives each finger of a multi-finger transistor as its own
+device: 666 MOS devices against the schematic's 148 (a DAC unit's 20-finger cascode becomes 20
+devices), and the macro's transients cost 2.3 times as much a time point with it (a 3 ns slice
+of func at typ: 203 s against 87 s). layout/lean.tcl merges the fingers back (same model, gate,
+bulk, length and source/drain pair; widths, junction areas and perimeters summed) and leaves out
+the 120 shorted dummies, as LVS does: 98 MOS devices, the 84 HBTs, 4 MIM capacitors and every
+extracted capacitor unchanged. signoff/rovingbeam.toml gives that netlist as the core's
+`extracted`; signoff/core.toml judges the drawn core on signoff's own extraction.
