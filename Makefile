@@ -9,6 +9,8 @@
 #   make layout     the core's layout (layout/core.tcl in Magic): build/layout/core.gds
 #   make layout-png the picture of the drawn core, doc/core_layout.png (KLayout)
 #   make wake-held  the held wake (20 ns of power-down, then release) at typ, outside CI
+#   make frames     a train of chirp frames through the Verilog-A model at typ, doc/frames.png
+#   make model-params  the model bench at typ, slow, fast (one at a time), model/params/CORNER.inc
 SHELL := /bin/bash
 CONFIGS := signoff/rovingbeam.toml signoff/core.toml
 # the netlists the macro's benches simulate: every block as its schematic (the drawn core with
@@ -18,13 +20,22 @@ CELLS := cells/top.spice cells/afe.spice cells/core.spice cells/gilbert.spice ce
          passives/balun.spice passives/lload.spice
 SIM = signoff sim signoff/rovingbeam.toml
 
-.PHONY: all build test meas-test signoff weights plot rates layout layout-png wake-held crossings clean
+.PHONY: all build test meas-test signoff weights plot rates layout layout-png wake-held crossings clean frames model-params
 all: build
 	$(SIM) sweep --corner typ | tee build/sweep_typ.log
 	tclsh doc/plot_states.tcl build/signoff/rovingbeam.sim.sweep/spec/sweep/typ/sweep.txt doc/phase_gain.png
 
 build: build/ctrl/ctrl.spice build/ctrl/ctrl_cosim.vvp build/bench/states.inc build/bench/hbt_top.inc \
-       build/bench/hbt_afe.inc build/core/core.spice
+       build/bench/hbt_afe.inc build/core/core.spice build/model/rovingbeam.osdi build/model/afe_model.spice
+
+# The Verilog-A model (OpenVAF) and the macro's analog part around it (its passives from afe)
+build/model/rovingbeam.osdi: model/rovingbeam.va
+	@mkdir -p build/model
+	openvaf model/rovingbeam.va -o $@
+
+build/model/afe_model.spice: cells/afe.spice model/afe_model.tcl
+	@mkdir -p build/model
+	tclsh model/afe_model.tcl cells/afe.spice $@
 
 # The core's schematic as one file (core, gilbert, dac and their units), for signoff/core.toml:
 # a drawn block's schematic must hold every subcircuit that it uses. Its wire estimates (a C
@@ -93,3 +104,17 @@ clean:
 # shortest bench at each case, two runs at a time; writes doc/crossings.rst
 crossings: build
 	tclsh bench/crossings.tcl
+
+# A train of three chirp frames through the model at typ (bench/frames.sp, about 7 minutes on one
+# thread: the controller's standard-cell buffers at transistor level on a 61 GHz time step)
+frames: build
+	$(SIM) frames --corner typ --out build/frames | tee build/frames_typ.log
+	tclsh doc/plot_frames.tcl build/frames/spec/frames/typ/frames.txt doc/frames.png \
+	  "rovingbeam frames: Verilog-A model at typ (model/params/typ.inc), controller RTL, make frames (bench/frames.sp)"
+
+# The model's parameters at each corner, from the model bench's fit (bench/model.tcl)
+model-params: build
+	for c in typ slow fast; do \
+	  $(SIM) model --corner $$c --out build/model_$$c | tee build/model_$$c.log || exit 1; \
+	  cp build/model_$$c/spec/model/$$c/model_params.inc model/params/$$c.inc || exit 1; \
+	done
