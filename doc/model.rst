@@ -103,14 +103,45 @@ fit sees positive signs only).
 ``signoff sim signoff/rovingbeam.toml model --corner C --out /work/runs/model/...``, one corner
 at a time, on this branch's schematics (figures from the model and from the schematic):
 
-====== ========= ========= ========= ========= ======== ======== ======= =======
-corner xtor RMS  model RMS delta     RMS gain  iq ratio iq phase settle  tau
-       (deg)     (deg)     (deg)     xtor/model(dB)     (deg)    (ns)    (ns)
-====== ========= ========= ========= ========= ======== ======== ======= =======
-typ    2.136     2.073     0.063     0.361/0.323 -0.106  0.375    8.26    1.79
-slow   2.226     2.168     0.058     0.370/0.330 -0.353  0.860    8.68    1.89
-fast   2.012     1.952     0.060     0.345/0.314  0.100  0.099    7.56    1.64
-====== ========= ========= ========= ========= ======== ======== ======= =======
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - xtor_rms_phase_deg
+     - model_rms_phase_deg
+     - rms_phase_delta_deg
+     - RMS gain, xtor / model (dB)
+     - iq_gain_ratio_db
+     - iq_phase_deg
+     - settle_ns
+     - tau_ns
+   * - typ
+     - 2.136
+     - 2.073
+     - 0.063
+     - 0.361 / 0.323
+     - -0.106
+     - 0.375
+     - 8.26
+     - 1.79
+   * - slow
+     - 2.226
+     - 2.168
+     - 0.058
+     - 0.370 / 0.330
+     - -0.353
+     - 0.860
+     - 8.68
+     - 1.89
+   * - fast
+     - 2.012
+     - 1.952
+     - 0.060
+     - 0.345 / 0.314
+     - 0.100
+     - 0.099
+     - 7.56
+     - 1.64
 
 Each run takes about 2.5 minutes on one thread (the transistor AC run about 2 of them).
 
@@ -133,3 +164,33 @@ the deck in DIR and prints each word's phase error against 11.25 k deg relative 
 ``model_word_err_max_deg`` and ``model_failures`` (words outside 9 deg; the script's head says
 why 9). At typ: ``model_failures = 0``, ``model_word_err_max_deg = 7.396`` (words 1 and 17:
 the table entry (7,1)), the same as the model's AC run (7.40 deg), about 6 minutes of one thread.
+
+The planted fault that moves the model
+--------------------------------------
+
+``tests/faults/q_term_decimal.patch`` ([[fault]] ``q_term_decimal``, caught by the row
+rms_phase): the Q balun's two secondary terminations typed l=5u in place of l=0.5u (about 340
+ohm each in place of 50). Runs on a patched copy (``make build``, then ``signoff sim``):
+
+- model bench at typ, before and after: iq_gain_ratio_db -0.106 to -1.501, iq_phase_deg 0.375
+  to -26.01, gain_i7_db 4.886 to 5.078, model_rms_phase_deg 2.073 to 11.385,
+  xtor_rms_phase_deg 2.136 to 11.092; rms_phase_delta_deg 0.293 (the model, whose passives
+  carry the same slip, still agrees). The fitted I/Q phase moves because the model has no
+  input loading (``cin`` 0): the phase that the core's input capacitance and the high
+  termination give the Q cell is folded into the Q weights.
+- sweep (``--samples 0``): rms_phase_deg 11.72 at typ, 10.51 at slow, 12.91 at fast, against at
+  most 6: missed at every corner (rms_gain_db 1.42, 1.29, 1.56).
+
+Two other slips in the Q cell's DAC were run on copies first and not kept: its mirror and
+cascode gates swapped (VCN, VBN) moved iq_gain_ratio_db to +1.49 and the RMS phase at 61 GHz to
+4.47 deg (typ); its cascode gate on VBN moved them to -2.11 dB and 5.43 deg (typ), and the sweep
+at fast still met rms_phase (5.61 deg): neither fails a row at every corner.
+
+Compression (not fitted)
+------------------------
+
+One check outside any bench, at typ, codes 5 and 5 with positive signs, 0.5 ns transients of
+the model at 61 GHz from 50 ohm: gain 4.61 dB at -20 dBm in, 3.60 dB at about -11 dBm in, so
+about -7.7 dBm out at 1 dB under the -20 dBm gain; the p1db bench gave op1db -7.57 dBm on the
+transistors (typ, state 4, the README's CI run). That one point agrees; the other corners were
+not compared.
