@@ -256,3 +256,19 @@ the bench and corner that showed them.
      - The logic supply goes only to benches whose deck or included bench file reads {vddl};
        the script clears its folder before a run and can rewrite the table from the logs
        (``tclsh bench/crossings.tcl table``).
+   * - frames (model)
+     - The first frames run on the model (three frames, 64 ns apart) drew frames 1 and 3 as one
+       curve: both played the words 3 to 12.
+     - The phase word is a free-running count of the clock (bit 4 a square wave of 128 ns), and
+       a 64 ns frame period divides its 128 ns cycle.
+     - Frames 60 ns apart (40 ns on, 20 ns of power-down): they start at the words 3, 18 and 1
+       (bench/frames.sp).
+   * - faults (model)
+     - Two slips in the Q cell's DAC (its mirror and cascode gates swapped; its cascode gate on
+       VBN) moved the model's fitted I/Q gain ratio by +1.6 and -2.0 dB (model bench, typ, on
+       copies), but the second left the sweep's RMS phase at 5.61 deg at fast, under the 6 deg
+       row, and the first gave 4.47 deg at 61 GHz at typ.
+     - A tail-current error of that size in one cell gives about 2 dB of I/Q imbalance, a few
+       degrees of RMS phase.
+     - The model's fault is a slip in the Q balun's terminations (tests/faults/q_term_decimal.patch):
+       rms_phase missed at every corner (10.5 to 12.9 deg), the fitted I/Q phase moves by 26 deg.

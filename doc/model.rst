@@ -86,7 +86,8 @@ until that is run.
 
 The fitted cards of the three corners are committed as ``model/params/typ.inc``,
 ``slow.inc`` and ``fast.inc`` (copies of the bench's ``model_params.inc``;
-``make model-params`` runs the bench at the three corners and copies them).
+``make model-params`` runs the bench at the three corners and copies them; its last run on
+this branch gave the same cards).
 
 Agreement (the row model_agreement)
 -----------------------------------
@@ -163,7 +164,9 @@ which gives the corner's header and cells; signoff bench ``ctrl_model`` runs it)
 the deck in DIR and prints each word's phase error against 11.25 k deg relative to word 0,
 ``model_word_err_max_deg`` and ``model_failures`` (words outside 9 deg; the script's head says
 why 9). At typ: ``model_failures = 0``, ``model_word_err_max_deg = 7.396`` (words 1 and 17:
-the table entry (7,1)), the same as the model's AC run (7.40 deg), about 6 minutes of one thread.
+the table entry (7,1)), the same as the model's AC run (7.40 deg), about 6 minutes of one thread;
+at slow: ``model_failures = 0``, ``model_word_err_max_deg = 7.750`` (AC run 7.70 deg). Run with
+``signoff sim signoff/rovingbeam.toml ctrl_model --corner C --out ...``; fast was not run.
 
 The planted fault that moves the model
 --------------------------------------
