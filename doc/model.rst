@@ -101,7 +101,7 @@ corner). The model reproduces the 15 single-cell states of the weights run by co
 cells' weights: the cells' interaction when both conduct, and a sign's effect on a weight (the
 fit sees positive signs only).
 
-``signoff sim signoff/rovingbeam.toml model --corner C --out /work/runs/model/...``, one corner
+``signoff sim signoff/rovingbeam.toml model --corner C --out DIR``, one corner
 at a time, on this branch's schematics (figures from the model and from the schematic):
 
 .. list-table::
