@@ -19,19 +19,19 @@
 * while a device across it sits above 1.4 V VCE. Signals: enb = not ENA (fast), xs = not ENA
 * with a slow rise (about 1.5 ns), xsb = not xs, pdab = not PDA.
 * - power-down: cb at VDDA (Rcu), the cascode emitters xp/xn tied to cb by long pMOS (Mwp/Mwn,
-*   every cascode base at its own emitter), CE bases at VBO = VSS and the tail node at VSS
-*   through weak clamps; nothing conducts and no supply current flows here;
+*   every cascode base at its own emitter), each CE base tied to its emitter and the tail node
+*   to VBO = VSS (Mbp/Mbn, Mv1/Mv2, while ENA is low); nothing conducts, no supply current flows;
 * - wake, PDA low and ENA still low: Rcd (through Mcd1/Mcd2) pulls cb down to a pre-level of
-*   about 0.56 VDDA (0.5 ns) and the pMOS ties (Mtp1-3, Mtn1-3) hold xp/xn on it: the cascodes
-*   see VBE = 0, and the CE pair, charging its tail node as VBO rises, works from collectors at
-*   the pre-level (VCE under 1.45 V; outseq bench);
+*   about 0.56 VDDA (about 1.5 ns) and the pMOS ties (Mtp1-3, Mtn1-3) hold xp/xn on it: the
+*   cascodes see VBE = 0; the CE pair's tail node and bases follow VBO, so the CE pair sees
+*   VBE = 0 too, whatever the race between cb's fall and VBO's rise;
 * - ENA rises: the ties open at once (gate ENA), Rcd is cut (enb) and Mcu lifts cb to VDDA
 *   (0.4 ns), before the tail's gate reaches its threshold (about 0.7 ns): the cascodes take
-*   their current with xp near the pre-level, VCE = VDDA - xp under 1.45 V;
+*   their current with xp near the pre-level, VCE = VDDA - xp, and the CE pair with its emitters
+*   coming down from VBO; outseq: 1.43 V at fast, 1.42 V at slow (at most 1.5 V);
 * - power-down entry (ENA falls with PDA rising): the tail gate is cut in about 0.3 ns (Ms2,
-*   48u); cb stays at VDDA; the CE bases fall slowly behind their 4 kohm feeds and the tail node
-*   slowly through its 8u-long clamp, so the CE pair stays off with VCE under 1.35 V while xp
-*   drifts up to cb through the long ties.
+*   48u) as the CE ties close; cb stays at VDDA; the CE bases and the tail node fall with VBO,
+*   so the CE pair stays off while xp drifts up to cb through the long ties.
 .subckt outstage INP INN OUTP OUTN VBO VCB VBN VCN ENA PDA VDDA VSS
 * ---- input coupling and CE base bias -------------------------------------------------
 * 400 fF (16.3 um square, 1.5 fF/um2): about 10x the CE input capacitance, ~10 % divider loss

@@ -4,7 +4,8 @@
 # and its reset test (bench/logic/ctrl_reset_tb.sv) with Icarus, each on the RTL (rtl/ctrl.sv)
 # and on the gate netlist that Yosys makes of it (build/ctrl/ctrl.v, brought up to date here by
 # make) over the kit's standard-cell Verilog models. Prints
-#   failures = N         the sum of every part's failures
+#   failures = N         the sum of every part's failures (the mixed run with the Verilog-A model
+#                        in ngspice, bench/meas/ctrl_model.tcl, is one part)
 #   reset_unknowns = N   the sum of every part's unknown outputs after reset
 # Each part is a proc in the list PARTS that returns a dict of counts by figure; the figures add
 # up over the parts, so a further run (a mixed ngspice run, say) joins by adding a proc that
@@ -107,7 +108,26 @@ proc part_reset_gate {} {
     set d [icarus reset_gate ctrl_reset_tb gate {reset_unknowns checks}]
     return [dict create reset_unknowns [dict get $d reset_unknowns]]
 }
-set PARTS {part_bench_rtl part_bench_gate part_reset_rtl part_reset_gate}
+# the mixed run: the controller's RTL (d_cosim) drives the Verilog-A model through the 32 words in
+# ngspice, and each word's output phase at 61 GHz is checked against 11.25 k deg (its tolerance and
+# what it can't catch: bench/meas/ctrl_model.tcl); it needs the corner's header and netlist
+proc part_mixed_model {} {
+    global out
+    set dir [file join $out mixed]
+    file mkdir $dir
+    set log [file join $out mixed.log]
+    if {[catch {exec tclsh bench/meas/ctrl_model.tcl $dir >& $log} err]} {
+        error "mixed run failed (log: $log): $err"
+    }
+    set f [open $log r]; set text [read $f]; close $f
+    set n [regexp -all -line {^model_failures = (\d+)$} $text]
+    if {$n != 1 || ![regexp -line {^model_failures = (\d+)$} $text -> k]} {
+        error "mixed run: no single 'model_failures = N' line (log: $log)"
+    }
+    puts "  mixed_model: failures $k (log: $log)"
+    return [dict create failures $k]
+}
+set PARTS {part_bench_rtl part_bench_gate part_reset_rtl part_reset_gate part_mixed_model}
 set FIGURES {failures reset_unknowns}
 
 if {[catch {
