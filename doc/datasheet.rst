@@ -1,0 +1,193 @@
+rovingbeam: 5-bit active phase shifter, 57 to 64 GHz, IHP SG13G2
+===================================================================
+
+Datasheet of the hard macro. Every figure below names the run that made it and says whether it
+comes from the schematic, the extracted layout or the Verilog-A model. Only the last line of
+``signoff run``, SIGNOFF PASS, is a sign-off; this datasheet is not one.
+
+.. contents::
+   :local:
+
+What it is
+----------
+
+rovingbeam is the phase shifter of one receive channel of a 57 to 64 GHz radar sensor chip in
+IHP SG13G2. It is an active I/Q vector modulator: a Lange quadrature hybrid and two baluns split
+the input into differential I and Q; two npn13G2 Gilbert cells, each built of binary slices at
+one current density, weight them by their tail currents; cascoded 3-bit current DACs of sg13_hv
+nMOS set those currents; two sign bits pick the quadrant. The two cells' collectors are summed on
+a de-Q'd inductive load and a degenerated cascode stage, matched to 50 ohm, drives the output
+balun. A 5-bit phase word selects one of 32 states 11.25 deg apart. A bias block with a wake
+boost, level shifters and a SystemVerilog controller complete it. The radar powers the macro
+down between chirp frames: it wakes in about 17 ns and draws about 1.6 uA while off. There is
+no trim: every error is untrimmed.
+
+The hybrid, baluns and load inductors are lumped models with a stated Q (``passives/``), outside
+the drawn core. The vector-modulator core (both Gilbert cells, both DACs, the sign switches and
+the power-down switches) is drawn (``layout/core.tcl``); the other blocks are schematics.
+
+Block diagram
+-------------
+
+::
+
+              +------------------------- lumped passives, stated Q -------------------------+
+   RFIN 50R ->| Lange hybrid --I--> balun_i --(rppd terminations, CT = VB1)--> INI+/-       |
+              |  iso: rppd 50R --Q--> balun_q --(rppd terminations, CT = VB1)--> INQ+/-      |
+              +-----------------------------------|-----------------------------------------+
+   core (drawn)          +------------------------v-----------------------+
+                         | gilbert_i: 3 binary slices (lower pair + quad)  |--OUT+/-- L_load 50 pH
+   SI, CI[2:0] (VDDA) -->|   tails: dac_i (7 cascoded sg13_hv nMOS units)  |     || rppd to VDDA
+   SQ, CQ[2:0] (VDDA) -->| gilbert_q + dac_q; power-down ties (TIE)        |         |
+                         +-------------------------------------------------+    outstage
+   IREF -> bias (mirrors, line drivers, wake boost, power-down switches, TIE)   (degenerated CE +
+   PD, PHASE[4:0], CLK, RST_N (VDDL) -> ctrl (SystemVerilog) -> level shifters   cascode, 50 ohm)
+                                         -> SI SQ CI CQ, PDA/PDA_B, ENA          -> balun_o -> RFOUT
+
+Pins
+----
+
+========== ========= ===========================================================================
+pin        type      level and use
+========== ========= ===========================================================================
+RFIN       RF in     50 ohm, 57 to 64 GHz; DC-coupled to the hybrid (no DC on the pin)
+RFOUT      RF out    50 ohm, the output balun's secondary
+VDDA       supply    2.5 V +-5 %, the analog part (about 15.6 mA biased)
+VDDL       supply    1.2 V +-10 %, the controller and the level shifters' input side
+VSS        ground    common to both supplies and the RF ports
+IREF       bias in   50 uA into the pin from a reference that sources current from VDDA (a pMOS
+                     mirror with real compliance); pulled to VDDA in power-down, so the reference
+                     gives only leakage then
+CLK        logic in  VDDL levels, 250 MHz in the benches (4 ns a word)
+RST_N      logic in  active low, asynchronous assert, released on CLK (two edges)
+PD         logic in  high = power-down; change it while CLK is high (as from a rising-edge flop)
+PHASE[4:0] logic in  the phase word k = 0 to 31: phase shift 11.25 k deg; loaded at the rising
+                     edge of CLK
+========== ========= ===========================================================================
+
+Operating conditions
+--------------------
+
+=========================== ======================== ===========================================
+condition                   range                    corners of the sign-off (process, supply, T)
+=========================== ======================== ===========================================
+VDDA                        2.375 to 2.625 V         typ tt 2.5 V 27 C; slow ss 2.375 V -40 C;
+VDDL                        1.08 to 1.32 V           fast ff 2.625 V 85 C (VDDL 1.2, 1.08, 1.32 V);
+temperature                 -40 to 85 C              resistors, capacitors and HBTs at their own
+input level                 -20 dBm and below        worst-case (slow) and best-case (fast) models
+=========================== ======================== ===========================================
+
+The three corners are samples of these ranges. Points inside the ranges that the corners do not
+reach (the cold high-gain and the hot low-gain ends, the passives' spread against the
+transistors) were run once outside CI (``make crossings``, doc/crossings.rst).
+
+Electrical characteristics
+--------------------------
+
+FILL_TABLE_INTRO
+
+.. include:: ds_table.rst
+
+Phase and gain of the 32 states
+-------------------------------
+
+.. image:: ds_states.png
+
+FILL_STATES
+
+RMS errors against frequency
+----------------------------
+
+.. image:: ds_rms.png
+
+FILL_RMS
+
+Input and output match
+----------------------
+
+.. image:: ds_match.png
+
+FILL_MATCH
+
+Wake
+----
+
+.. image:: ds_wake.png
+
+FILL_WAKE
+
+Compression
+-----------
+
+.. image:: ds_p1db.png
+
+FILL_P1DB
+
+Power-down
+----------
+
+FILL_PD
+
+Controller timing
+-----------------
+
+.. image:: ds_ctrl.png
+
+The controller (``rtl/ctrl.sv``) registers the phase word at each rising edge of CLK and maps it
+through the code table (below) to the two sign bits and the two DAC codes. Power-down (PD high)
+holds the internal clock high by one static gate (no register toggles while off), clears the
+codes, the signs and the RF enable asynchronously, and drops BIAS_EN at once. At a wake, PD
+falls while CLK is high: BIAS_EN rises at once (the bias block's lines come up from 0 V with the
+wake boost), and the codes and the RF enable are released at the second rising edge of CLK after
+PD falls (4 to 8 ns). RST_N low holds BIAS_EN, the RF enable and every code low; its release is
+synchronised to CLK. The controller's self-checking bench and reset test (Icarus, on the RTL and
+on its gate netlist) and the stock OpenROAD flow at the kit's slow and fast corners with a 5 %
+derate are rows logic_bench, logic_reset and flow_* in the table above.
+
+Code table
+----------
+
+The phase word k = 8q + m: the table gives the I and Q DAC codes (nI, nQ) for m; the quadrant q
+rotates the vector by q x 90 deg: q = 0 (+nI, +nQ), 1 (-nQ, +nI), 2 (-nI, -nQ), 3 (+nQ, -nI).
+The table (``rtl/code_table.svh``, generated by ``bench/codegen.tcl`` from the weights bench at
+typ) was chosen from each cell's measured complex weights in place, so the table error (about
+2 deg) is one fixed term at each corner.
+
+===  ===  ===
+m    nI   nQ
+===  ===  ===
+0    7    0
+1    7    2
+2    7    3
+3    6    4
+4    5    5
+5    4    6
+6    2    6
+7    1    7
+===  ===  ===
+
+Duty-cycled frames (the model)
+------------------------------
+
+.. image:: frames.png
+
+FILL_FRAMES
+
+The core's layout
+-----------------
+
+.. image:: core_layout.png
+
+FILL_LAYOUT
+
+Using the model
+---------------
+
+``model/rovingbeam.va`` (OpenVAF) stands for the active part: each cell's complex weight at the
+code, its sign, the I/Q gain and phase, the output stage's gain and compression and a first-order
+bias settling, with the lumped passives kept as SPICE around it (``build/model/afe_model.spice``,
+the ports of ``afe``). Its parameters at typ, slow and fast are fitted from block runs at the
+same corner by the model bench (``bench/model.tcl``), which also compares the model with the
+transistors on the RMS phase error at 61 GHz over the 32 words (row model_agreement). The model
+holds at 61 GHz, not over the band; it is for records too long for transistors (frames, the
+controller's mixed run). How to instance it, its equations and its parameters: doc/model.rst.
