@@ -144,7 +144,7 @@ the bench and corner that showed them.
      - The ties were opened by a delayed copy of ENA.
      - The ties are gated by ENA itself.
    * - outstage
-     - 0.16 V of |VBE| was left on the cascodes 150 ns after PD (outstage bench, fast), against
+     - 0.16 V of \|VBE\| was left on the cascodes 150 ns after PD (outstage bench, fast), against
        the pd_vbe row's 0.1 V.
      - The long pMOS ties that put each cascode base at its emitter were 20 um long: too slow.
      - 10 um long ties: 0.040 V on the cascodes, 0.026 V on the CE pair (outstage bench, fast).
@@ -272,3 +272,24 @@ the bench and corner that showed them.
        degrees of RMS phase.
      - The model's fault is a slip in the Q balun's terminations (tests/faults/q_term_decimal.patch):
        rms_phase missed at every corner (10.5 to 12.9 deg), the fitted I/Q phase moves by 26 deg.
+   * - outstage (wake)
+     - The output stage's CE pair carried up to 0.18 mA at 1.96 V VCE early in a cold wake
+       (outseq, fast; 2.01 V in func at fast in the CI run the README named before).
+     - The bias block's wake boost brings VBO up in under 1 ns, so the CE bases rose within
+       0.5 ns while cb, with the cascode emitters tied to it, still fell from VDDA to its
+       pre-level behind its 2 pF bypass: the CE pair charged its tail node from 0 V with its
+       collectors near VDDA. Holding the CE bases down for a fixed time (an RC copy of PDA)
+       only moved the race: 1.78 V at fast with 1.5 ns; with 3 ns and a lower pre-level 1.49 V
+       at fast (the cascodes then 1.87 V) and 1.80 V at slow, where the held bases left the
+       tail node uncharged until ENA.
+     - While ENA is low each CE base is tied to its emitter and the tail node to VBO (pMOS and
+       nMOS switches, cells/outstage.spice): the CE pair sees VBE = 0 until ENA, and starts
+       with its emitters near VBO. outseq: 1.43 V at fast, 1.42 V at slow.
+   * - extracted core (CPU)
+     - The macro's transients with the drawn core cost 2.3 times as much a time point as with
+       its schematic (a 3 ns slice of func at typ: 203 s against 87 s).
+     - signoff's extraction gives each finger of a multi-finger transistor as its own device:
+       666 MOS devices against the schematic's 148.
+     - layout/lean.tcl merges the fingers back as LVS does (98 devices; every extracted
+       capacitor kept), and signoff/rovingbeam.toml gives that netlist as the core's
+       ``extracted`` (doc/cpu.rst).
