@@ -13,6 +13,8 @@
 #   make flow       the controller through the kit's stock OpenROAD flow, timed at slow and fast
 #   make frames     a train of chirp frames through the Verilog-A model at typ, doc/frames.png
 #   make model-params  the model bench at typ, slow, fast (one at a time), model/params/CORNER.inc
+#   make datasheet-plots [RUN=DIR] [CAPTION=TEXT]  the datasheet's plots (doc/ds_*.png) and its
+#                   electrical table (doc/ds_table.rst) from a signoff run folder, outside CI
 SHELL := /bin/bash
 CONFIGS := signoff/rovingbeam.toml signoff/core.toml
 # the netlists the macro's benches simulate: the core as its extracted layout with each MOS
@@ -23,7 +25,7 @@ CELLS := cells/top.spice cells/afe.spice build/extracted/core_lean.spice \
          passives/balun.spice passives/lload.spice
 SIM = signoff sim signoff/rovingbeam.toml
 
-.PHONY: all build test meas-test signoff weights plot rates layout layout-png wake-held crossings clean logic flow frames model-params
+.PHONY: all build test meas-test signoff weights plot rates layout layout-png wake-held crossings clean logic flow frames model-params datasheet-plots
 all: build
 	$(SIM) sweep --corner typ | tee build/sweep_typ.log
 	tclsh doc/plot_states.tcl build/signoff/rovingbeam.sim.sweep/spec/sweep/typ/sweep.txt doc/phase_gain.png
@@ -139,3 +141,18 @@ model-params: build
 	  $(SIM) model --corner $$c --out build/model_$$c | tee build/model_$$c.log || exit 1; \
 	  cp build/model_$$c/spec/model/$$c/model_params.inc model/params/$$c.inc || exit 1; \
 	done
+
+# The datasheet's plots and electrical table (doc/datasheet.tcl) from one signoff run folder: RUN
+# holds spec/sweep, wake and p1db at typ, slow and fast (p1db at typ) and spec/values.csv, as
+# signoff run leaves build/signoff/rovingbeam; the controller's timing is its own Icarus run.
+# Each step fails on a missing or garbled input. Not part of make test.
+RUN ?= build/signoff/rovingbeam
+DS = tclsh doc/datasheet.tcl
+datasheet-plots:
+	$(DS) states $(RUN) doc/ds_states.png
+	$(DS) rms $(RUN) doc/ds_rms.png
+	$(DS) match $(RUN) doc/ds_match.png
+	$(DS) wake $(RUN) doc/ds_wake.png
+	$(DS) p1db $(RUN) doc/ds_p1db.png
+	$(DS) ctrl doc/ds_ctrl.png
+	$(DS) table $(RUN) doc/ds_table.rst $(if $(CAPTION),-caption "$(CAPTION)")
