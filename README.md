@@ -111,11 +111,13 @@ their reasons. Design failures met on the way, each with its cause and fix, are 
 | `make wake-held` | the held wake (20 ns of power-down, then release) at typical, outside CI |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI: `doc/crossings.rst` |
 | `make rates` | each transient bench's rate on a 2 ns slice (`doc/rates.txt`) |
+| `make datasheet-plots RUN=DIR` | the datasheet's plots `doc/ds_*.png` and electrical table `doc/ds_table.rst` from a signoff run folder (default `build/signoff/rovingbeam`; `CAPTION=TEXT` heads the table), outside CI (`doc/datasheet.tcl`) |
 | `signoff sim signoff/rovingbeam.toml BENCH --corner typ --samples 0` | one bench at one corner, while designing |
 
 The project needs these tools, which this kind of machine ships: ngspice 45 with the kit's
 compiled models, Yosys (with read_slang), Icarus Verilog with ngspice's d_cosim, Magic and
-KLayout, tclsh with tcltest, gnuplot for the plots, the kit ihp-sg13g2 under `$PDK_ROOT`, and
+KLayout, tclsh with tcltest, gnuplot for the plots (and ImageMagick's convert, which reduces the
+datasheet's plot of the 32 states to 128 colours), the kit ihp-sg13g2 under `$PDK_ROOT`, and
 **signoff**, the project's sign-off command (`signoff help`). `signoff run` judges every row of
 `signoff/rovingbeam.toml` (which includes the locked limits `signoff/rovingbeam.limits.toml`) at
 the typical, slow and fast corners and over fixed-seed mismatch, and the drawn core in
