@@ -19,9 +19,10 @@
 * (BST high, BSTB low). Meanwhile each pull-up line gets a second, lower rppd from VDDA (its
 * shunt clamps it), VBN gets 1.2 mA into its replica with a switched copy of the replica
 * mirror, and BCN an nMOS lift. Off in power-down (PDA_B low) and in steady state (DLY low).
-* Settling from 0 V to 1 % of the final value, bias bench, slow: VBN 4.0 ns, VCN 5.0, VB1 8.7
-* (an overshoot of about 1.3 % that decays), VQH 6.6, VQL 3.5, VBO 7.6, VCB 7.2; 15 to 17 ns
-* before the boost.
+* Settling from 0 V to 1 % of the final value, bias bench, slow: VBN 6.5 ns, VCN 5.6, VB1 8.6
+* (an overshoot of about 1.4 % that decays), VQH 6.6, VQL 3.5, VBO 7.5, VCB 7.2; 15 to 17 ns
+* before the boost. The lines above VDDA - 1 V overshoot because their shunt gates (VG15, VGQH,
+* VGQL) are lifted 0.2 to 0.3 V by the shunts' Cgs as the lines rise, and decay in ~2 ns.
 * Power-down (PDA = VDDA, PDA_B = 0; the lines follow PDD, PDA delayed by ~3 ns at entry only):
 * IREF pulled to VDDA and cut from NREF, NREF -> VSS,
 * PREF -> VDDA (every mirror off), pull-up paths opened, lines VB1 VQH VQL VBO VCB VCN and every
@@ -51,8 +52,12 @@ XPPR  PREF PDDB VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1
 * ===================== VBN: DAC mirror gate =====================
 * 300 uA into the replica: 30u at 10 uA/um
 XMPB  NBA PREF VDDA VDDA sg13_hv_pmos w=30u l=0.5u ng=6
-* replica cascode: half a dac_unit cascode (50u/0.45u, 10 fingers), gate on VCN like the units
-XMCR  NBA VCN NBM VSS sg13_hv_nmos w=50u l=0.45u ng=10
+* replica cascode: half a dac_unit cascode (50u/0.45u, 10 fingers), gate on ECN (VCN's replica
+* node, equal to VCN at DC), not on VCN: the code and ENA release at 7.5 ns dips VCN by about 30 %,
+* which starved this cascode and lifted VBN 7.8 % (units' current +35 %, decaying over ~8 ns:
+* the gain creep after release); on ECN VBN rises 5.0 % (+24 %), the rest is the units' mirror
+* drains stepping up as their cascodes connect (afe run without RF, typ)
+XMCR  NBA ECN NBM VSS sg13_hv_nmos w=50u l=0.45u ng=10
 * replica mirror: half a dac_unit mirror (25u/0.5u, 5 fingers of 5u) at 300 uA: unit = 2 x 300 uA
 XMBR  NBM NBA VSS VSS sg13_hv_nmos w=25u l=0.5u ng=5
 * line switch: on at VGS ~1.5 V (~150 ohm), opens in power-down so VBN is held (review R5)

@@ -293,3 +293,19 @@ the bench and corner that showed them.
      - layout/lean.tcl merges the fingers back as LVS does (98 devices; every extracted
        capacitor kept), and signoff/rovingbeam.toml gives that netlist as the core's
        ``extracted`` (doc/cpu.rst).
+   * - bias (wake creep)
+     - In the macro the gain after the code and ENA release crept down by about 2 dB over 8 ns
+       (func, typ), which held the wake at 16.5 to 17 ns. An afe run without RF at typ (lines
+       and VDDA current, release at 7.5 ns after BEN) showed VBN 7.8 % high 2.5 ns after the
+       release and the VDDA current 35 % over its final value, decaying with a ~2.5 ns time
+       constant; in the bias bench alone VBN comes up from below at every corner.
+     - VCN dips by about 30 % at the release (up to seven cascode gates and the output stage's
+       ~3 pF gate connected to a 3 pF reservoir); the VBN replica's cascode, gated by VCN,
+       starved, and its diode loop raised VBN. With an ideal quiet gate on that cascode VBN still
+       rose 4.4 %: the 19 units' mirror drains step from 0 to ~0.35 V as their cascodes connect
+       and lift VBN through Cgd and the channel charge, and VBN recovers only at its own time
+       constant (300 uA replica against about 6 pF of gates).
+     - The replica cascode's gate moved to ECN, VCN's replica node (cells/bias.spice): VBN 5.0 %
+       high and the current 24 % over, peak (same run). Not mended: the drain-step part (a
+       faster VBN line, or a VBN that is not disturbed by the release), and ECN lags VCN at wake,
+       so VBN takes 6.5 ns to 1 % at slow in the bias bench (4.0 ns with the gate on VCN).
