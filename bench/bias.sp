@@ -97,5 +97,26 @@ let ion = abs(ivdd_on)*1e3
 echo "active_ma = $&ion"
 let irn = iref_on*1e6
 echo "iref_on_ua = $&irn"
+* after the boost: the largest deviation of VBN and of the DAC unit's current from their final
+* values, 5 to 50 ns after release, in % (a VBN that lands high shows as a current overshoot
+* that decays at VBN's own time constant)
+meas tran vbn_hi max v(vbn) from=205.1n to=250n
+meas tran vbn_lo min v(vbn) from=205.1n to=250n
+let vdh = abs(vbn_hi/vf_vbn - 1)*100
+let vdl = abs(vbn_lo/vf_vbn - 1)*100
+let vbd = vdh
+if vdl > vdh
+  let vbd = vdl
+end
+echo "vbn_dev_pct = $&vbd"
+meas tran iu_hi max i(vtu) from=205.1n to=250n
+meas tran iu_lo min i(vtu) from=205.1n to=250n
+let idh = abs(iu_hi/iu - 1)*100
+let idl = abs(iu_lo/iu - 1)*100
+let iud = idh
+if idl > idh
+  let iud = idl
+end
+echo "iunit_dev_pct = $&iud"
 .endc
 .end

@@ -19,10 +19,11 @@
 * (BST high, BSTB low). Meanwhile each pull-up line gets a second, lower rppd from VDDA (its
 * shunt clamps it), VBN gets 1.2 mA into its replica with a switched copy of the replica
 * mirror, and BCN an nMOS lift. Off in power-down (PDA_B low) and in steady state (DLY low).
-* Settling from 0 V to 1 % of the final value, bias bench, slow: VBN 6.5 ns, VCN 5.6, VB1 8.6
-* (an overshoot of about 1.4 % that decays), VQH 6.6, VQL 3.5, VBO 7.5, VCB 7.2; 15 to 17 ns
-* before the boost. The lines above VDDA - 1 V overshoot because their shunt gates (VG15, VGQH,
-* VGQL) are lifted 0.2 to 0.3 V by the shunts' Cgs as the lines rise, and decay in ~2 ns.
+* Settling from 0 V to 1 % of the final value, bias bench, slow: VBN 3.2 ns, VCN 5.3, VB1 3.9,
+* VQH 5.2, VQL 3.6, VBO 4.1, VCB 5.9 (typ: 2.7 to 5.5 ns, fast: 2.6 to 5.7 ns); 15 to 17 ns
+* before the boost. The DAC unit's current is within 1.2 % of its final value from 5 ns after
+* release at every corner (vbn_dev_pct, iunit_dev_pct). Left: VCB's small overshoot (VGQH
+* still lifted ~0.1 V by the shunts' Cgs) and VB1's at fast, VCN's tail at slow.
 * Power-down (PDA = VDDA, PDA_B = 0; the lines follow PDD, PDA delayed by ~3 ns at entry only):
 * IREF pulled to VDDA and cut from NREF, NREF -> VSS,
 * PREF -> VDDA (every mirror off), pull-up paths opened, lines VB1 VQH VQL VBO VCB VCN and every
@@ -60,16 +61,21 @@ XMPB  NBA PREF VDDA VDDA sg13_hv_pmos w=30u l=0.5u ng=6
 XMCR  NBA ECN NBM VSS sg13_hv_nmos w=50u l=0.45u ng=10
 * replica mirror: half a dac_unit mirror (25u/0.5u, 5 fingers of 5u) at 300 uA: unit = 2 x 300 uA
 XMBR  NBM NBA VSS VSS sg13_hv_nmos w=25u l=0.5u ng=5
-* line switch: on at VGS ~1.5 V (~150 ohm), opens in power-down so VBN is held (review R5)
-XSBN  NBA PDDB VBN VSS sg13_hv_nmos w=10u l=0.45u ng=2
-* wake boost: 1.2 mA more into NBA through 1.15 kohm while BSTB is low, taken by a 2x copy of
-* the replica mirror (its drain switched in by BST), so VBN comes up at about 5x the rate of
-* the 300 uA alone; 2x (not 4x) so that VBN sits a little high rather than low at the boost
-* end (the replica pulls a high VBN down faster than 300 uA lifts a low one)
+* line switch: on at VGS ~1.5 V (~50 ohm), opens in power-down so VBN is held (review R5). 30u,
+* not 10u: VBN's ~6 pF charges from NBA through it, and at 150 ohm the line lagged NBA by 0.2 V
+* in the boost and settled with C x (R + 1/gm) of about 3.5 ns after it (bias bench, slow)
+XSBN  NBA PDDB VBN VSS sg13_hv_nmos w=30u l=0.45u ng=6
+* wake boost: 1.0 to 1.7 mA more into NBA through 1.15 kohm while BSTB is low, taken by a 4x
+* copy of the replica mirror (its drain switched in by BST), so NBA sits near its final density
+* while the boost lasts and VBN lands on its value: with the 2x copy VBN ended 1 to 7 % low and
+* the unit's current was still 4 to 9 % low 5 ns after release (bias bench, three corners); 4x
+* leaves it within 1.2 % there, +1.2 % at typ (3.6x: +2.3 %, 4.4x: -2.4 % at slow). The copy's
+* switch opens with BST, before the boost current stops: opened after it (BSTD), the copy drew
+* VBN 4 % low
 XBNP  BNP BSTB VDDA VDDA sg13_hv_pmos w=20u l=0.45u ng=4
 XRBN  BNP NBA VSS rppd w=2u l=8.8u b=0
 XBNS  NBA BST NBD VSS sg13_hv_nmos w=20u l=0.45u ng=4
-XMBB  NBD NBA VSS VSS sg13_hv_nmos w=50u l=0.5u ng=10
+XMBB  NBD NBA VSS VSS sg13_hv_nmos w=100u l=0.5u ng=20
 
 * ===================== VCN: cascode gate =====================
 * 120 uA into the VCN replica stack (charges the follower's gate, 0.3 pF, in about 5 ns)
@@ -97,33 +103,55 @@ XCVC  VCN VSS cap_cmim w=45u l=45u
 XRNC  VCN VSS VSS rppd w=1u l=19.6u b=0
 * wake lift: an nMOS follower from VDDA lifts BCN to about VDDA - 1 V while BST is high (it
 * stops there by itself, below BCN's final 1.9 to 2.2 V), so the 120 uA finishes only the last
-* 0.8 V; off (gate at 0) after the boost and in power-down
-XLBC  VDDA BST BCN VSS sg13_hv_nmos w=4u l=0.45u ng=1
+* 0.8 V; off (gate at 0) after the boost and in power-down. 16u (4u in the first cut): BCN is
+* there within ~1 ns of PDA's fall (bias bench, slow)
+XLBC  VDDA BST BCN VSS sg13_hv_nmos w=16u l=0.45u ng=4
+* wake boost of the stack: while BSTB is low a second 120 uA (XMPC's copy) into BCN, and a
+* second rppd beside XRCN (2.6 kohm, switched by BSTD so it opens after that current stops):
+* the stack runs at twice the current with about the same BCN (SCN ~45 mV lower makes up for
+* the two diodes' larger VGS), so BCN finishes its last 0.8 V about twice as fast and ECN, the
+* VBN replica cascode's gate, is up when the boost ends: VCN to 1 % in 5.3 ns at slow, 5.6
+* without; opened with BST the rppd let the boost current lift BCN 50 mV after the boost (VCN
+* 7.5 ns at fast)
+XBCP  BCB BSTB VDDA VDDA sg13_hv_pmos w=4u l=0.45u ng=1
+XMPCB BCN PREF BCB VDDA sg13_hv_pmos w=12u l=0.5u ng=2
+XRCNB SCN BCS VSS rppd w=1u l=9.8u b=0
+XBCS  BCS BSTD VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
 * power-down: follower gate and line to VSS
 XPBC  BCN PDD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XPCN  VCN PDD VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 
 * ===================== shunt references =====================
-* VG15: gate of the VB1/VBO shunts, 1.5 V - |VGS(shunt)|: 25 uA into rppd
-XMPG  VG15 PREF VDDA VDDA sg13_hv_pmos w=2.5u l=0.5u ng=1
-XRG   VG15 VSS VSS rppd w=1u l=51u b=0
+* VG15: gate of the VB1/VBO shunts, 1.5 V - |VGS(shunt)|: 50 uA into rppd of half the first
+* cut's 15 kohm (same VG15). The shunts' gate-to-well capacitance couples each line's rise into
+* VG15 (0.24 V high at 3 ns, decaying in ~2 ns, at 25 uA), and VB1 and VBO followed it: at half
+* the impedance the kick and its decay are halved (bias bench, slow)
+XMPG  VG15 PREF VDDA VDDA sg13_hv_pmos w=5u l=0.5u ng=2
+XRG   VG15 VSS VSS rppd w=2u l=51u b=0
 * VGQH: gate of the VQH/VCB shunts. 25 uA through 10 kohm from VDDA makes XQH = VDDA - 0.25 V;
-* a replica of the shunt (4.5u: the shunts' 5.5 uA/um; well on its source like theirs) drops
+* a replica of the shunt (4.5u: the shunts' 5.5 uA/um; well on VDDA like theirs) drops
 * |VGS| below it, so the shunts hold their sources at XQH whatever the pMOS threshold. The
 * diode makes VGQH a ~5 kohm node: line edges coupled through the shunts' Cgs die in ~1 ns.
+* Built at twice that (50 uA: 9u replica, 5u sink, 2u-wide rppd, so XQH is unchanged) and with
+* every well of this scheme on VDDA (the shunts' wells were on their lines): a line rising 2 V
+* under a well-tied gate lifted VGQH 0.29 V, and the 25 uA sink took ~4 ns to pull it back (VQH
+* and VCB overshot 2 to 5 %, bias bench, slow). On VDDA the wells see the same body bias (the
+* replica's source sits at the lines' voltage); XRQH 36.1u and XRQL 90.2u (35u, 84u before)
+* take up the few mV that moved, so each line is within 0.3 % of its first-cut value
 * The 10 kohm is opened in power-down (XSQH; 20u: under 5 mV of drop at 25 uA), so that VGQH
 * can sit at VSS there without a path from VDDA
 XSQH  SQH PDD VDDA VDDA sg13_hv_pmos w=20u l=0.45u ng=4
-XRQH  SQH XQH VSS rppd w=1u l=35u b=0
-XRPQ  XQH VGQH VGQH XQH sg13_hv_pmos w=4.5u l=0.5u ng=1
-XMNQ  VGQH NREF VSS VSS sg13_hv_nmos w=2.5u l=0.5u ng=1
+XRQH  SQH XQH VSS rppd w=2u l=36.1u b=0
+XRPQ  XQH VGQH VGQH VDDA sg13_hv_pmos w=9u l=0.5u ng=2
+XMNQ  VGQH NREF VSS VSS sg13_hv_nmos w=5u l=0.5u ng=2
 * VGQH to VSS in power-down: at wake the diode pulls it up (fast, it can source) instead of the
 * 25 uA pulling it down from near VDDA
 XPGH  VGQH PDD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-* VGQL: gate of the VQL shunt, same scheme: 25 uA in 22 kohm = 0.55 V; replica 4.2u (6 uA/um)
+* VGQL: gate of the VQL shunt, same scheme: 25 uA in 22 kohm = 0.55 V; replica 4.2u (6 uA/um);
+* wells on VDDA as VGQH's
 XSQL  SQL PDD VDDA VDDA sg13_hv_pmos w=20u l=0.45u ng=4
-XRQL  SQL XQL VSS rppd w=1u l=84u b=0
-XRPL  XQL VGQL VGQL XQL sg13_hv_pmos w=4.2u l=0.5u ng=1
+XRQL  SQL XQL VSS rppd w=1u l=90.2u b=0
+XRPL  XQL VGQL VGQL VDDA sg13_hv_pmos w=4.2u l=0.5u ng=1
 XMNL  VGQL NREF VSS VSS sg13_hv_nmos w=2.5u l=0.5u ng=1
 * VGQL to VSS in power-down, as VGQH
 XPGL  VGQL PDD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
@@ -133,9 +161,10 @@ XPGL  VGQL PDD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XSU1  UB1 PDD VDDA VDDA sg13_hv_pmos w=10u l=0.45u ng=2
 * 3.75 kohm: 267 uA at 1 V of drop; RC ~8 ns typ, ~11 ns slow-cold (rppd rises when cold)
 XRU1  UB1 VB1 VSS rppd w=2u l=27u b=0
-* wake boost: 1 kohm more from VDDA while BSTB is low (RC ~1.6 ns with the shunt clamping)
+* wake boost: 900 ohm more from VDDA while BSTB is low (RC ~1.6 ns with the shunt clamping); 1
+* kohm left VB1 10 % low at the boost's end at slow, 800 ohm 9 % high at fast (bias bench)
 XBU1  BU1 BSTB VDDA VDDA sg13_hv_pmos w=20u l=0.45u ng=4
-XRB1  BU1 VB1 VSS rppd w=2u l=7.7u b=0
+XRB1  BU1 VB1 VSS rppd w=2.25u l=7.7u b=0
 * shunt: 20u/0.5u, own well on VB1; carries 267 uA minus the load
 XSH1  VSS VG15 VB1 VB1 sg13_hv_pmos w=20u l=0.5u ng=4
 * power-down pull-down
@@ -148,9 +177,10 @@ XSUO  UBO PDD VDDA VDDA sg13_hv_pmos w=10u l=0.45u ng=2
 * 0.4 pF a side) at wake and when ENA turns the stage on; at 6.5 kohm VBO sagged 0.2 V at ENA and
 * took 10 ns back (pdentry, typ). The shunt, 35u, runs at XSH1's density with 40 uA of load
 XRUO  UBO VBO VSS rppd w=3u l=23.4u b=0
-* wake boost: 1 kohm more while BSTB is low
-XBUO  BUO BSTB VDDA VDDA sg13_hv_pmos w=10u l=0.45u ng=2
-XRBO  BUO VBO VSS rppd w=2u l=7.7u b=0
+* wake boost: 800 ohm more while BSTB is low (at 1 kohm VBO was still 4 % low at the boost's end
+* at slow and took 6.5 ns to 1 %)
+XBUO  BUO BSTB VDDA VDDA sg13_hv_pmos w=20u l=0.45u ng=4
+XRBO  BUO VBO VSS rppd w=2.5u l=7.7u b=0
 XSHO  VSS VG15 VBO VBO sg13_hv_pmos w=35u l=0.5u ng=7
 XPDO  VBO PDD VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 
@@ -161,7 +191,7 @@ XRUQ  UQH VQH VSS rppd w=4u l=24u b=0
 * wake boost: 500 ohm more while BSTB is low
 XBUQ  BUQ BSTB VDDA VDDA sg13_hv_pmos w=40u l=0.45u ng=8
 XRBQ  BUQ VQH VSS rppd w=4u l=7.7u b=0
-XSHQ  VSS VGQH VQH VQH sg13_hv_pmos w=20u l=0.5u ng=4
+XSHQ  VSS VGQH VQH VDDA sg13_hv_pmos w=20u l=0.5u ng=4
 * wake-up lift: nMOS follower, gate PDA_B
 XLFQ  VDDA PDA_B VQH VSS sg13_hv_nmos w=5u l=0.45u ng=1
 XPDQ  VQH PDD VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
@@ -173,7 +203,7 @@ XRUL  UQL VQL VSS rppd w=2u l=35u b=0
 * wake boost: 800 ohm more while BSTB is low
 XBUL  BUL BSTB VDDA VDDA sg13_hv_pmos w=20u l=0.45u ng=4
 XRBL  BUL VQL VSS rppd w=2u l=6.2u b=0
-XSHL  VSS VGQL VQL VQL sg13_hv_pmos w=20u l=0.5u ng=4
+XSHL  VSS VGQL VQL VDDA sg13_hv_pmos w=20u l=0.5u ng=4
 XLFL  VDDA PDA_B VQL VSS sg13_hv_nmos w=5u l=0.45u ng=1
 XPDL  VQL PDD VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 
@@ -184,7 +214,7 @@ XRUC  UCB VCB VSS rppd w=2u l=19u b=0
 * wake boost: 800 ohm more while BSTB is low
 XBUC  BUC BSTB VDDA VDDA sg13_hv_pmos w=20u l=0.45u ng=4
 XRBC  BUC VCB VSS rppd w=2u l=6.2u b=0
-XSHC  VSS VGQH VCB VCB sg13_hv_pmos w=10u l=0.5u ng=2
+XSHC  VSS VGQH VCB VDDA sg13_hv_pmos w=10u l=0.5u ng=2
 XLFC  VDDA PDA_B VCB VSS sg13_hv_nmos w=2.5u l=0.45u ng=1
 XPDC  VCB PDD VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 
@@ -205,6 +235,10 @@ XBIN  BST BS0 VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 * BSTB drives the boost switches' gates (about 0.3 pF)
 XBOP  BSTB BST VDDA VDDA sg13_hv_pmos w=12u l=0.45u ng=2
 XBON  BSTB BST VSS VSS sg13_hv_nmos w=6u l=0.45u ng=1
+* BSTD: BST delayed by two inverters, for the BCN stack's second rppd, which must open after the
+* second 120 uA stops (BSTB)
+XBDP  BSTD BSTB VDDA VDDA sg13_hv_pmos w=4u l=0.45u ng=1
+XBDN  BSTD BSTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 
 * ===================== delayed power-down for the lines (design review R17) =====================
 * PDD = PDA and DLY: it follows PDA down at once at wake, but rises only when DLY has charged
