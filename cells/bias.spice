@@ -19,11 +19,13 @@
 * (BST high, BSTB low). Meanwhile each pull-up line gets a second, lower rppd from VDDA (its
 * shunt clamps it), VBN gets 1.2 mA into its replica with a switched copy of the replica
 * mirror, and BCN an nMOS lift. Off in power-down (PDA_B low) and in steady state (DLY low).
-* Settling from 0 V to 1 % of the final value, bias bench, slow: VBN 3.2 ns, VCN 5.3, VB1 3.9,
-* VQH 5.2, VQL 3.6, VBO 4.1, VCB 5.9 (typ: 2.7 to 5.5 ns, fast: 2.6 to 5.7 ns); 15 to 17 ns
+* Settling from 0 V to 1 % of the final value, bias bench, slow: VBN 3.3 ns, VCN 5.3, VB1 3.9,
+* VQH 3.4, VQL 3.6, VBO 4.1, VCB 3.2 (typ: 2.8 to 5.6 ns, fast: 2.5 to 5.7 ns); 15 to 17 ns
 * before the boost. The DAC unit's current is within 1.2 % of its final value from 5 ns after
-* release at every corner (vbn_dev_pct, iunit_dev_pct). Left: VCB's small overshoot (VGQH
-* still lifted ~0.1 V by the shunts' Cgs) and VB1's at fast, VCN's tail at slow.
+* release at every corner (vbn_dev_pct, iunit_dev_pct). Over 5 ns: VCN at slow and typ (5.3,
+* 5.4: BCN's last 0.3 V on the replica stack's ~4 kohm), VB1 at typ and fast (5.6, 5.7: VG15,
+* lifted by the shunts' gate-to-well capacitance, lets VB1 clamp a few % high in the boost, and
+* the 20u shunt pulls it back with C/gm of ~1.4 ns).
 * Power-down (PDA = VDDA, PDA_B = 0; the lines follow PDD, PDA delayed by ~3 ns at entry only):
 * IREF pulled to VDDA and cut from NREF, NREF -> VSS,
 * PREF -> VDDA (every mirror off), pull-up paths opened, lines VB1 VQH VQL VBO VCB VCN and every
@@ -188,9 +190,10 @@ XPDO  VBO PDD VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XSUQ  UQH PDD VDDA VDDA sg13_hv_pmos w=20u l=0.45u ng=4
 * 1.67 kohm: 150 uA at 0.25 V (shunt 110 uA + 40 uA of load)
 XRUQ  UQH VQH VSS rppd w=4u l=24u b=0
-* wake boost: 500 ohm more while BSTB is low
+* wake boost: 670 ohm more while BSTB is low (500 ohm clamped VQH 2.5 % high at the boost's
+* end, decaying in ~2 ns: bias bench, slow)
 XBUQ  BUQ BSTB VDDA VDDA sg13_hv_pmos w=40u l=0.45u ng=8
-XRBQ  BUQ VQH VSS rppd w=4u l=7.7u b=0
+XRBQ  BUQ VQH VSS rppd w=3u l=7.7u b=0
 XSHQ  VSS VGQH VQH VDDA sg13_hv_pmos w=20u l=0.5u ng=4
 * wake-up lift: nMOS follower, gate PDA_B
 XLFQ  VDDA PDA_B VQH VSS sg13_hv_nmos w=5u l=0.45u ng=1
@@ -211,9 +214,10 @@ XPDL  VQL PDD VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XSUC  UCB PDD VDDA VDDA sg13_hv_pmos w=10u l=0.45u ng=2
 * 2.63 kohm: 95 uA at 0.25 V (shunt 55 uA at XSHQ's density + 40 uA of load)
 XRUC  UCB VCB VSS rppd w=2u l=19u b=0
-* wake boost: 800 ohm more while BSTB is low
+* wake boost: 1.3 kohm more while BSTB is low (800 ohm pushed 4.5x its current through the
+* 10u shunt, which then clamped VCB 4 % high at the boost's end: bias bench, slow)
 XBUC  BUC BSTB VDDA VDDA sg13_hv_pmos w=20u l=0.45u ng=4
-XRBC  BUC VCB VSS rppd w=2u l=6.2u b=0
+XRBC  BUC VCB VSS rppd w=1.2u l=6.2u b=0
 XSHC  VSS VGQH VCB VDDA sg13_hv_pmos w=10u l=0.5u ng=2
 XLFC  VDDA PDA_B VCB VSS sg13_hv_nmos w=2.5u l=0.45u ng=1
 XPDC  VCB PDD VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
