@@ -57,9 +57,11 @@ XPPR  PREF PDDB VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1
 XMPB  NBA PREF VDDA VDDA sg13_hv_pmos w=30u l=0.5u ng=6
 * replica cascode: half a dac_unit cascode (50u/0.45u, 10 fingers), gate on ECN (VCN's replica
 * node, equal to VCN at DC), not on VCN: the code and ENA release at 7.5 ns dips VCN by about 30 %,
-* which starved this cascode and lifted VBN 7.8 % (units' current +35 %, decaying over ~8 ns:
-* the gain creep after release); on ECN VBN rises 5.0 % (+24 %), the rest is the units' mirror
-* drains stepping up as their cascodes connect (afe run without RF, typ)
+* which starved this cascode and lifted VBN 7.8 % (VDDA current +35 %, decaying over ~8 ns:
+* the gain creep after release); on ECN, with the line switch and boost below, VBN rises 4.8 %
+* (+20 %, +5.5 % 6.5 ns after release, +12.9 % before); the rest is the units' mirror drains
+* stepping up as their cascodes connect (afe run without RF, typ: with an ideal fixed gate here
+* VBN still rose 4.4 %)
 XMCR  NBA ECN NBM VSS sg13_hv_nmos w=50u l=0.45u ng=10
 * replica mirror: half a dac_unit mirror (25u/0.5u, 5 fingers of 5u) at 300 uA: unit = 2 x 300 uA
 XMBR  NBM NBA VSS VSS sg13_hv_nmos w=25u l=0.5u ng=5

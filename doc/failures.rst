@@ -293,19 +293,23 @@ the bench and corner that showed them.
      - layout/lean.tcl merges the fingers back as LVS does (98 devices; every extracted
        capacitor kept), and signoff/rovingbeam.toml gives that netlist as the core's
        ``extracted`` (doc/cpu.rst).
-   * - bias (wake creep)
-     - In the macro the gain after the code and ENA release crept down by about 2 dB over 8 ns
-       (func, typ), which held the wake at 16.5 to 17 ns. An afe run without RF at typ (lines
-       and VDDA current, release at 7.5 ns after BEN) showed VBN 7.8 % high 2.5 ns after the
-       release and the VDDA current 35 % over its final value, decaying with a ~2.5 ns time
-       constant; in the bias bench alone VBN comes up from below at every corner.
-     - VCN dips by about 30 % at the release (up to seven cascode gates and the output stage's
-       ~3 pF gate connected to a 3 pF reservoir); the VBN replica's cascode, gated by VCN,
-       starved, and its diode loop raised VBN. With an ideal quiet gate on that cascode VBN still
-       rose 4.4 %: the 19 units' mirror drains step from 0 to ~0.35 V as their cascodes connect
-       and lift VBN through Cgd and the channel charge, and VBN recovers only at its own time
-       constant (300 uA replica against about 6 pF of gates).
-     - The replica cascode's gate moved to ECN, VCN's replica node (cells/bias.spice): VBN 5.0 %
-       high and the current 24 % over, peak (same run). Not mended: the drain-step part (a
-       faster VBN line, or a VBN that is not disturbed by the release), and ECN lags VCN at wake,
-       so VBN takes 6.5 ns to 1 % at slow in the bias bench (4.0 ns with the gate on VCN).
+   * - bias (wake)
+     - Lines from 0 V took up to 8.7 ns to 1 % at slow (bias bench; the plan asks 5 ns), and
+       in the macro the gain after the code and ENA release crept down by about 2 dB over 8 ns
+       (func, typ), holding the wake at 16.5 to 17 ns.
+     - VBN: the boost's 2x replica copy left VBN 1 to 7 % low at the boost's end, and the line
+       then settled at C x (switch R + 1/gm), about 3.5 ns; in the macro VBN rose 7.8 % after
+       release (an afe run without RF, typ: VDDA current +35 %, decaying in ~2.5 ns), partly
+       because VCN dips ~30 % at release and starved the VBN replica's cascode, partly (4.4 %
+       with an ideal fixed gate) because the 19 units' mirror drains step from 0 to ~0.35 V
+       as their cascodes connect. VB1, VBO, VQH, VCB: the shunts' gate-to-well capacitance
+       lifted their gate references 0.2 to 0.3 V as the lines rose, and the lines overshot
+       with them; VCN: BCN finished its last 0.8 V on 120 uA.
+     - cells/bias.spice: replica cascode gate on ECN; 4x boost copy and a 30u line switch
+       (unit current within 1.2 % 5 ns after release, every corner); VGQH at 50 uA with every
+       well of its scheme on VDDA, VG15 at 50 uA; BCN lift 16u and a doubled replica stack
+       during the boost; boost strengths retuned. Slow: every line to 1 % in 5.3 ns (typ 5.6,
+       fast 5.7), supply +3 %. In the macro the release overshoot is +20 % (VDDA current) and
+       the wake about 15.0 ns from wake.txt (typ; 16.1 ns with the ECN change alone). Not mended:
+       the mirror-drain step; a replica at a full unit's 600 uA halves it (+12.6 %) but costs
+       about 0.4 mA with a stronger PREF.
