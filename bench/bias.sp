@@ -13,8 +13,10 @@ Xref  irs vref 0 iref_src
 Vmi   irs iref 0
 Vpd   pda  0 pwl(0 {vdd} 200n {vdd} 200.1n 0)
 Vpdb  pda_b 0 pwl(0 0 200n 0 200.1n {vdd})
+* RF enable's complement: released 7.5 ns after PDA, as the controller does at the second edge
+Venb  enab 0 pwl(0 {vdd} 207.6n {vdd} 207.7n 0)
 
-Xdut iref pda pda_b vbn vcn vb1 vqh vql vbo vcb vdda 0 bias
+Xdut iref pda pda_b enab vbn vcn vb1 vqh vql vbo vcb tie vdda 0 bias
 
 * ---- loads (stand-ins for the core and output stage) ----
 * VBN: 14 DAC unit mirrors + the outstage tail (12 units' worth) as real gates, 26 x 50u/0.5u
@@ -45,6 +47,8 @@ Rlbn  lbn 0 75k
 * kohm feed (2 pF) is charged at wake by that stage's own pull-up, not through VCB
 Xccb  vcb 0 cap_cmim w=25.8u l=25.8u
 Rlcb  vcb 0 56k
+* TIE: the core's tie switches and its line, about 0.15 pF
+Xcti  tie 0 cap_cmim w=10u l=10u
 
 .ic v(vbn)=0 v(vcn)=0 v(vb1)=0 v(vqh)=0 v(vql)=0 v(vbo)=0 v(vcb)=0 v(lbp)=0 v(lbn)=0
 .tran 0.05n 400n 0 0.1n

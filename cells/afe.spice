@@ -38,7 +38,8 @@ Cw_sq   SQA   VSS 30f
 Cw_sqb  SQAB  VSS 30f
 
 * ---- bias --------------------------------------------------------------------------------------
-Xbias IREF PDA PDA_B VBN VCN VB1 VQH VQL VBO VCB VDDA VSS bias
+* ENAB (the RF enable's complement) makes the core's emitter-tie line TIE, delayed at an entry
+Xbias IREF PDA PDA_B ENAB VBN VCN VB1 VQH VQL VBO VCB TIE VDDA VSS bias
 * wire estimates on the bias lines (about 500 um each)
 * wire estimate
 Cw_vbn VBN VSS 50f
@@ -46,6 +47,11 @@ Cw_vbn VBN VSS 50f
 Cw_vcn VCN VSS 50f
 * wire estimate
 Cw_vb1 VB1 VSS 50f
+* ENAB to the bias block, TIE from it to the core (about 300 and 500 um)
+* wire estimate
+Cw_enab ENAB VSS 30f
+* wire estimate
+Cw_tie TIE VSS 50f
 
 * ---- input: Lange hybrid, isolated port in rppd 50 ohm, two baluns with rppd terminations -------
 Xhyb  RFIN ISO HI HQ VSS hybrid
@@ -65,7 +71,7 @@ XCctq VB1 VSS cap_cmim w=20u l=20u
 
 * ---- vector-modulator core and its loads -------------------------------------------------------
 Xcore INIP ININ INQP INQN OUTP OUTN SIA SIAB SQA SQAB CIA0 CIA1 CIA2 CIA0B CIA1B CIA2B
-+     CQA0 CQA1 CQA2 CQA0B CQA1B CQA2B VBN VCN VQH VQL PDA VDDA VSS core
++     CQA0 CQA1 CQA2 CQA0B CQA1B CQA2B VBN VCN VB1 VQH VQL PDA TIE VDDA VSS core
 * L_load 50 pH a side: the in-place peak of the summed collectors, with the drawn core (its
 * extracted summing bus, about 32 fF a side) and this output stage's input: sweep at typ on the
 * extracted core, mean gain peaks at 60.2 GHz with 50 pH (3.25 dB at 57, 4.02 at 60, 2.95 at

@@ -1,17 +1,25 @@
 * rovingbeam core: I and Q Gilbert cells with their 3-bit DACs, collectors summed on OUTP/OUTN,
 * sign select of each cell by hv pMOS switches on its quad base lines.
 * Sign: SI high (SIB low) -> QIP = VQH, QIN = VQL (positive I weight); SI low -> swapped.
-* Same for Q with SQ/SQB. Quad base lines are RF ground (cap_cmim) and go to VSS in power-down.
+* Same for Q with SQ/SQB. Quad base lines are RF ground (cap_cmim).
+* Power-down (specification: every HBT base switched to its emitter; architecture, "Wake and
+* sleep", revision 2): TIE (from the bias block: high from about 3 ns after the RF enable falls
+* until it rises again) ties each quad emitter to its quad's base line and each tail to VB1 in
+* the Gilbert units, so the emitters follow their bases. A quad base line is pulled to VSS only
+* when PDA and TIE are both high (two nMOS in series): at an entry it falls after the tails are
+* off and the ties are closed, not while the sign switches still hold it up and a slice's tail
+* still conducts; at a wake it is released with PDA and the emitters rise with it, tied, until
+* the RF enable turns the tails on. The DAC's cascode gates go to VSS on PDA (cells/dac.spice).
 * Regular on purpose: the level laid out later (common-centroid DAC units, slices in rows).
 .subckt core INIP ININ INQP INQN OUTP OUTN SI SIB SQ SQB
 + CI0 CI1 CI2 CI0B CI1B CI2B CQ0 CQ1 CQ2 CQ0B CQ1B CQ2B
-+ VBN VCN VQH VQL PDA VDDA VSS
++ VBN VCN VB1 VQH VQL PDA TIE VDDA VSS
 
 * ---- cell I ----
-XGI INIP ININ QIP QIN OUTP OUTN TI0 TI1 TI2 PDA VDDA VSS gilbert
+XGI INIP ININ QIP QIN OUTP OUTN TI0 TI1 TI2 VB1 TIE VDDA VSS gilbert
 XDI CI0 CI1 CI2 CI0B CI1B CI2B VBN VCN TI0 TI1 TI2 PDA VSS dac
 * ---- cell Q ----
-XGQ INQP INQN QQP QQN OUTP OUTN TQ0 TQ1 TQ2 PDA VDDA VSS gilbert
+XGQ INQP INQN QQP QQN OUTP OUTN TQ0 TQ1 TQ2 VB1 TIE VDDA VSS gilbert
 XDQ CQ0 CQ1 CQ2 CQ0B CQ1B CQ2B VBN VCN TQ0 TQ1 TQ2 PDA VSS dac
 
 * ---- sign select: hv pMOS passes 2.25 V from a 0 V gate (an nMOS could not from 2.5 V) ----
@@ -35,12 +43,19 @@ XCIN QIN VSS cap_cmim w=13u l=13u
 XCQP QQP VSS cap_cmim w=13u l=13u
 XCQN QQN VSS cap_cmim w=13u l=13u
 
-* ---- power-down: quad base lines to VSS (the pMOS cannot pass below |Vtp|); 2u discharges
-* 0.25 pF from 2.25 V in under 1 ns ----
-XPIP QIP PDA VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
-XPIN QIN PDA VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
-XPQP QQP PDA VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
-XPQN QQN PDA VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+* ---- power-down: quad base lines to VSS (the pMOS cannot pass below |Vtp|), through a tie
+* switch (gate TIE, at the line) in series with a PDA switch (at VSS): the line falls only once
+* the emitters are tied to it and the tails are off. A pull-down on PDA alone fought the sign
+* switches at an entry while the slice-2 tails still conducted (quads at 1.65 V VCE, pdentry,
+* typ). 2u + 2u in series discharge 0.25 pF from 2.25 V in about 2 ns ----
+XTIP QIP TIE PIP VSS sg13_hv_nmos w=2u l=0.45u ng=1
+XPIP PIP PDA VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+XTIN QIN TIE PIN VSS sg13_hv_nmos w=2u l=0.45u ng=1
+XPIN PIN PDA VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+XTQP QQP TIE PQP VSS sg13_hv_nmos w=2u l=0.45u ng=1
+XPQP PQP PDA VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+XTQN QQN TIE PQN VSS sg13_hv_nmos w=2u l=0.45u ng=1
+XPQN PQN PDA VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 
 * ---- long nets: wire estimates taken from the drawn core's extraction (signoff extract of
 * layout/core.tcl: total capacitance of each net, coupling to its neighbours lumped to VSS). The
@@ -78,4 +93,10 @@ CWIIN ININ VSS 23f
 CWIQP INQP VSS 24f
 * wire estimate
 CWIQN INQN VSS 23f
+* power-down lines along both Gilbert rows: TIE 117.6 fF (the ties' gate line), VB1 113.8 fF
+* (the tail ties' sources)
+* wire estimate
+CWTIE TIE VSS 118f
+* wire estimate
+CWVB1 VB1 VSS 114f
 .ends core

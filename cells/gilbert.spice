@@ -7,12 +7,17 @@
 * DC (typ): bases INP/INN at VB1 = 1.5 V, T ~0.68 V; quad bases SP/SN at VQH = VDDA-0.25 V and
 * VQL = VQH-0.3 V (the sign); quad emitters X ~1.43 V; collectors OUTP/OUTN at VDDA via the
 * top level's inductors. VCE: quad ~1.07 V, lower pair ~0.75 V (limit 1.5 V).
-* Power-down (PDA high): each tail node and each quad-emitter node is pulled to VSS; the bias
-* block pulls VB1 (lower bases, through the balun) and the core pulls SP/SN to VSS, so every
-* HBT sits at |VBE| ~ 0.
+* Power-down (TIE high, specification: every HBT base switched to its emitter): each quad-emitter
+* node is tied to a base line of its own quad (X1 to SP, X2 to SN) and each tail node to VB1, the
+* lower pair's base bias (the baluns' centre taps carry it to INP/INN); the bias block then pulls
+* VB1, and the core SP/SN, to VSS, and the emitters follow their bases down. TIE closes about
+* 3 ns after the RF enable falls (bias block), when every tail is off, so no emitter is pulled
+* below a base that is still up; at wake it stays closed until the RF enable rises, so every
+* emitter rises with its base and none is charged through a quad from VDDA (architecture,
+* "Wake and sleep", revision 2; design review R17).
 
 * One unit: lower pair + quad, 6 x npn13G2 Nx=1, 0.3 mA a device when on (0.6 mA tail).
-.subckt gilbert_unit INP INN SP SN OUTP OUTN T PDA VSS
+.subckt gilbert_unit INP INN SP SN OUTP OUTN T VB1 TIE VSS
 * lower pair: Nx=1 at 0.3 mA, the density that every slice shares
 XQ1 X1 INP T VSS npn13G2 Nx=1
 XQ2 X2 INN T VSS npn13G2 Nx=1
@@ -21,23 +26,26 @@ XQ3 OUTP SP X1 VSS npn13G2 Nx=1
 XQ4 OUTN SN X1 VSS npn13G2 Nx=1
 XQ5 OUTP SN X2 VSS npn13G2 Nx=1
 XQ6 OUTN SP X2 VSS npn13G2 Nx=1
-* power-down pull-downs on the quad emitters: minimum hv width (0.3u), ~0.3 fF of junction on
-* the RF node; discharge of ~10 fF in well under 1 ns
-XPX1 X1 PDA VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
-XPX2 X2 PDA VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
-* power-down pull-down of the tail (common-mode node; one a unit keeps the slices exact)
-XPT T PDA VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+* power-down ties of the quad emitters to a base line of their own quad: X1 (Q3 on SP, Q4 on SN)
+* to SP, X2 (Q5 on SN, Q6 on SP) to SN; the other quad of each pair then sees SN - SP, 0.3 V at
+* most, and 0 V once both lines are at VSS. Minimum hv width (0.3u), ~0.3 fF of junction on the
+* RF node as the pull-downs to VSS had (off while biased: gate at 0 V, both ends above 1.4 V)
+XPX1 X1 TIE SP VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
+XPX2 X2 TIE SN VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
+* power-down tie of the tail (common-mode node) to VB1, where the lower bases sit; one a unit
+* keeps the slices exact. Off while biased (VGS = -0.68 V: gate 0, T 0.68 V, VB1 1.5 V)
+XPT T TIE VB1 VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 .ends gilbert_unit
 
-.subckt gilbert INP INN SP SN OUTP OUTN T0 T1 T2 PDA VDDA VSS
+.subckt gilbert INP INN SP SN OUTP OUTN T0 T1 T2 VB1 TIE VDDA VSS
 * slice 0: 1 unit on T0 (0.6 mA)
-XS0_0 INP INN SP SN OUTP OUTN T0 PDA VSS gilbert_unit
+XS0_0 INP INN SP SN OUTP OUTN T0 VB1 TIE VSS gilbert_unit
 * slice 1: 2 units on T1 (1.2 mA)
-XS1_0 INP INN SP SN OUTP OUTN T1 PDA VSS gilbert_unit
-XS1_1 INP INN SP SN OUTP OUTN T1 PDA VSS gilbert_unit
+XS1_0 INP INN SP SN OUTP OUTN T1 VB1 TIE VSS gilbert_unit
+XS1_1 INP INN SP SN OUTP OUTN T1 VB1 TIE VSS gilbert_unit
 * slice 2: 4 units on T2 (2.4 mA)
-XS2_0 INP INN SP SN OUTP OUTN T2 PDA VSS gilbert_unit
-XS2_1 INP INN SP SN OUTP OUTN T2 PDA VSS gilbert_unit
-XS2_2 INP INN SP SN OUTP OUTN T2 PDA VSS gilbert_unit
-XS2_3 INP INN SP SN OUTP OUTN T2 PDA VSS gilbert_unit
+XS2_0 INP INN SP SN OUTP OUTN T2 VB1 TIE VSS gilbert_unit
+XS2_1 INP INN SP SN OUTP OUTN T2 VB1 TIE VSS gilbert_unit
+XS2_2 INP INN SP SN OUTP OUTN T2 VB1 TIE VSS gilbert_unit
+XS2_3 INP INN SP SN OUTP OUTN T2 VB1 TIE VSS gilbert_unit
 .ends gilbert
