@@ -9,11 +9,11 @@
 # the line between OUTP and OUTN, so I and Q are mirror images about the summing bus.
 #   half, bottom to top: DAC row (D B2 B1 B2 B0 B2 B1 B2 D, common centroid, dummies at both
 #   ends) with VBN/VSS buses under it and G0..G2 above; tail buses T0..T2; INP/INN; the lower
-#   pairs (with the power-down pull-downs); SP/SN; the quads. OUTP and OUTN lie between the
-#   halves, in the top cell.
+#   pairs (with the power-down ties); the TIE, VB1, PDA and VSS buses; SP/SN; the quads. OUTP
+#   and OUTN lie between the halves, in the top cell.
 #   Gilbert units S2 S1 S2 S0 S2 S1 S2 (slice of each unit), one pitch, one orientation.
 #   Right of the rows: the DAC's cascode-gate switches, the sign switches and quad-line
-#   pull-downs, the two quad-line capacitors.
+#   pull-downs (a TIE and a PDA gate in series on one diffusion), the two quad-line capacitors.
 
 set PDK $::env(PDK_ROOT)/ihp-sg13g2
 gds readonly true
@@ -153,7 +153,7 @@ edit dac_dummy
 dac_unit_draw 1
 
 # ================================================================ gilbert_unit
-# Six npn13G2 Nx=1 and the three power-down pull-downs. Origin: lower-left of the unit;
+# Six npn13G2 Nx=1 and the three power-down ties. Origin: lower-left of the unit;
 # lower row at y = 0, quads at y = YQ. Quads Q3 Q4 Q6 Q5 at x 3.6 10.8 18.0 25.2;
 # lower pair Q1 (under Q3), Q2 (under Q5). Unit pitch 28.8.
 set YQ 9.6
@@ -184,8 +184,8 @@ proc gilbert_unit_draw {} {
     }
     H 2 $YQ 3.6 10.8 0.6
     H 2 $YQ 18.0 25.2 0.6
-    # power-down pull-downs on X1, T, X2 (gates on PDA, sources on VSS), between the pair;
-    # the 0.3 um strips are lengthened for their vias
+    # power-down ties of X1, T, X2 (gates on the TIE bus; sources to SP, VB1, SN by the half's
+    # drops), between the pair; the 0.3 um strips are lengthened for their vias
     foreach {x w y} {10.6 0.3 0.5 14.4 0.5 0.4 18.2 0.3 0.5} {
         mos sg13_hv_nmos $w 0.45 1 t $x $y
         set yg [expr {$y + [gy $w t]}]
@@ -195,9 +195,6 @@ proc gilbert_unit_draw {} {
             if {$w == 0.3} { R metal1 [expr {$xs - 0.13}] [expr {$y - 0.45}] [expr {$xs + 0.13}] $y }
             VS $xs 0.2
         }
-        # source (X1, T: right strip; X2: left strip) to the VSS bus
-        set xs [expr {$x == 18.2 ? $x - 0.415 : $x + 0.415}]
-        R via2 [expr {$xs - 0.1}] 0.1 [expr {$xs + 0.1}] 0.3
     }
     # drains: X1 left to the X1 riser, X2 right to the X2 riser, T down to the T bar
     H 2 0.2 7.2 [expr {10.6 - 0.415}]
@@ -241,6 +238,8 @@ proc by {name} {
 set XS(VBN) -2.7
 set XS(VSS) -3.9
 set XS(PDA) -5.1
+set XS(TIE) -6.3
+set XS(VB1) -7.5
 set XR 203.2       ;# the switches' PDA strap is at XR + 1.2
 set XS(VQH) 271.0
 set XS(VQL) 272.2
@@ -262,8 +261,13 @@ proc half_draw {} {
     # RF inputs: narrow, 1 um apart (their coupling loads the balun) and 2 um from the tails
     bus INP [expr {$YL - 6.1}] [expr {$YL - 5.5}] $XL 202.0
     bus INN [expr {$YL - 4.5}] [expr {$YL - 3.9}] $XL 202.0
-    bus GVSS [expr {$YL - 0.15}] [expr {$YL + 0.45}] [expr {$XS(VSS) - 0.3}] 268.2
-    bus GPDA [expr {$YL + 0.7}] [expr {$YL + 1.1}] [expr {$XS(PDA) - 0.3}] 246.0
+    # over the lower pairs: the ties' gate line (under their gate contacts), VB1 (the tail ties'
+    # sources), PDA (to the switches on the right) and VSS (the right-hand devices' sources and
+    # the quad-line capacitors)
+    bus GTIE [expr {$YL + 0.7}] [expr {$YL + 1.1}] [expr {$XS(TIE) - 0.3}] 246.0
+    bus VB1 [expr {$YL + 1.45}] [expr {$YL + 1.85}] [expr {$XS(VB1) - 0.3}] 190.0
+    bus GPDA [expr {$YL + 2.2}] [expr {$YL + 2.6}] [expr {$XS(PDA) - 0.3}] 246.0
+    bus GVSS [expr {$YL + 2.95}] [expr {$YL + 3.55}] [expr {$XS(VSS) - 0.3}] 268.2
     bus SP [expr {$YL + 4.0}] [expr {$YL + 4.6}] 1.0 250.8
     bus SN [expr {$YL + 5.2}] [expr {$YL + 5.8}] 1.0 248.9
 
@@ -299,6 +303,10 @@ proc half_draw {} {
         foreach {dx n} {3.6 SP 10.8 SN 18.0 SP 25.2 SN} {
             W 2 [expr {$x + $dx}] [expr {$YQA - 2.4}] [by $n]
             V 2 3 [expr {$x + $dx}] [by $n]
+        }
+        # power-down ties' sources: X1's to SP, T's to VB1, X2's to SN (M4 over the buses)
+        foreach {dx n} {11.015 SP 14.815 VB1 17.785 SN} {
+            D [expr {$x + $dx}] [expr {$YL + 0.2}] [by $n]
         }
     }
 
@@ -378,15 +386,23 @@ proc half_draw {} {
         W 4 [expr {$x + 2.29}] $yr [by VDDA]
         V 3 4 [expr {$x + 2.29}] [by VDDA]
     }
-    # XPIP (QP), XPIN (QN): nMOS 2u/0.45u, strips Q VSS, gate PDA
-    foreach {x q} {238.5 SP 242.5 SN} {
-        mos sg13_hv_nmos 2 0.45 1 b $x $yr
-        VS [expr {$x - 0.415}] [expr {$yr + 0.1}]
-        VS [expr {$x + 0.415}] [expr {$yr + 0.1}]
-        D [expr {$x - 0.415}] [expr {$yr + 0.1}] [by $q]
-        D [expr {$x + 0.415}] [expr {$yr + 0.1}] [by GVSS]
-        H 2 [expr {$yr + [gy 2 b]}] $x [expr {$x + 1.3}] 0.29
-        D [expr {$x + 1.3}] [expr {$yr + [gy 2 b]}] [by GPDA]
+    # quad-line pull-downs, one a line: XTIP (gate TIE) and XPIP (gate PDA) in series as one
+    # two-finger nMOS, 2u/0.45u a finger, gates apart (contacts at the bottom); strips line,
+    # middle (the node between them), VSS. The outer strips go out on M2 to their drops
+    foreach {x q} {238.9 SP 243.7 SN} {
+        box 0 0 0 0
+        getcell [gendef sg13_hv_nmos [list w 2 l 0.45 nf 2 m 1 topc 0 botc 1 guard 1 \
+            conn_gates 0 viasrc 0 viadrn 0 viagate 100 doports 0 gate_extension 0.4]] \
+            child 0 0 parent [u $x] [u $yr]
+        select clear
+        VS [expr {$x - 0.83}] [expr {$yr + 0.1}]
+        VS [expr {$x + 0.83}] [expr {$yr + 0.1}]
+        H 2 [expr {$yr + 0.1}] [expr {$x - 2.0}] [expr {$x - 0.83}]
+        H 2 [expr {$yr + 0.1}] [expr {$x + 0.83}] [expr {$x + 2.0}]
+        D [expr {$x - 2.0}] [expr {$yr + 0.1}] [by $q]
+        D [expr {$x + 2.0}] [expr {$yr + 0.1}] [by GVSS]
+        D [expr {$x + [gx 0.45 2 0]}] [expr {$yr + [gy 2 b]}] [by GTIE]
+        D [expr {$x + [gx 0.45 2 1]}] [expr {$yr + [gy 2 b]}] [by GPDA]
     }
 
     # ---- quad-line capacitors: cap_cmim 13u x 13u, top plate (TopMetal1) on the line,
@@ -446,6 +462,8 @@ strap $XS(VSS) [by VSS]
 V 3 4 $XS(VSS) [by GVSS]
 V 3 4 $XS(VSS) [yq [by GVSS]]
 strap $XS(PDA) [by GPDA]
+strap $XS(TIE) [by GTIE]
+strap $XS(VB1) [by VB1]
 foreach n {VQH VQL VDDA VCN} { strap $XS($n) [by $n] }
 # PDA of the switches from the Gilbert PDA bus (each half)
 foreach f {0 1} {
@@ -487,6 +505,8 @@ pin VCN VCN [expr {$XS(VCN) + 0.1}]
 pin VQH VQH [expr {$XS(VQH) + 0.1}]
 pin VQL VQL [expr {$XS(VQL) + 0.1}]
 pin PDA GPDA [expr {$XS(PDA) - 0.1}]
+pin TIE GTIE [expr {$XS(TIE) - 0.1}]
+pin VB1 VB1 [expr {$XS(VB1) - 0.1}]
 pin VDDA VDDA [expr {$XS(VDDA) + 0.1}]
 pin VSS VSS [expr {$XS(VSS) - 0.1}]
 
