@@ -27,9 +27,9 @@
 * PREF -> VDDA (every mirror off), pull-up paths opened, lines VB1 VQH VQL VBO VCB VCN and every
 * HBT base pulled to VSS; VBN isolated and held on its capacitance.
 * Emitter ties (TIE, to the core): TIE = ENAB and ENAB delayed (rppd-cap_cmim, as DLY), so at an
-* entry it closes about 3 ns after the RF enable falls, once the DAC tails are off, and at a wake
+* entry it closes 2 to 3 ns after the RF enable falls, once the DAC tails are off, and at a wake
 * it opens as soon as the RF enable rises. While it is high the core ties every quad emitter to
-* its quad's base line and every tail to VB1, and lets its quad base lines fall with PDA.
+* its quads' base line SN and every tail to VB1, and lets its quad base lines fall with PDA.
 
 .subckt bias IREF PDA PDA_B ENAB VBN VCN VB1 VQH VQL VBO VCB TIE VDDA VSS
 
@@ -224,14 +224,16 @@ XDIP  PDD PDDB VDDA VDDA sg13_hv_pmos w=12u l=0.45u ng=2
 XDIN  PDD PDDB VSS VSS sg13_hv_nmos w=12u l=0.45u ng=2
 
 * ===================== emitter ties (TIE) =====================
-* TIE = ENAB and TDL, TDL = ENAB through the DLY network's rppd and cap_cmim (about 3 ns at its
-* half-way point, tracking PDD over the res and cap corners). Entry: the controller clears the
-* codes and the RF enable together; the cascode gates and the output stage's tail fall within
-* about 1 ns (ENA, cells/dac.spice, cells/outstage.spice), and the ties close about 3 ns after
-* ENAB rises, when no tail conducts, at about the time the lines fall (PDD). Wake: ENAB stays
-* high from PD's fall to the release (7.5 ns in the benches), so the emitters stay tied while
-* the bases rise; ENAB's fall opens the ties at once (the wide pMOS on ENAB), as the tails turn
-* on. The NAND and inverter are static CMOS: no current in power-down.
+* TIE = ENAB and TDL, TDL = ENAB through the DLY network's rppd and cap_cmim, so the delay tracks
+* PDD over the res and cap corners. Entry: the controller clears the codes and the RF enable
+* together; the cascode gates and the output stage's tail fall within about 1 ns (ENA,
+* cells/dac.spice, cells/outstage.spice), and TIE crosses half of VDDA 2.3 ns after ENAB does
+* (1.9 fast, 2.8 slow), when no tail conducts, shortly before the lines fall (PDD; VB1 crosses
+* its half 4.5 ns after PDA, 3.9 to 5.1). Wake: ENAB stays high from PD's fall to the release
+* (7.5 ns in the benches), so the emitters stay tied while the bases rise; ENAB's fall opens the
+* ties within 0.5 ns (the wide pMOS on ENAB), as the tails turn on. (Delays from a run of this
+* block alone with 0.2 pF on TIE and 2 pF on VB1, at the three corners.) The NAND and inverter
+* are static CMOS: no current in power-down.
 XRTD  ENAB TDL VSS rppd w=1u l=24u b=0
 XCTD  TDL VSS cap_cmim w=16u l=16u
 XTP1  TIB ENAB VDDA VDDA sg13_hv_pmos w=4u l=0.45u ng=1
@@ -239,8 +241,7 @@ XTP2  TIB TDL VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1
 XTN1  TIB ENAB TNN VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XTN2  TNN TDL VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 * TIE drives 42 tie switches of the Gilbert units, four quad-line switches, its line across the
-* core (118 fF, extracted) and from this block (about 0.2 pF in all): 4u/2u switch it in about
-* 0.5 ns
+* core (118 fF, extracted) and from this block (about 0.2 pF in all); 4u/2u
 XTUP  TIE TIB VDDA VDDA sg13_hv_pmos w=4u l=0.45u ng=1
 XTDN  TIE TIB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 

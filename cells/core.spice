@@ -3,9 +3,9 @@
 * Sign: SI high (SIB low) -> QIP = VQH, QIN = VQL (positive I weight); SI low -> swapped.
 * Same for Q with SQ/SQB. Quad base lines are RF ground (cap_cmim).
 * Power-down (specification: every HBT base switched to its emitter; architecture, "Wake and
-* sleep", revision 2): TIE (from the bias block: high from about 3 ns after the RF enable falls
-* until it rises again) ties each quad emitter to its quad's base line and each tail to VB1 in
-* the Gilbert units, so the emitters follow their bases. A quad base line is pulled to VSS only
+* sleep", revision 2): TIE (from the bias block: high from 2 to 3 ns after the RF enable falls
+* until it rises again) ties each quad emitter to its quads' base line SN (high while the sign
+* bits are cleared) and each tail to VB1 in the Gilbert units, so the emitters follow their bases. A quad base line is pulled to VSS only
 * when PDA and TIE are both high (two nMOS in series): at an entry it falls after the tails are
 * off and the ties are closed, not while the sign switches still hold it up and a slice's tail
 * still conducts; at a wake it is released with PDA and the emitters rise with it, tied, until
@@ -46,8 +46,9 @@ XCQN QQN VSS cap_cmim w=13u l=13u
 * ---- power-down: quad base lines to VSS (the pMOS cannot pass below |Vtp|), through a tie
 * switch (gate TIE, at the line) in series with a PDA switch (at VSS): the line falls only once
 * the emitters are tied to it and the tails are off. A pull-down on PDA alone fought the sign
-* switches at an entry while the slice-2 tails still conducted (quads at 1.65 V VCE, pdentry,
-* typ). 2u + 2u in series discharge 0.25 pF from 2.25 V in about 2 ns ----
+* switches at an entry while the slice-2 tails still conducted (a prototype with the ties: quads
+* at 1.65 V VCE, pdentry, typ; doc/failures.rst). 2u + 2u in series discharge 0.25 pF from
+* 2.25 V in about 2 ns by estimate (about 2 kohm) ----
 XTIP QIP TIE PIP VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPIP PIP PDA VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XTIN QIN TIE PIN VSS sg13_hv_nmos w=2u l=0.45u ng=1

@@ -8,9 +8,9 @@
 * VQL = VQH-0.3 V (the sign); quad emitters X ~1.43 V; collectors OUTP/OUTN at VDDA via the
 * top level's inductors. VCE: quad ~1.07 V, lower pair ~0.75 V (limit 1.5 V).
 * Power-down (TIE high, specification: every HBT base switched to its emitter): each quad-emitter
-* node is tied to a base line of its own quad (X1 to SP, X2 to SN) and each tail node to VB1, the
+* node is tied to SN, a base line of its own quads, and each tail node to VB1, the
 * lower pair's base bias (the baluns' centre taps carry it to INP/INN); the bias block then pulls
-* VB1, and the core SP/SN, to VSS, and the emitters follow their bases down. TIE closes about
+* VB1, and the core SP/SN, to VSS, and the emitters follow their bases down. TIE closes 2 to
 * 3 ns after the RF enable falls (bias block), when every tail is off, so no emitter is pulled
 * below a base that is still up; at wake it stays closed until the RF enable rises, so every
 * emitter rises with its base and none is charged through a quad from VDDA (architecture,
@@ -26,11 +26,14 @@ XQ3 OUTP SP X1 VSS npn13G2 Nx=1
 XQ4 OUTN SN X1 VSS npn13G2 Nx=1
 XQ5 OUTP SN X2 VSS npn13G2 Nx=1
 XQ6 OUTN SP X2 VSS npn13G2 Nx=1
-* power-down ties of the quad emitters to a base line of their own quad: X1 (Q3 on SP, Q4 on SN)
-* to SP, X2 (Q5 on SN, Q6 on SP) to SN; the other quad of each pair then sees SN - SP, 0.3 V at
-* most, and 0 V once both lines are at VSS. Minimum hv width (0.3u), ~0.3 fF of junction on the
-* RF node as the pull-downs to VSS had (off while biased: gate at 0 V, both ends above 1.4 V)
-XPX1 X1 TIE SP VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
+* power-down ties of both quad emitters to SN: while TIE is high the controller holds the sign
+* bits cleared, so SN sits on VQH and SP on VQL (or both at VSS), and every quad has VBE = 0 (Q4,
+* Q5 on SN) or VQL - VQH < 0 (Q3, Q6 on SP), whatever a tie lags its line as the lines rise. (X1
+* tied to SP left Q4 at SN - SP plus that lag: 1.78 V VCE at over 1 uA in a wake, pdentry, fast;
+* 1.40 V worst in the core with both on SN, on a lower pair.) Minimum hv width (0.3u), ~0.3 fF
+* of junction on the RF node as the pull-downs to VSS had (off while biased: gate at 0 V, both
+* ends above 1.4 V)
+XPX1 X1 TIE SN VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
 XPX2 X2 TIE SN VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
 * power-down tie of the tail (common-mode node) to VB1, where the lower bases sit; one a unit
 * keeps the slices exact. Off while biased (VGS = -0.68 V: gate 0, T 0.68 V, VB1 1.5 V)

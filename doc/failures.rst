@@ -256,3 +256,19 @@ the bench and corner that showed them.
      - The logic supply goes only to benches whose deck or included bench file reads {vddl};
        the script clears its folder before a run and can rewrite the table from the logs
        (``tclsh bench/crossings.tcl table``).
+   * - core
+     - hbt_vce missed: the core's quads carried over 1 uA at 2.24 to 2.38 V VCE at a power-down
+       entry and up to 2.21 V in a cold wake (pdentry, typ, schematic); 2.28 V typ, 2.08 V slow,
+       2.58 V fast in func (the clean-clone CI run the README names).
+     - The Gilbert units' power-down switches pulled every quad-emitter and tail node to VSS on
+       PDA while the quad base lines were still up (entry), and released those nodes at VSS to be
+       charged through the quads from VDDA as the bases rose (wake).
+     - Each base switched to its own emitter, in the schematic and the drawn core: tie switches
+       on TIE (both quad emitters X1, X2 to SN, T to VB1), each quad-line pull-down stacked with a
+       TIE switch, TIE = ENAB and ENAB delayed (bias block), closing 1.9 to 2.8 ns after the RF
+       enable falls and opening within 0.5 ns when it rises. Worst core VCE at an entry 1.117 V
+       typ (the output stage's 1.219 V is the worst at fast); in the wake no core HBT over 1.4 V
+       at typ, 1.40 V at fast (lower pairs); the output
+       stage's CE pair is the wake's worst (1.717 V typ, 1.968 V fast). pdentry, schematic. A
+       first tie of X1 to SP left its SN quad at SN - SP plus the tie's lag: 1.78 V at fast in
+       the wake.

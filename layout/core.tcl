@@ -304,8 +304,8 @@ proc half_draw {} {
             W 2 [expr {$x + $dx}] [expr {$YQA - 2.4}] [by $n]
             V 2 3 [expr {$x + $dx}] [by $n]
         }
-        # power-down ties' sources: X1's to SP, T's to VB1, X2's to SN (M4 over the buses)
-        foreach {dx n} {11.015 SP 14.815 VB1 17.785 SN} {
+        # power-down ties' sources: X1's and X2's to SN, T's to VB1 (M4 over the buses)
+        foreach {dx n} {11.015 SN 14.815 VB1 17.785 SN} {
             D [expr {$x + $dx}] [expr {$YL + 0.2}] [by $n]
         }
     }
@@ -465,7 +465,7 @@ strap $XS(PDA) [by GPDA]
 strap $XS(TIE) [by GTIE]
 strap $XS(VB1) [by VB1]
 foreach n {VQH VQL VDDA VCN} { strap $XS($n) [by $n] }
-# PDA of the switches from the Gilbert PDA bus (each half)
+# PDA of the DAC switches from the PDA bus over the lower pairs (each half)
 foreach f {0 1} {
     set y1 [by GPDA]
     set y2 [by SPDA]
