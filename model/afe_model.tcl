@@ -11,7 +11,7 @@ lassign $argv in out
 if {$in eq "" || $out eq ""} { puts stderr "usage: afe_model.tcl AFE.spice OUT.spice"; exit 2 }
 set keep {Xhyb XRiso Xbi Xbq XRtip XRtin XRtqp XRtqn XCcti XCctq Xbo XCd1 XCd2 XCd3 XCd4}
 set drop {XLbe XLrf XLsi XLsq XLci0 XLci1 XLci2 XLcq0 XLcq1 XLcq2 Cw_pda Cw_pdab Cw_ena Cw_si
-          Cw_sib Cw_sq Cw_sqb Xbias Cw_vbn Cw_vcn Cw_vb1 Xcore Xload XRdqp XRdqn Xout}
+          Cw_sib Cw_sq Cw_sqb Xbias Cw_vbn Cw_vcn Cw_vb1 Cw_enab Cw_tie Xcore Xload XRdqp XRdqn Xout}
 set f [open $in r]; set lines [split [read $f] "\n"]; close $f
 set body {}; set seen {}; set state skip; set ports ""; set cur none
 foreach line $lines {
