@@ -95,8 +95,9 @@ layout-png: build/layout/core.gds layout/core_png.py
 meas-test:
 	tclsh bench/meas/tests/all.tcl
 
+# every configuration runs, and the target fails if any of them failed
 test: meas-test build layout
-	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
+	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
 
 weights: build
 	$(SIM) weights --corner typ | tee build/weights_typ.log

@@ -42,7 +42,7 @@ proc spice {name} {
 
 # 1. bias settle
 deck settle "rovingbeam model bench: bias block from 0 V" [file join $root bench bias.sp] \
-    {^\.include\s+cells/(bias|dac)\.spice}
+    {^\.include\s+cells/bias\.spice}
 set log [spice settle]
 set settle [model::figure $log settle_ns]
 set vb1 [model::figure $log vb1_v]
