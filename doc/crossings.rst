@@ -29,180 +29,6 @@ Cases:
      - target
      - verdict
    * - slow_cold_hi
-     - bias
-     - vbn_v
-     - 1.0211
-     - 
-     - 
-   * - slow_cold_hi
-     - bias
-     - vcn_v
-     - 1.3285
-     - 
-     - 
-   * - slow_cold_hi
-     - bias
-     - vb1_v
-     - 1.6176
-     - 
-     - 
-   * - slow_cold_hi
-     - bias
-     - vqh_v
-     - 2.3252
-     - 
-     - 
-   * - slow_cold_hi
-     - bias
-     - vql_v
-     - 2.008
-     - 
-     - 
-   * - slow_cold_hi
-     - bias
-     - vbo_v
-     - 1.6095
-     - 
-     - 
-   * - slow_cold_hi
-     - bias
-     - vcb_v
-     - 2.3159
-     - 
-     - 
-   * - slow_cold_hi
-     - bias
-     - vf_vbn
-     - 1.0211
-     - 
-     - 
-   * - slow_cold_hi
-     - bias
-     - ts_vbn
-     - 5.5015
-     - 
-     - 
-   * - slow_cold_hi
-     - bias
-     - vf_vcn
-     - 1.3285
-     - 
-     - 
-   * - slow_cold_hi
-     - bias
-     - ts_vcn
-     - 5.0015
-     - 
-     - 
-   * - slow_cold_hi
-     - bias
-     - vf_vb1
-     - 1.6176
-     - 
-     - 
-   * - slow_cold_hi
-     - bias
-     - ts_vb1
-     - 8.9016
-     - 
-     - 
-   * - slow_cold_hi
-     - bias
-     - vf_vqh
-     - 2.3252
-     - 
-     - 
-   * - slow_cold_hi
-     - bias
-     - ts_vqh
-     - 6.3015
-     - 
-     - 
-   * - slow_cold_hi
-     - bias
-     - vf_vql
-     - 2.008
-     - 
-     - 
-   * - slow_cold_hi
-     - bias
-     - ts_vql
-     - 3.4878
-     - 
-     - 
-   * - slow_cold_hi
-     - bias
-     - vf_vbo
-     - 1.6095
-     - 
-     - 
-   * - slow_cold_hi
-     - bias
-     - ts_vbo
-     - 7.1015
-     - 
-     - 
-   * - slow_cold_hi
-     - bias
-     - vf_vcb
-     - 2.3159
-     - 
-     - 
-   * - slow_cold_hi
-     - bias
-     - ts_vcb
-     - 6.9016
-     - 
-     - 
-   * - slow_cold_hi
-     - bias
-     - settle_ns
-     - 8.9016
-     - <= 5.0, bias lines from 0 V (plan, revision 2)
-     - not met
-   * - slow_cold_hi
-     - bias
-     - ivdd_pd
-     - -3.6427e-10
-     - 
-     - 
-   * - slow_cold_hi
-     - bias
-     - iref_pd
-     - 7.0553e-13
-     - 
-     - 
-   * - slow_cold_hi
-     - bias
-     - iref_pd_v
-     - 2.625
-     - 
-     - 
-   * - slow_cold_hi
-     - bias
-     - pd_ua
-     - 0.00036498
-     - 
-     - 
-   * - slow_cold_hi
-     - bias
-     - iref_pd_na
-     - 0.00070553
-     - 
-     - 
-   * - slow_cold_hi
-     - bias
-     - vbe_qcn
-     - 3.8979e-12
-     - 
-     - 
-   * - slow_cold_hi
-     - bias
-     - vbe_qcr
-     - 7.4724e-12
-     - 
-     - 
-   * - slow_cold_hi
      - lshift
      - ta1r
      - 5.1542e-09
@@ -377,237 +203,183 @@ Cases:
      - 
      - 
    * - slow_cold_hi
-     - outstage
-     - v1
-     - 1.2131
+     - bias
+     - vbn_v
+     - 1.0213
      - 
      - 
    * - slow_cold_hi
-     - outstage
-     - v3
-     - 0.93927
+     - bias
+     - vcn_v
+     - 1.3285
      - 
      - 
    * - slow_cold_hi
-     - outstage
-     - tail_ma
-     - 6.0936
+     - bias
+     - vb1_v
+     - 1.6193
      - 
      - 
    * - slow_cold_hi
-     - outstage
-     - vce_dc_max_v
-     - 1.2131
+     - bias
+     - vqh_v
+     - 2.3247
      - 
      - 
    * - slow_cold_hi
-     - outstage
-     - gain_db
-     - -3.4489
+     - bias
+     - vql_v
+     - 2.0096
      - 
      - 
    * - slow_cold_hi
-     - outstage
-     - s22_db
-     - -28.295
+     - bias
+     - vbo_v
+     - 1.6113
      - 
      - 
    * - slow_cold_hi
-     - outstage
-     - s22_band_db
-     - -13.822
+     - bias
+     - vcb_v
+     - 2.3168
      - 
      - 
    * - slow_cold_hi
-     - outstage
-     - f_res_ghz
-     - 64.5
+     - bias
+     - vf_vbn
+     - 1.0213
      - 
      - 
    * - slow_cold_hi
-     - outstage
-     - zd_ohm
-     - 156.72
+     - bias
+     - ts_vbn
+     - 5.6362
      - 
      - 
    * - slow_cold_hi
-     - outstage
-     - vin_pk
-     - 0.22345
+     - bias
+     - vf_vcn
+     - 1.3285
      - 
      - 
    * - slow_cold_hi
-     - outstage
-     - vce_q1
-     - 1.2676
+     - bias
+     - ts_vcn
+     - 5.5362
      - 
      - 
    * - slow_cold_hi
-     - outstage
-     - vce_q2
-     - 1.2676
+     - bias
+     - vf_vb1
+     - 1.6193
      - 
      - 
    * - slow_cold_hi
-     - outstage
-     - vce_q3
-     - 1.039
+     - bias
+     - ts_vb1
+     - 6.1362
      - 
      - 
    * - slow_cold_hi
-     - outstage
-     - vce_q4
-     - 1.0391
+     - bias
+     - vf_vqh
+     - 2.3247
      - 
      - 
    * - slow_cold_hi
-     - outstage
-     - pbe1
-     - 0.0054747
+     - bias
+     - ts_vqh
+     - 3.3761
      - 
      - 
    * - slow_cold_hi
-     - outstage
-     - pbe2
-     - 0.0054747
+     - bias
+     - vf_vql
+     - 2.0096
      - 
      - 
    * - slow_cold_hi
-     - outstage
-     - pbe3
-     - 0.021579
+     - bias
+     - ts_vql
+     - 3.5473
      - 
      - 
    * - slow_cold_hi
-     - outstage
-     - pbe4
-     - 0.021579
+     - bias
+     - vf_vbo
+     - 1.6113
      - 
      - 
    * - slow_cold_hi
-     - outstage
-     - vce_max_v
-     - 1.2676
+     - bias
+     - ts_vbo
+     - 4.4362
      - 
      - 
    * - slow_cold_hi
-     - outstage
-     - vbe_max_v
-     - 0.021579
+     - bias
+     - vf_vcb
+     - 2.3168
      - 
      - 
    * - slow_cold_hi
-     - sweep
-     - rms_phase_deg
-     - 2.235
-     - <= 6.0, row rms_phase
-     - met
-   * - slow_cold_hi
-     - sweep
-     - rms_gain_db
-     - 0.3716
-     - <= 1.5, row rms_gain
-     - met
-   * - slow_cold_hi
-     - sweep
-     - gain_avg_db
-     - 5.2695
-     - >= -9.0, row gain_avg
-     - met
-   * - slow_cold_hi
-     - sweep
-     - s11_max_db
-     - -20.349
-     - <= -10.0, row input_match
-     - met
-   * - slow_cold_hi
-     - sweep
-     - s22_max_db
-     - -13.956
-     - <= -10.0, output match (plan, no row)
-     - met
-   * - slow_cold_hi
-     - headroom
-     - so30
-     - 0.034216
+     - bias
+     - ts_vcb
+     - 3.1458
      - 
      - 
    * - slow_cold_hi
-     - headroom
-     - si30
-     - 0.03989
+     - bias
+     - settle_ns
+     - 6.1362
+     - <= 5.0, bias lines from 0 V (plan, revision 2)
+     - not met
+   * - slow_cold_hi
+     - bias
+     - ivdd_pd
+     - -4.9554e-10
      - 
      - 
    * - slow_cold_hi
-     - headroom
-     - so20
-     - 0.10709
+     - bias
+     - iref_pd
+     - 7.0553e-13
      - 
      - 
    * - slow_cold_hi
-     - headroom
-     - si20
-     - 0.12607
+     - bias
+     - iref_pd_v
+     - 2.625
      - 
      - 
    * - slow_cold_hi
-     - headroom
-     - so17
-     - 0.14967
+     - bias
+     - pd_ua
+     - 0.00049624
      - 
      - 
    * - slow_cold_hi
-     - headroom
-     - si17
-     - 0.17817
+     - bias
+     - iref_pd_na
+     - 0.00070553
      - 
      - 
    * - slow_cold_hi
-     - headroom
-     - pwr_avg
-     - 0.035421
+     - bias
+     - vbe_qcn
+     - 4.2029e-12
      - 
      - 
    * - slow_cold_hi
-     - headroom
-     - g30_db
-     - 4.6878
+     - bias
+     - vbe_qcr
+     - 7.8032e-12
      - 
      - 
-   * - slow_cold_hi
-     - headroom
-     - g20_db
-     - 4.6033
-     - 
-     - 
-   * - slow_cold_hi
-     - headroom
-     - g17_db
-     - 4.5068
-     - 
-     - 
-   * - slow_cold_hi
-     - headroom
-     - comp17_db
-     - -0.18099
-     - 
-     - 
-   * - slow_cold_hi
-     - headroom
-     - power_mw
-     - 35.421
-     - 
-     - 
-   * - slow_cold_hi
-     - headroom
-     - vce20_max_v
-     - 1.203
-     - <= 1.5, row hbt_vce (static, -20 dBm)
-     - met
    * - fast_hot_lo
      - bias
      - vbn_v
-     - 0.89376
+     - 0.8946
      - 
      - 
    * - fast_hot_lo
@@ -619,43 +391,43 @@ Cases:
    * - fast_hot_lo
      - bias
      - vb1_v
-     - 1.4174
+     - 1.4188
      - 
      - 
    * - fast_hot_lo
      - bias
      - vqh_v
-     - 2.1194
+     - 2.1181
      - 
      - 
    * - fast_hot_lo
      - bias
      - vql_v
-     - 1.8397
+     - 1.8369
      - 
      - 
    * - fast_hot_lo
      - bias
      - vbo_v
-     - 1.3985
+     - 1.3999
      - 
      - 
    * - fast_hot_lo
      - bias
      - vcb_v
-     - 2.1125
+     - 2.1123
      - 
      - 
    * - fast_hot_lo
      - bias
      - vf_vbn
-     - 0.89376
+     - 0.8946
      - 
      - 
    * - fast_hot_lo
      - bias
      - ts_vbn
-     - 9.9174
+     - 7.1874
      - 
      - 
    * - fast_hot_lo
@@ -667,79 +439,79 @@ Cases:
    * - fast_hot_lo
      - bias
      - ts_vcn
-     - 4.7174
+     - 5.0873
      - 
      - 
    * - fast_hot_lo
      - bias
      - vf_vb1
-     - 1.4174
+     - 1.4188
      - 
      - 
    * - fast_hot_lo
      - bias
      - ts_vb1
-     - 7.7174
+     - 4.8873
      - 
      - 
    * - fast_hot_lo
      - bias
      - vf_vqh
-     - 2.1194
+     - 2.1181
      - 
      - 
    * - fast_hot_lo
      - bias
      - ts_vqh
-     - 5.6174
+     - 2.7493
      - 
      - 
    * - fast_hot_lo
      - bias
      - vf_vql
-     - 1.8397
+     - 1.8369
      - 
      - 
    * - fast_hot_lo
      - bias
      - ts_vql
-     - 3.8174
+     - 4.0873
      - 
      - 
    * - fast_hot_lo
      - bias
      - vf_vbo
-     - 1.3985
+     - 1.3999
      - 
      - 
    * - fast_hot_lo
      - bias
      - ts_vbo
-     - 6.5174
+     - 3.9874
      - 
      - 
    * - fast_hot_lo
      - bias
      - vf_vcb
-     - 2.1125
+     - 2.1123
      - 
      - 
    * - fast_hot_lo
      - bias
      - ts_vcb
-     - 5.9174
+     - 2.541
      - 
      - 
    * - fast_hot_lo
      - bias
      - settle_ns
-     - 9.9174
+     - 7.1874
      - <= 5.0, bias lines from 0 V (plan, revision 2)
      - not met
    * - fast_hot_lo
      - bias
      - ivdd_pd
-     - -7.1609e-09
+     - -7.7746e-09
      - 
      - 
    * - fast_hot_lo
@@ -757,7 +529,7 @@ Cases:
    * - fast_hot_lo
      - bias
      - pd_ua
-     - 0.0071935
+     - 0.0078073
      - 
      - 
    * - fast_hot_lo
@@ -769,13 +541,13 @@ Cases:
    * - fast_hot_lo
      - bias
      - vbe_qcn
-     - -2.2203e-06
+     - -1.7864e-06
      - 
      - 
    * - fast_hot_lo
      - bias
      - vbe_qcr
-     - 4.9885e-08
+     - 1.0856e-07
      - 
      - 
    * - fast_hot_lo
@@ -952,6 +724,204 @@ Cases:
      - 1
      - 
      - 
+   * - slow_cold_hi
+     - outstage
+     - v1
+     - 1.2131
+     - 
+     - 
+   * - slow_cold_hi
+     - outstage
+     - v3
+     - 0.93927
+     - 
+     - 
+   * - slow_cold_hi
+     - outstage
+     - tail_ma
+     - 6.0936
+     - 
+     - 
+   * - slow_cold_hi
+     - outstage
+     - vce_dc_max_v
+     - 1.2131
+     - 
+     - 
+   * - slow_cold_hi
+     - outstage
+     - gain_db
+     - -3.4596
+     - 
+     - 
+   * - slow_cold_hi
+     - outstage
+     - s22_db
+     - -28.218
+     - 
+     - 
+   * - slow_cold_hi
+     - outstage
+     - s22_band_db
+     - -13.825
+     - 
+     - 
+   * - slow_cold_hi
+     - outstage
+     - f_res_ghz
+     - 64
+     - 
+     - 
+   * - slow_cold_hi
+     - outstage
+     - zd_ohm
+     - 159.48
+     - 
+     - 
+   * - slow_cold_hi
+     - outstage
+     - vin_pk
+     - 0.22616
+     - 
+     - 
+   * - slow_cold_hi
+     - outstage
+     - vce_q1
+     - 1.2683
+     - 
+     - 
+   * - slow_cold_hi
+     - outstage
+     - vce_q2
+     - 1.2683
+     - 
+     - 
+   * - slow_cold_hi
+     - outstage
+     - vce_q3
+     - 1.0396
+     - 
+     - 
+   * - slow_cold_hi
+     - outstage
+     - vce_q4
+     - 1.0397
+     - 
+     - 
+   * - slow_cold_hi
+     - outstage
+     - pbe1
+     - 8.9773e-06
+     - 
+     - 
+   * - slow_cold_hi
+     - outstage
+     - pbe2
+     - 8.9773e-06
+     - 
+     - 
+   * - slow_cold_hi
+     - outstage
+     - pbe3
+     - 0.021602
+     - 
+     - 
+   * - slow_cold_hi
+     - outstage
+     - pbe4
+     - 0.021602
+     - 
+     - 
+   * - slow_cold_hi
+     - outstage
+     - vce_max_v
+     - 1.2683
+     - 
+     - 
+   * - slow_cold_hi
+     - outstage
+     - vbe_max_v
+     - 0.021602
+     - 
+     - 
+   * - slow_cold_hi
+     - headroom
+     - so30
+     - 0.027452
+     - 
+     - 
+   * - slow_cold_hi
+     - headroom
+     - si30
+     - 0.04
+     - 
+     - 
+   * - slow_cold_hi
+     - headroom
+     - so20
+     - 0.087589
+     - 
+     - 
+   * - slow_cold_hi
+     - headroom
+     - si20
+     - 0.1222
+     - 
+     - 
+   * - slow_cold_hi
+     - headroom
+     - so17
+     - 0.11979
+     - 
+     - 
+   * - slow_cold_hi
+     - headroom
+     - si17
+     - 0.17889
+     - 
+     - 
+   * - slow_cold_hi
+     - headroom
+     - pwr_avg
+     - 0.035598
+     - 
+     - 
+   * - slow_cold_hi
+     - headroom
+     - g30_db
+     - 2.7509
+     - 
+     - 
+   * - slow_cold_hi
+     - headroom
+     - g20_db
+     - 3.1285
+     - 
+     - 
+   * - slow_cold_hi
+     - headroom
+     - g17_db
+     - 2.5373
+     - 
+     - 
+   * - slow_cold_hi
+     - headroom
+     - comp17_db
+     - -0.21362
+     - 
+     - 
+   * - slow_cold_hi
+     - headroom
+     - power_mw
+     - 35.598
+     - 
+     - 
+   * - slow_cold_hi
+     - headroom
+     - vce20_max_v
+     - 1.2073
+     - <= 1.5, row hbt_vce (static, -20 dBm)
+     - met
    * - fast_hot_lo
      - outstage
      - v1
@@ -979,211 +949,133 @@ Cases:
    * - fast_hot_lo
      - outstage
      - gain_db
-     - -2.8847
+     - -2.9
      - 
      - 
    * - fast_hot_lo
      - outstage
      - s22_db
-     - -27.338
+     - -27.345
      - 
      - 
    * - fast_hot_lo
      - outstage
      - s22_band_db
-     - -13.197
+     - -13.2
      - 
      - 
    * - fast_hot_lo
      - outstage
      - f_res_ghz
-     - 64.5
+     - 64
      - 
      - 
    * - fast_hot_lo
      - outstage
      - zd_ohm
-     - 159.4
+     - 162.5
      - 
      - 
    * - fast_hot_lo
      - outstage
      - vin_pk
-     - 0.22838
+     - 0.23166
      - 
      - 
    * - fast_hot_lo
      - outstage
      - vce_q1
-     - 1.0074
+     - 1.0082
      - 
      - 
    * - fast_hot_lo
      - outstage
      - vce_q2
-     - 1.0074
+     - 1.0082
      - 
      - 
    * - fast_hot_lo
      - outstage
      - vce_q3
-     - 0.90758
+     - 0.90792
      - 
      - 
    * - fast_hot_lo
      - outstage
      - vce_q4
-     - 0.90758
+     - 0.90792
      - 
      - 
    * - fast_hot_lo
      - outstage
      - pbe1
-     - 0.03257
+     - 1.1644e-05
      - 
      - 
    * - fast_hot_lo
      - outstage
      - pbe2
-     - 0.03257
+     - 1.1644e-05
      - 
      - 
    * - fast_hot_lo
      - outstage
      - pbe3
-     - 0.052396
+     - 0.052449
      - 
      - 
    * - fast_hot_lo
      - outstage
      - pbe4
-     - 0.052396
+     - 0.052449
      - 
      - 
    * - fast_hot_lo
      - outstage
      - vce_max_v
-     - 1.0074
+     - 1.0082
      - 
      - 
    * - fast_hot_lo
      - outstage
      - vbe_max_v
-     - 0.052396
+     - 0.052449
      - 
      - 
-   * - fast_hot_lo
+   * - slow_cold_hi
      - sweep
      - rms_phase_deg
-     - 2.0541
+     - 2.2847
      - <= 6.0, row rms_phase
      - met
-   * - fast_hot_lo
+   * - slow_cold_hi
      - sweep
      - rms_gain_db
-     - 0.3477
+     - 0.3883
      - <= 1.5, row rms_gain
      - met
-   * - fast_hot_lo
+   * - slow_cold_hi
      - sweep
      - gain_avg_db
-     - 3.8601
+     - 4.3421
      - >= -9.0, row gain_avg
      - met
-   * - fast_hot_lo
+   * - slow_cold_hi
      - sweep
      - s11_max_db
-     - -20.648
+     - -21.402
      - <= -10.0, row input_match
      - met
-   * - fast_hot_lo
+   * - slow_cold_hi
      - sweep
      - s22_max_db
-     - -13.247
+     - -13.987
      - <= -10.0, output match (plan, no row)
-     - met
-   * - fast_hot_lo
-     - headroom
-     - so30
-     - 0.03001
-     - 
-     - 
-   * - fast_hot_lo
-     - headroom
-     - si30
-     - 0.03989
-     - 
-     - 
-   * - fast_hot_lo
-     - headroom
-     - so20
-     - 0.093675
-     - 
-     - 
-   * - fast_hot_lo
-     - headroom
-     - si20
-     - 0.12607
-     - 
-     - 
-   * - fast_hot_lo
-     - headroom
-     - so17
-     - 0.13078
-     - 
-     - 
-   * - fast_hot_lo
-     - headroom
-     - si17
-     - 0.17817
-     - 
-     - 
-   * - fast_hot_lo
-     - headroom
-     - pwr_avg
-     - 0.031693
-     - 
-     - 
-   * - fast_hot_lo
-     - headroom
-     - g30_db
-     - 3.5487
-     - 
-     - 
-   * - fast_hot_lo
-     - headroom
-     - g20_db
-     - 3.4411
-     - 
-     - 
-   * - fast_hot_lo
-     - headroom
-     - g17_db
-     - 3.3345
-     - 
-     - 
-   * - fast_hot_lo
-     - headroom
-     - comp17_db
-     - -0.21414
-     - 
-     - 
-   * - fast_hot_lo
-     - headroom
-     - power_mw
-     - 31.693
-     - 
-     - 
-   * - fast_hot_lo
-     - headroom
-     - vce20_max_v
-     - 1.0273
-     - <= 1.5, row hbt_vce (static, -20 dBm)
      - met
    * - fast_cold
      - bias
      - vbn_v
-     - 0.8903
+     - 0.89089
      - 
      - 
    * - fast_cold
@@ -1195,25 +1087,25 @@ Cases:
    * - fast_cold
      - bias
      - vb1_v
-     - 1.5225
+     - 1.524
      - 
      - 
    * - fast_cold
      - bias
      - vqh_v
-     - 2.368
+     - 2.367
      - 
      - 
    * - fast_cold
      - bias
      - vql_v
-     - 2.0855
+     - 2.0819
      - 
      - 
    * - fast_cold
      - bias
      - vbo_v
-     - 1.5102
+     - 1.5118
      - 
      - 
    * - fast_cold
@@ -1225,13 +1117,13 @@ Cases:
    * - fast_cold
      - bias
      - vf_vbn
-     - 0.8903
+     - 0.89089
      - 
      - 
    * - fast_cold
      - bias
      - ts_vbn
-     - 3.9695
+     - 5.3303
      - 
      - 
    * - fast_cold
@@ -1243,55 +1135,55 @@ Cases:
    * - fast_cold
      - bias
      - ts_vcn
-     - 3.7695
+     - 4.8303
      - 
      - 
    * - fast_cold
      - bias
      - vf_vb1
-     - 1.5225
+     - 1.524
      - 
      - 
    * - fast_cold
      - bias
      - ts_vb1
-     - 6.2695
+     - 5.1303
      - 
      - 
    * - fast_cold
      - bias
      - vf_vqh
-     - 2.368
+     - 2.367
      - 
      - 
    * - fast_cold
      - bias
      - ts_vqh
-     - 5.0695
+     - 2.2626
      - 
      - 
    * - fast_cold
      - bias
      - vf_vql
-     - 2.0855
+     - 2.0819
      - 
      - 
    * - fast_cold
      - bias
      - ts_vql
-     - 6.1695
+     - 2.2428
      - 
      - 
    * - fast_cold
      - bias
      - vf_vbo
-     - 1.5102
+     - 1.5118
      - 
      - 
    * - fast_cold
      - bias
      - ts_vbo
-     - 5.0695
+     - 3.4303
      - 
      - 
    * - fast_cold
@@ -1303,19 +1195,19 @@ Cases:
    * - fast_cold
      - bias
      - ts_vcb
-     - 5.1695
+     - 2.1696
      - 
      - 
    * - fast_cold
      - bias
      - settle_ns
-     - 6.2695
+     - 5.3303
      - <= 5.0, bias lines from 0 V (plan, revision 2)
      - not met
    * - fast_cold
      - bias
      - ivdd_pd
-     - -4.036e-10
+     - -5.3966e-10
      - 
      - 
    * - fast_cold
@@ -1333,7 +1225,7 @@ Cases:
    * - fast_cold
      - bias
      - pd_ua
-     - 0.00040383
+     - 0.0005399
      - 
      - 
    * - fast_cold
@@ -1345,13 +1237,13 @@ Cases:
    * - fast_cold
      - bias
      - vbe_qcn
-     - 2.2107e-09
+     - 4.6622e-09
      - 
      - 
    * - fast_cold
      - bias
      - vbe_qcr
-     - 1.3776e-09
+     - 2.4385e-09
      - 
      - 
    * - fast_cold
@@ -1555,211 +1447,211 @@ Cases:
    * - fast_cold
      - outstage
      - gain_db
-     - -1.9435
+     - -1.9582
      - 
      - 
    * - fast_cold
      - outstage
      - s22_db
-     - -26.41
+     - -26.447
      - 
      - 
    * - fast_cold
      - outstage
      - s22_band_db
-     - -12.882
+     - -12.883
      - 
      - 
    * - fast_cold
      - outstage
      - f_res_ghz
-     - 65.5
+     - 65
      - 
      - 
    * - fast_cold
      - outstage
      - zd_ohm
-     - 155.25
+     - 159.11
      - 
      - 
    * - fast_cold
      - outstage
      - vin_pk
-     - 0.22728
+     - 0.23212
      - 
      - 
    * - fast_cold
      - outstage
      - vce_q1
-     - 1.2379
+     - 1.239
      - 
      - 
    * - fast_cold
      - outstage
      - vce_q2
-     - 1.2379
+     - 1.239
      - 
      - 
    * - fast_cold
      - outstage
      - vce_q3
-     - 1.0188
+     - 1.019
      - 
      - 
    * - fast_cold
      - outstage
      - vce_q4
-     - 1.0188
+     - 1.019
      - 
      - 
    * - fast_cold
      - outstage
      - pbe1
-     - 0.001873
+     - 4.313e-06
      - 
      - 
    * - fast_cold
      - outstage
      - pbe2
-     - 0.001873
+     - 4.313e-06
      - 
      - 
    * - fast_cold
      - outstage
      - pbe3
-     - 0.013806
+     - 0.013828
      - 
      - 
    * - fast_cold
      - outstage
      - pbe4
-     - 0.013806
+     - 0.013828
      - 
      - 
    * - fast_cold
      - outstage
      - vce_max_v
-     - 1.2379
+     - 1.239
      - 
      - 
    * - fast_cold
      - outstage
      - vbe_max_v
-     - 0.013806
+     - 0.013828
      - 
      - 
-   * - fast_cold
+   * - fast_hot_lo
      - sweep
      - rms_phase_deg
-     - 2.0277
+     - 2.0852
      - <= 6.0, row rms_phase
      - met
-   * - fast_cold
+   * - fast_hot_lo
      - sweep
      - rms_gain_db
-     - 0.3455
+     - 0.3615
      - <= 1.5, row rms_gain
      - met
-   * - fast_cold
+   * - fast_hot_lo
      - sweep
      - gain_avg_db
-     - 8.8556
+     - 3.3938
      - >= -9.0, row gain_avg
      - met
-   * - fast_cold
+   * - fast_hot_lo
      - sweep
      - s11_max_db
-     - -20.212
+     - -21.709
      - <= -10.0, row input_match
      - met
-   * - fast_cold
+   * - fast_hot_lo
      - sweep
      - s22_max_db
-     - -12.934
+     - -13.261
      - <= -10.0, output match (plan, no row)
      - met
-   * - fast_cold
+   * - fast_hot_lo
      - headroom
      - so30
-     - 0.054138
+     - 0.027165
      - 
      - 
-   * - fast_cold
+   * - fast_hot_lo
      - headroom
      - si30
-     - 0.03989
+     - 0.04
      - 
      - 
-   * - fast_cold
+   * - fast_hot_lo
      - headroom
      - so20
-     - 0.16762
+     - 0.086473
      - 
      - 
-   * - fast_cold
+   * - fast_hot_lo
      - headroom
      - si20
-     - 0.12607
+     - 0.1222
      - 
      - 
-   * - fast_cold
+   * - fast_hot_lo
      - headroom
      - so17
-     - 0.23145
+     - 0.11832
      - 
      - 
-   * - fast_cold
+   * - fast_hot_lo
      - headroom
      - si17
-     - 0.17817
+     - 0.17889
      - 
      - 
-   * - fast_cold
+   * - fast_hot_lo
      - headroom
      - pwr_avg
-     - 0.038264
+     - 0.03194
      - 
      - 
-   * - fast_cold
+   * - fast_hot_lo
      - headroom
      - g30_db
-     - 8.6734
+     - 2.6596
      - 
      - 
-   * - fast_cold
+   * - fast_hot_lo
      - headroom
      - g20_db
-     - 8.4953
+     - 3.0171
      - 
      - 
-   * - fast_cold
+   * - fast_hot_lo
      - headroom
      - g17_db
-     - 8.2931
+     - 2.4306
      - 
      - 
-   * - fast_cold
+   * - fast_hot_lo
      - headroom
      - comp17_db
-     - -0.38026
+     - -0.22904
      - 
      - 
-   * - fast_cold
+   * - fast_hot_lo
      - headroom
      - power_mw
-     - 38.264
+     - 31.94
      - 
      - 
-   * - fast_cold
+   * - fast_hot_lo
      - headroom
      - vce20_max_v
-     - 1.1615
+     - 1.0302
      - <= 1.5, row hbt_vce (static, -20 dBm)
      - met
    * - slow_hot
      - bias
      - vbn_v
-     - 1.0337
+     - 1.033
      - 
      - 
    * - slow_hot
@@ -1771,43 +1663,43 @@ Cases:
    * - slow_hot
      - bias
      - vb1_v
-     - 1.5006
+     - 1.5022
      - 
      - 
    * - slow_hot
      - bias
      - vqh_v
-     - 2.074
+     - 2.073
      - 
      - 
    * - slow_hot
      - bias
      - vql_v
-     - 1.7561
+     - 1.7635
      - 
      - 
    * - slow_hot
      - bias
      - vbo_v
-     - 1.4884
+     - 1.49
      - 
      - 
    * - slow_hot
      - bias
      - vcb_v
-     - 2.0639
+     - 2.0646
      - 
      - 
    * - slow_hot
      - bias
      - vf_vbn
-     - 1.0337
+     - 1.033
      - 
      - 
    * - slow_hot
      - bias
      - ts_vbn
-     - 10.73
+     - 7.9601
      - 
      - 
    * - slow_hot
@@ -1819,79 +1711,79 @@ Cases:
    * - slow_hot
      - bias
      - ts_vcn
-     - 5.8299
+     - 5.9493
      - 
      - 
    * - slow_hot
      - bias
      - vf_vb1
-     - 1.5006
+     - 1.5022
      - 
      - 
    * - slow_hot
      - bias
      - ts_vb1
-     - 6.1299
+     - 8.7431
      - 
      - 
    * - slow_hot
      - bias
      - vf_vqh
-     - 2.074
+     - 2.073
      - 
      - 
    * - slow_hot
      - bias
      - ts_vqh
-     - 6.4299
+     - 4.9493
      - 
      - 
    * - slow_hot
      - bias
      - vf_vql
-     - 1.7561
+     - 1.7635
      - 
      - 
    * - slow_hot
      - bias
      - ts_vql
-     - 6.2299
+     - 6.5493
      - 
      - 
    * - slow_hot
      - bias
      - vf_vbo
-     - 1.4884
+     - 1.49
      - 
      - 
    * - slow_hot
      - bias
      - ts_vbo
-     - 5.5299
+     - 3.964
      - 
      - 
    * - slow_hot
      - bias
      - vf_vcb
-     - 2.0639
+     - 2.0646
      - 
      - 
    * - slow_hot
      - bias
      - ts_vcb
-     - 7.6299
+     - 3.964
      - 
      - 
    * - slow_hot
      - bias
      - settle_ns
-     - 10.73
+     - 8.7431
      - <= 5.0, bias lines from 0 V (plan, revision 2)
      - not met
    * - slow_hot
      - bias
      - ivdd_pd
-     - -8.0346e-10
+     - -9.8295e-10
      - 
      - 
    * - slow_hot
@@ -1909,7 +1801,7 @@ Cases:
    * - slow_hot
      - bias
      - pd_ua
-     - 0.00080577
+     - 0.00098526
      - 
      - 
    * - slow_hot
@@ -1921,13 +1813,13 @@ Cases:
    * - slow_hot
      - bias
      - vbe_qcn
-     - -9.2438e-08
+     - -6.7526e-08
      - 
      - 
    * - slow_hot
      - bias
      - vbe_qcr
-     - 5.335e-09
+     - 9.0192e-09
      - 
      - 
    * - slow_hot
@@ -2104,6 +1996,114 @@ Cases:
      - 1
      - 
      - 
+   * - fast_cold
+     - sweep
+     - rms_phase_deg
+     - 2.0551
+     - <= 6.0, row rms_phase
+     - met
+   * - fast_cold
+     - sweep
+     - rms_gain_db
+     - 0.3572
+     - <= 1.5, row rms_gain
+     - met
+   * - fast_cold
+     - sweep
+     - gain_avg_db
+     - 8.8918
+     - >= -9.0, row gain_avg
+     - met
+   * - fast_cold
+     - sweep
+     - s11_max_db
+     - -21.194
+     - <= -10.0, row input_match
+     - met
+   * - fast_cold
+     - sweep
+     - s22_max_db
+     - -12.942
+     - <= -10.0, output match (plan, no row)
+     - met
+   * - fast_cold
+     - headroom
+     - so30
+     - 0.052852
+     - 
+     - 
+   * - fast_cold
+     - headroom
+     - si30
+     - 0.04
+     - 
+     - 
+   * - fast_cold
+     - headroom
+     - so20
+     - 0.16774
+     - 
+     - 
+   * - fast_cold
+     - headroom
+     - si20
+     - 0.1222
+     - 
+     - 
+   * - fast_cold
+     - headroom
+     - so17
+     - 0.22715
+     - 
+     - 
+   * - fast_cold
+     - headroom
+     - si17
+     - 0.17889
+     - 
+     - 
+   * - fast_cold
+     - headroom
+     - pwr_avg
+     - 0.038557
+     - 
+     - 
+   * - fast_cold
+     - headroom
+     - g30_db
+     - 8.4407
+     - 
+     - 
+   * - fast_cold
+     - headroom
+     - g20_db
+     - 8.7723
+     - 
+     - 
+   * - fast_cold
+     - headroom
+     - g17_db
+     - 8.0952
+     - 
+     - 
+   * - fast_cold
+     - headroom
+     - comp17_db
+     - -0.34552
+     - 
+     - 
+   * - fast_cold
+     - headroom
+     - power_mw
+     - 38.557
+     - 
+     - 
+   * - fast_cold
+     - headroom
+     - vce20_max_v
+     - 1.1608
+     - <= 1.5, row hbt_vce (static, -20 dBm)
+     - met
    * - slow_hot
      - outstage
      - v1
@@ -2131,235 +2131,235 @@ Cases:
    * - slow_hot
      - outstage
      - gain_db
-     - -4.2869
+     - -4.298
      - 
      - 
    * - slow_hot
      - outstage
      - s22_db
-     - -25.271
+     - -25.24
      - 
      - 
    * - slow_hot
      - outstage
      - s22_band_db
-     - -13.545
+     - -13.564
      - 
      - 
    * - slow_hot
      - outstage
      - f_res_ghz
-     - 63.5
+     - 63
      - 
      - 
    * - slow_hot
      - outstage
      - zd_ohm
-     - 149.63
+     - 151
      - 
      - 
    * - slow_hot
      - outstage
      - vin_pk
-     - 0.20785
+     - 0.20863
      - 
      - 
    * - slow_hot
      - outstage
      - vce_q1
-     - 1.0653
+     - 1.0655
      - 
      - 
    * - slow_hot
      - outstage
      - vce_q2
-     - 1.0654
+     - 1.0655
      - 
      - 
    * - slow_hot
      - outstage
      - vce_q3
-     - 0.93197
+     - 0.93207
      - 
      - 
    * - slow_hot
      - outstage
      - vce_q4
-     - 0.93197
+     - 0.93207
      - 
      - 
    * - slow_hot
      - outstage
      - pbe1
-     - 0.049338
+     - 2.0634e-05
      - 
      - 
    * - slow_hot
      - outstage
      - pbe2
-     - 0.049338
+     - 2.0634e-05
      - 
      - 
    * - slow_hot
      - outstage
      - pbe3
-     - 0.071511
+     - 0.07161
      - 
      - 
    * - slow_hot
      - outstage
      - pbe4
-     - 0.071511
+     - 0.071609
      - 
      - 
    * - slow_hot
      - outstage
      - vce_max_v
-     - 1.0654
+     - 1.0655
      - 
      - 
    * - slow_hot
      - outstage
      - vbe_max_v
-     - 0.071511
+     - 0.07161
      - 
      - 
-   * - slow_hot
-     - sweep
-     - rms_phase_deg
-     - 2.406
-     - <= 6.0, row rms_phase
-     - met
-   * - slow_hot
-     - sweep
-     - rms_gain_db
-     - 0.3796
-     - <= 1.5, row rms_gain
-     - met
-   * - slow_hot
-     - sweep
-     - gain_avg_db
-     - -0.2805
-     - >= -9.0, row gain_avg
-     - met
-   * - slow_hot
-     - sweep
-     - s11_max_db
-     - -20.283
-     - <= -10.0, row input_match
-     - met
-   * - slow_hot
-     - sweep
-     - s22_max_db
-     - -13.964
-     - <= -10.0, output match (plan, no row)
-     - met
    * - slow_hot
      - headroom
      - so30
-     - 0.017959
+     - 0.013563
      - 
      - 
    * - slow_hot
      - headroom
      - si30
-     - 0.03989
+     - 0.04
      - 
      - 
    * - slow_hot
      - headroom
      - so20
-     - 0.056377
+     - 0.042465
      - 
      - 
    * - slow_hot
      - headroom
      - si20
-     - 0.12607
+     - 0.1222
      - 
      - 
    * - slow_hot
      - headroom
      - so17
-     - 0.079082
+     - 0.059824
      - 
      - 
    * - slow_hot
      - headroom
      - si17
-     - 0.17817
+     - 0.17889
      - 
      - 
    * - slow_hot
      - headroom
      - pwr_avg
-     - 0.029472
+     - 0.029524
      - 
      - 
    * - slow_hot
      - headroom
      - g30_db
-     - -0.91085
+     - -3.3737
      - 
      - 
    * - slow_hot
      - headroom
      - g20_db
-     - -0.96945
+     - -3.1599
      - 
      - 
    * - slow_hot
      - headroom
      - g17_db
-     - -1.0344
+     - -3.4934
      - 
      - 
    * - slow_hot
      - headroom
      - comp17_db
-     - -0.12357
+     - -0.11972
      - 
      - 
    * - slow_hot
      - headroom
      - power_mw
-     - 29.472
+     - 29.524
      - 
      - 
    * - slow_hot
      - headroom
      - vce20_max_v
-     - 1.0938
+     - 1.0966
      - <= 1.5, row hbt_vce (static, -20 dBm)
      - met
+   * - slow_hot
+     - sweep
+     - rms_phase_deg
+     - 2.4054
+     - <= 6.0, row rms_phase
+     - met
+   * - slow_hot
+     - sweep
+     - rms_gain_db
+     - 0.3895
+     - <= 1.5, row rms_gain
+     - met
+   * - slow_hot
+     - sweep
+     - gain_avg_db
+     - -1.7246
+     - >= -9.0, row gain_avg
+     - met
+   * - slow_hot
+     - sweep
+     - s11_max_db
+     - -21.485
+     - <= -10.0, row input_match
+     - met
+   * - slow_hot
+     - sweep
+     - s22_max_db
+     - -14.001
+     - <= -10.0, output match (plan, no row)
+     - met
    * - pass_lo_slow
      - sweep
      - rms_phase_deg
-     - 2.5228
+     - 2.5288
      - <= 6.0, row rms_phase
      - met
    * - pass_lo_slow
      - sweep
      - rms_gain_db
-     - 0.3733
+     - 0.3815
      - <= 1.5, row rms_gain
      - met
    * - pass_lo_slow
      - sweep
      - gain_avg_db
-     - 1.5485
+     - 0.1312
      - >= -9.0, row gain_avg
      - met
    * - pass_lo_slow
      - sweep
      - s11_max_db
-     - -18.401
+     - -19.328
      - <= -10.0, row input_match
      - met
    * - pass_lo_slow
      - sweep
      - s22_max_db
-     - -11.572
+     - -11.588
      - <= -10.0, output match (plan, no row)
      - met
    * - pass_lo_slow
@@ -2371,31 +2371,31 @@ Cases:
    * - pass_lo_fast
      - sweep
      - rms_phase_deg
-     - 2.2891
+     - 2.3324
      - <= 6.0, row rms_phase
      - met
    * - pass_lo_fast
      - sweep
      - rms_gain_db
-     - 0.3701
+     - 0.378
      - <= 1.5, row rms_gain
      - met
    * - pass_lo_fast
      - sweep
      - gain_avg_db
-     - 2.2318
+     - 1.2643
      - >= -9.0, row gain_avg
      - met
    * - pass_lo_fast
      - sweep
      - s11_max_db
-     - -18.435
+     - -19.17
      - <= -10.0, row input_match
      - met
    * - pass_lo_fast
      - sweep
      - s22_max_db
-     - -12.65
+     - -12.651
      - <= -10.0, output match (plan, no row)
      - met
    * - pass_lo_fast
@@ -2407,31 +2407,31 @@ Cases:
    * - pass_hi_slow
      - sweep
      - rms_phase_deg
-     - 2.3104
+     - 2.3761
      - <= 6.0, row rms_phase
      - met
    * - pass_hi_slow
      - sweep
      - rms_gain_db
-     - 0.3969
+     - 0.4142
      - <= 1.5, row rms_gain
      - met
    * - pass_hi_slow
      - sweep
      - gain_avg_db
-     - 5.4341
+     - 5.1648
      - >= -9.0, row gain_avg
      - met
    * - pass_hi_slow
      - sweep
      - s11_max_db
-     - -20.688
+     - -21.459
      - <= -10.0, row input_match
      - met
    * - pass_hi_slow
      - sweep
      - s22_max_db
-     - -8.6469
+     - -8.6541
      - <= -10.0, output match (plan, no row)
      - not met
    * - pass_hi_slow
@@ -2443,31 +2443,31 @@ Cases:
    * - pass_hi_fast
      - sweep
      - rms_phase_deg
-     - 2.0331
+     - 2.0485
      - <= 6.0, row rms_phase
      - met
    * - pass_hi_fast
      - sweep
      - rms_gain_db
-     - 0.3544
+     - 0.3719
      - <= 1.5, row rms_gain
      - met
    * - pass_hi_fast
      - sweep
      - gain_avg_db
-     - 3.8443
+     - 3.9363
      - >= -9.0, row gain_avg
      - met
    * - pass_hi_fast
      - sweep
      - s11_max_db
-     - -21.708
+     - -22.519
      - <= -10.0, row input_match
      - met
    * - pass_hi_fast
      - sweep
      - s22_max_db
-     - -8.6403
+     - -8.6422
      - <= -10.0, output match (plan, no row)
      - not met
    * - pass_hi_fast
