@@ -86,8 +86,9 @@ until that is run.
 
 The fitted cards of the three corners are committed as ``model/params/typ.inc``,
 ``slow.inc`` and ``fast.inc`` (copies of the bench's ``model_params.inc``;
-``make model-params`` runs the bench at the three corners and copies them; its last run on
-this branch gave the same cards).
+``make model-params`` runs the bench at the three corners and copies them; two runs on the
+design before the power-down ties gave equal cards, and the cards now committed are from its
+run on this design, below).
 
 Agreement (the row model_agreement)
 -----------------------------------
@@ -101,8 +102,10 @@ corner). The model reproduces the 15 single-cell states of the weights run by co
 cells' weights: the cells' interaction when both conduct, and a sign's effect on a weight (the
 fit sees positive signs only).
 
-``signoff sim signoff/rovingbeam.toml model --corner C --out DIR``, one corner
-at a time, on this branch's schematics (figures from the model and from the schematic):
+``make model-params`` (the model bench through ``signoff sim``, one corner at a time) on
+2026-12-21, on the design of the commit "Crossings run again on this design ..." (the core as
+its extracted layout with fingers merged, the other blocks as schematics; figures from the
+model and from those netlists). Its cards are the committed ``model/params/*.inc``:
 
 .. list-table::
    :header-rows: 1
@@ -117,32 +120,32 @@ at a time, on this branch's schematics (figures from the model and from the sche
      - settle_ns
      - tau_ns
    * - typ
-     - 2.136
-     - 2.073
-     - 0.063
-     - 0.361 / 0.323
-     - -0.106
-     - 0.375
-     - 8.26
-     - 1.79
+     - 2.162
+     - 2.088
+     - 0.074
+     - 0.370 / 0.325
+     - -0.145
+     - 0.365
+     - 5.56
+     - 1.21
    * - slow
-     - 2.226
-     - 2.168
-     - 0.058
-     - 0.370 / 0.330
-     - -0.353
-     - 0.860
-     - 8.68
-     - 1.89
+     - 2.267
+     - 2.203
+     - 0.064
+     - 0.375 / 0.334
+     - -0.409
+     - 0.999
+     - 5.32
+     - 1.16
    * - fast
-     - 2.012
-     - 1.952
-     - 0.060
-     - 0.345 / 0.314
-     - 0.100
-     - 0.099
-     - 7.56
-     - 1.64
+     - 2.035
+     - 1.960
+     - 0.075
+     - 0.361 / 0.318
+     - 0.085
+     - -0.036
+     - 5.67
+     - 1.23
 
 Each run takes about 2.5 minutes on one thread (the transistor AC run about 2 of them).
 
@@ -152,7 +155,7 @@ Frames and the mixed run
 ``make frames`` plays three chirp frames through the model at typ (``bench/frames.sp``: the
 controller's RTL through d_cosim, power-down between frames, the phase word stepping one step a
 clock) and plots the per-cycle gain and phase from each frame's power-down release into
-``doc/frames.png`` (``doc/plot_frames.tcl``). Run on this branch: 172 simulated ns in about
+``doc/frames.png`` (``doc/plot_frames.tcl``). Run with the cards fitted before the power-down ties: 172 simulated ns in about
 7 minutes of one thread (234,610 time points; the controller's ten standard-cell output buffers
 at transistor level dominate the load). Each frame's gain comes up when the controller releases
 the codes, 7.5 ns after PD falls, with the bias state already within 2 % (0.13 dB), and the
@@ -163,7 +166,7 @@ words on func's timeline; ``tclsh bench/meas/ctrl_model.tcl DIR`` (from a signof
 which gives the corner's header and cells; signoff bench ``ctrl_model`` runs it) writes and runs
 the deck in DIR and prints each word's phase error against 11.25 k deg relative to word 0,
 ``model_word_err_max_deg`` and ``model_failures`` (words outside 9 deg; the script's head says
-why 9). At typ: ``model_failures = 0``, ``model_word_err_max_deg = 7.396`` (words 1 and 17:
+why 9). With the cards fitted before the power-down ties, at typ: ``model_failures = 0``, ``model_word_err_max_deg = 7.396`` (words 1 and 17:
 the table entry (7,1)), the same as the model's AC run (7.40 deg), about 6 minutes of one thread;
 at slow: ``model_failures = 0``, ``model_word_err_max_deg = 7.750`` (AC run 7.70 deg). Run with
 ``signoff sim signoff/rovingbeam.toml ctrl_model --corner C --out ...``; fast was not run.
@@ -173,7 +176,8 @@ The planted fault that moves the model
 
 ``tests/faults/q_term_decimal.patch`` ([[fault]] ``q_term_decimal``, caught by the row
 rms_phase): the Q balun's two secondary terminations typed l=5u in place of l=0.5u (about 340
-ohm each in place of 50). Runs on a patched copy (``make build``, then ``signoff sim``):
+ohm each in place of 50). Runs on a patched copy of the design before the power-down ties (``make build``, then
+``signoff sim``):
 
 - model bench at typ, before and after: iq_gain_ratio_db -0.106 to -1.501, iq_phase_deg 0.375
   to -26.01, gain_i7_db 4.886 to 5.078, model_rms_phase_deg 2.073 to 11.385,
