@@ -91,10 +91,12 @@ corner given, unless a row says otherwise.
      - First cut: the controller released the codes and a new RF enable (ENA, gating the output
        stage's tail at its cascode) 6 clock edges (22 to 24 ns) after PD fell, after every line
        had settled (bias bench: 15 ns at slow). This revision (R11) releases them at the second
-       edge again, with every line brought up by a wake boost (3.5 to 8.7 ns at slow); the
-       output stage's cascode base is pre-levelled with its emitters tied to it until ENA (R16).
-       The core's quads, whose emitter nodes are released from VSS at PDA, still charge them
-       through the quads as the bases rise (up to 2.21 V, pdentry, typ): open, with R17.
+       edge again, with every line brought up by a wake boost (5.3 ns to 1 % at slow, bias
+       bench); the output stage's cascode base is pre-levelled with its emitters tied to it, and
+       its CE bases tied to their emitters with the tail node on VBO, until ENA (R16). The core's
+       quads: each quad emitter and tail tied to its base line (TIE) in power-down and until the
+       RF enable rises, so every emitter rises with its base (R17). Worst conducting HBT in a
+       cold wake 1.32 V typ, 1.35 V slow, 1.40 V fast (pdentry, the output stage's CE pair).
      - ``func`` bench (vce_max_v over the whole run, which starts cold in power-down); row
        hbt_vce. The case held: a 45 ns cold wake at fast with the HBT probe, the controller
        releasing the codes after 2 edges, drove quad devices of the I cell to 1.59 V VCE while
@@ -102,9 +104,7 @@ corner given, unless a row says otherwise.
        project, on the design of the first cut). The same runs found the bias block's npn VCN
        follower at 2.7 V (replaced by an hv nMOS follower) and the output cascodes at 2.27 to
        2.39 V while VCB charged their emitter nodes at a few to tens of uA (a slower cascode-base feed
-       brought that to 1.58 V). In the signoff run the func bench gives 1.58 to 1.66 V at the
-       output cascodes, from the RF swing of a chain with 10 dB more gain than planned: row
-       hbt_vce stays open (signoff/pending).
+       brought that to 1.58 V). Row hbt_vce: FILL_HBT_VCE.
    * - R10
      - Gain about +20 dB at typ, +11 to +27 dB over the ranges; the output cascodes at 1.58 to
        1.66 V VCE at -20 dBm; S22 about -3 dB.
@@ -121,18 +121,21 @@ corner given, unless a row says otherwise.
      - Wake slow and refused by its measurement: codes after 6 edges, lines 15 ns from 0 V at
        slow, a creep of 10 to 20 ns after release.
      - blocks wake; stretch missed
-     - Wake boost in the bias block (a 3 ns one-shot from PDA: second pull-ups, 1.2 mA into the
-       VBN replica, a lift of the VCN follower's gate); a VCN follower of 240 uA; codes and ENA at
-       the second edge (rtl/ctrl.sv, WAKE_EDGES = 2). Lines from 0 V within 3.5 to 8.7 ns at slow
-       (bias bench); wake 16.5 to 16.95 ns over typ, slow and fast (wake bench, the CI run the
-       README names), against 50 ns; the 15 ns stretch is missed by 2 ns.
+     - Wake boost in the bias block (a 3 ns one-shot from PDA: second pull-ups, a 4x copy of the
+       VBN replica, a lift of the VCN follower's gate, a doubled replica stack), the VBN
+       replica's cascode on its own gate line (so the code release no longer lifts VBN), lower-
+       impedance shunt references; a VCN follower of 240 uA; codes and ENA at the second edge
+       (rtl/ctrl.sv, WAKE_EDGES = 2). Lines from 0 V to 1 % within 5.3 ns at slow, 5.6 typ, 5.7
+       fast (bias bench; 5.3 to 8.7 ns at the crossings, listed in signoff/pending); FILL_WAKE.
      - ``wake`` at every corner (row wake; wake_stretch printed); ``bias`` bench.
    * - R12
      - CI far over its time aim: about 90 minutes on 8 cores and 560 CPU-minutes.
      - blocks CI
      - Leaner level shifter (10 devices, not 18: 286 PSP devices in the macro, not 340); func
-       162 ns (not 180); the held wake out of CI (``make wake-held``); wake 92.5 ns (not 237);
-       p1db one transient of 106 ns. Still over the plan's budget: signoff/pending, cpu_budget.
+       162 ns (not 180); the held wake out of CI (``make wake-held``); wake 92.6 ns (not 237);
+       p1db one transient of 106 ns; the long transients at reltol 1e-2 with a 1.64 ps step
+       (2.3 times less CPU, relative figures within 0.4 deg; the clock without time-step
+       breakpoints) and the drawn core with its fingers merged (doc/cpu.rst). FILL_CPU.
      - ``make rates``; the CI run quoted in the README.
    * - R13
      - p1db read compression before the bias settled: 0.6 ns steps against a 0.8 ns base feed
@@ -163,19 +166,23 @@ corner given, unless a row says otherwise.
      - blocks hbt_vce
      - The cascode base is made in the output stage from VDDA: pre-levelled to about 0.56 VDDA
        with the cascode emitters tied to it while ENA is low, lifted to VDDA by a 56u pMOS when
-       ENA rises (0.4 ns). Worst output-stage VCE in a cold wake 1.43 V at typ; 1.62 V at slow
-       on the CE pair with the first cut's bias (outseq bench): open.
+       ENA rises (0.4 ns). The CE pair then charged its tail node from 0 V with its collectors
+       still near VDDA (1.96 V at fast, outseq: the bias boost brings VBO up faster than cb
+       falls); its bases are now tied to its emitters and its tail node to VBO until ENA.
+       Output stage in a cold wake: 1.43 V fast, 1.42 V slow (outseq); 1.32 to 1.40 V
+       (pdentry, typ to fast).
      - ``outseq`` design bench; row hbt_vce (func, over the wake).
    * - R17
      - At a power-down entry the output tail stayed on about 2 ns while its cascode base fell in
        0.6 ns.
      - blocks hbt_vce
      - Output stage: tail gate cut first (48u pull-down), cascode base held at VDDA, CE bases
-       and tail node falling slowly, long ties putting each cascode base at its emitter (worst
-       output-stage VCE at an entry under 1.4 V, outseq, typ and slow). Bias block: every line
-       held 3 ns after PDA (PDD). The core's quads still reach 2.24 to 2.38 V at an entry
-       (pdentry, typ): its emitter pull-downs ground the quad emitters while the base lines are
-       up. Open: each base switched to its own emitter in the core (signoff/pending, hbt_vce).
+       tied to their emitters, long ties putting each cascode base at its emitter. Bias block:
+       every line held 3 ns after PDA (PDD). Core: every base switched to its own emitter
+       (both quad emitters of a unit to its SN line, each tail to VB1, on TIE = the RF enable's
+       complement AND its delayed copy, closing 1.9 to 2.8 ns after the RF enable falls), and
+       each quad-line pull-down stacked with a TIE switch, drawn in layout/core.tcl. Worst
+       conducting HBT at an entry 1.12 V typ, 1.19 V slow, 1.22 V fast (pdentry).
      - ``pdentry`` design bench; row hbt_vce (func ends with an entry from the biased state).
    * - R18
      - The wake run was sized for the stretch: an 80 ns run accepts at most 26.7 ns.
