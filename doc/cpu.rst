@@ -34,6 +34,13 @@ the safe side) and the signal swing in vce_max_v about 2 % low (under 0.01 V at 
 wake, wake_held, p1db and the design benches pdentry, outseq and headroom run at reltol 1e-2
 with a maximum step of T/10 = 1.64 ps, which then binds.
 
+The absolute phase error of the integration depends on the step, so a step cut short for a
+while moves the per-cycle phase: with the bench clock as a pulse source (four time-step
+breakpoints a period), single 61 GHz cycles after each clock edge moved by about 1.3 deg and
+0.04 dB every 2 ns, and the wake measurement's drift check refused a settled state (two wake
+runs at typ, 2026-12-21). The clock is now a smooth square wave with the same 50 ps edges and
+no breakpoints (bench/lib/clocking.inc); the next wake run at typ was accepted (15.15 ns).
+
 The extracted core
 ------------------
 
