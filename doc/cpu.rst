@@ -31,15 +31,19 @@ within one run (states_in_order, wake_ns, p1db's compression), a power or a volt
 state steps move by at most 0.4 deg against the 0 to 22.5 deg window and the wake's trend by
 0.01 dB. The absolute gain reads 0.19 dB low, which makes op1db_dbm read up to 0.2 dB low (on
 the safe side) and the signal swing in vce_max_v about 2 % low (under 0.01 V at -20 dBm). func,
-wake, wake_held, p1db and the design benches pdentry, outseq and headroom run at reltol 1e-2
-with a maximum step of T/10 = 1.64 ps, which then binds.
+p1db and the design benches pdentry, outseq and headroom run at reltol 1e-2 with a maximum step
+of T/10 = 1.64 ps, which then binds. wake and wake_held stay at reltol 1e-3 with 0.82 ps: the
+wake measurement refuses a run whose single cycles spread by more than 0.3 deg over its last
+10 ns, and at reltol 1e-2 the fast corner's did by 0.59 deg in a settled state (typ 15.17 ns and
+slow 14.89 ns were accepted; the clean-clone CI run started 2026-12-21 10:44 UTC).
 
 The absolute phase error of the integration depends on the step, so a step cut short for a
 while moves the per-cycle phase: with the bench clock as a pulse source (four time-step
 breakpoints a period), single 61 GHz cycles after each clock edge moved by about 1.3 deg and
 0.04 dB every 2 ns, and the wake measurement's drift check refused a settled state (two wake
 runs at typ, 2026-12-21). The clock is now a smooth square wave with the same 50 ps edges and
-no breakpoints (bench/lib/clocking.inc); the next wake run at typ was accepted (15.15 ns).
+no breakpoints (bench/lib/clocking.inc); the next wake run at typ was accepted (15.15 ns), but
+the fast corner's cycles still spread by 0.59 deg (above).
 
 The extracted core
 ------------------
