@@ -93,21 +93,33 @@ Phase and gain of the 32 states
 
 .. image:: ds_states.png
 
-FILL_STATES
+Phase of S21 relative to state 0 and gain of the 32 states against frequency, at typ, slow and
+fast (bench sweep, the run named under the table above; schematic with the core extracted). The
+states step by 11.25 deg at every frequency of the band; the mean gain at 61 GHz is 3.71 to
+3.94 dB over the corners (row gain_avg, at least -9 dB), peaking near 60 GHz at typ, 59 GHz at
+slow and 61.5 GHz at fast.
 
 RMS errors against frequency
 ----------------------------
 
 .. image:: ds_rms.png
 
-FILL_RMS
+RMS phase error and RMS gain error over the 32 states against frequency (the figure definitions
+of the architecture, "Figures"), at typ, slow and fast, with the limits. Worst 2.31 deg and
+0.389 dB, both at slow; under mismatch (ten fixed-seed samples at typ) 2.31 deg and 0.393 dB.
+The table's error (the code table is one fixed term a corner) dominates; the band adds little.
 
 Input and output match
 ----------------------
 
 .. image:: ds_match.png
 
-FILL_MATCH
+S11 and S22, the worst over the 32 states at each frequency, at typ, slow and fast. The input
+match does not follow the code (the baluns' rppd terminations; the hybrid sends the
+code-dependent reflection to its isolated port): at most -21.3 dB. The output stage is a 50 ohm
+driver (rppd shunts on its cascode collectors): S22 at most -13.2 dB (fast), a datasheet figure
+with no row. With the passives at L -10 %, Q 1.3x the output match reaches -8.65 dB
+(doc/crossings.rst).
 
 Wake
 ----
@@ -126,7 +138,14 @@ FILL_P1DB
 Power-down
 ----------
 
-FILL_PD
+In power-down (PD high, CLK running) the controller's clock is held inside, every bias line and
+every HBT base is at VSS with each base switched to its emitter, and IREF is pulled to VDDA so
+the reference gives only leakage. Bench powerdown, 150 to 170 ns after PD: 1.41 uA from both
+supplies and the reference at fast (85 C), against 5 uA; largest |VBE| 0.041 V (every base at
+its emitter). The power-down entry: the RF enable falls first, the output stage's tail is cut in
+about 0.3 ns and its CE bases tied to their emitters, the core's emitters are tied to their base
+lines (TIE) 1.9 to 2.8 ns later, and only then do the base lines fall; no conducting HBT passes
+1.22 V VCE at an entry (design bench pdentry, typ to fast).
 
 Controller timing
 -----------------
@@ -171,14 +190,29 @@ Duty-cycled frames (the model)
 
 .. image:: frames.png
 
-FILL_FRAMES
+A train of three chirp frames (40 ns on, 20 ns of power-down between them, the phase word
+stepping one step a clock) through the Verilog-A model at typ, driven by the controller's RTL
+(``make frames``, bench/frames.sp, run on 2026-12-21 with the cards fitted on this design,
+model/params/typ.inc): per-cycle gain and phase from each frame's power-down release. The gain
+comes up when the controller releases the codes, 7.5 ns after PD falls, and the phase then
+steps 11.25 deg a clock. The model's bias settles in one time constant fitted from the bias
+block alone (1.21 ns at typ); it does not carry the transistors' gain overshoot after the
+release (the wake bench's 15 ns on transistors), so a frame's first 8 ns after the release read
+from the model are optimistic. Records of this length on transistors cost about 15 CPU-seconds
+a simulated ns (doc/cpu.rst); the model runs them in minutes.
 
 The core's layout
 -----------------
 
 .. image:: core_layout.png
 
-FILL_LAYOUT
+The drawn core (``layout/core.tcl``, Magic, from the kit's device generators and its npn13G2
+cells): each DAC's seven units in a common-centroid row D B2 B1 B2 B0 B2 B1 B2 D with dummies at
+its ends, I and Q mirrored about the summing bus, the Gilbert slices in one row at one pitch,
+the power-down tie switches beside their units. DRC zero errors and LVS matched in
+``signoff/core.toml``; the core's RMS phase row runs there on signoff's own extraction, and
+every bench of ``signoff/rovingbeam.toml`` simulates the extraction with each transistor's
+fingers merged (``layout/lean.tcl``, doc/cpu.rst).
 
 Using the model
 ---------------
