@@ -104,7 +104,8 @@ corner given, unless a row says otherwise.
        project, on the design of the first cut). The same runs found the bias block's npn VCN
        follower at 2.7 V (replaced by an hv nMOS follower) and the output cascodes at 2.27 to
        2.39 V while VCB charged their emitter nodes at a few to tens of uA (a slower cascode-base feed
-       brought that to 1.58 V). Row hbt_vce: FILL_HBT_VCE.
+       brought that to 1.58 V). Row hbt_vce in the clean-clone CI run the README names:
+       1.320 V typ, 1.353 V slow, 1.401 V fast (func; met).
    * - R10
      - Gain about +20 dB at typ, +11 to +27 dB over the ranges; the output cascodes at 1.58 to
        1.66 V VCE at -20 dBm; S22 about -3 dB.
@@ -126,7 +127,9 @@ corner given, unless a row says otherwise.
        replica's cascode on its own gate line (so the code release no longer lifts VBN), lower-
        impedance shunt references; a VCN follower of 240 uA; codes and ENA at the second edge
        (rtl/ctrl.sv, WAKE_EDGES = 2). Lines from 0 V to 1 % within 5.3 ns at slow, 5.6 typ, 5.7
-       fast (bias bench; 5.3 to 8.7 ns at the crossings, listed in signoff/pending); FILL_WAKE.
+       fast (bias bench; 5.3 to 8.7 ns at the crossings, listed in signoff/pending); wake 15.07 ns typ, 14.90 ns
+       slow, 15.53 ns fast (the CI run the README names): row met, the 15 ns stretch missed at
+       typ and fast by the gain overshoot after the release (doc/failures.rst, bias).
      - ``wake`` at every corner (row wake; wake_stretch printed); ``bias`` bench.
    * - R12
      - CI far over its time aim: about 90 minutes on 8 cores and 560 CPU-minutes.

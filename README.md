@@ -32,7 +32,75 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-FILL_RESULTS
+From one `bash .ci/run` (`make test`: the measurement tests, the core's layout and extraction,
+then `signoff run` on `signoff/rovingbeam.toml` and `signoff/core.toml`) on a clean clone of
+the commit "wake and wake_held back at reltol 1e-3 ...", with an empty HOME, run on 2026-12-21
+on 8 cores, started 11:13 UTC: CI_SUMMARY
+
+Figures of `signoff/rovingbeam.toml` come from the **schematic with the core extracted**: every
+block as transistors with the lumped passives, the drawn core as signoff's extraction of its
+layout (Magic, capacitance) with each transistor's fingers merged (`layout/lean.tcl`;
+signoff's table calls these figures "on the schematic", since the other blocks are
+schematics); core_rms_phase is from the core's own extraction in `signoff/core.toml`; the
+model_agreement row compares the **model** with that netlist; the logic and flow rows are
+from Icarus and OpenROAD. Worst over the corners typ (tt, 2.5 V, 27 C), slow (ss, 2.375 V,
+-40 C) and fast (ff, 2.625 V, 85 C) unless the row names fewer; mismatch rows over 10
+fixed-seed samples at typ. The last column is signoff's verdict on the row in that run.
+
+| row | limit | worst | where | margin | verdict |
+|---|---|---|---|---|---|
+| rms_phase: RMS phase error, 57 to 64 GHz, 32 states | at most 6 deg | 2.31 deg | slow (2.21 typ, 2.07 fast) | 3.69 deg | met |
+| rms_phase_mismatch: the same, 10 mismatch samples | at most 6 deg | 2.31 deg | typ, sample 10 | 3.69 deg | met |
+| rms_gain: RMS gain error | at most 1.5 dB | 0.389 dB | slow | 1.11 dB | met |
+| rms_gain_mismatch | at most 1.5 dB | 0.393 dB | typ, sample 3 | 1.11 dB | met |
+| gain_avg: mean gain at 61 GHz | at least -9 dB | 3.71 dB | slow (3.94 typ, 3.91 fast) | 12.7 dB | met |
+| input_match: S11 | at most -10 dB | -21.28 dB | typ | 11.3 dB | met |
+| stability: mu, 1 to 200 GHz | at least 1 | 1.0633 | every corner, at 1 GHz | 0.063 | met |
+| pd_current (powerdown, CLK running, 85 C) | at most 5 uA | 1.41 uA | fast | 3.6 uA | met |
+| pd_vbe (powerdown) | at most 0.1 V | 0.041 V | fast | 0.059 V | met |
+| function_typ: states in order (func) | 32 | 32 | typ | 0 | met |
+| function | 32 | 32 | typ, slow, fast | 0 | met |
+| active_power (func) | at most 48 mW | 38.8 mW | typ | 9.2 mW | met |
+| hbt_vce: largest VCE of a biased HBT (func: cold wake, 32 states at -20 dBm, power-down entry) | at most 1.5 V | 1.401 V | fast, output CE pair (1.320 typ, 1.353 slow) | 0.099 V | met |
+| wake: cold wake (wake bench) | at most 50 ns | 15.53 ns | fast (15.07 typ, 14.90 slow) | 34.5 ns | met |
+| wake_stretch (stretch) | at most 15 ns | 15.53 ns | fast (15.07 typ) | -0.53 ns | missed (gates nothing) |
+ROW_P1DB
+| model_agreement: model against transistors, RMS phase at 61 GHz | at most 1 deg | 0.075 deg | fast (0.074 typ, 0.064 slow) | 0.925 deg | met |
+| logic_bench: the controller's self-checking bench (RTL, gates, mixed run with the model) | 0 | 0 failures | | | met |
+| logic_reset: unknown outputs after reset (Icarus) | 0 | 0 | | | met |
+| flow_violations, flow_setup, flow_hold (stock OpenROAD flow, slow and fast, 5 % derate) | 0; at least 0 ns | 0; 0.972 ns; 0.068 ns | fast | 0.068 ns (hold) | met |
+ROW_CORE
+
+Also printed (no row): s22_max_db, the output match, -13.24 dB worst (fast) against the plan's
+-10 dB; the sweep's mean gain at 61 GHz 3.71 to 3.94 dB over the three corners; the model's
+fitted I/Q gain ratio -0.41 to +0.08 dB and I/Q phase -0.04 to +1.0 deg.
+
+Where the figures stand: the phase shifter does its job at every corner (32 of 32 states in
+order, RMS phase error 2.1 to 2.3 deg against 6 over the corners and the mismatch samples),
+every binding row is met, and every figure of the macro now comes from its drawn core's
+extraction. The power-down rules hold in both transitions: every HBT base is switched to its
+emitter (the core's ties on TIE, the output stage's CE and cascode ties), and no conducting HBT
+passes 1.41 V VCE over a cold wake, 32 states at -20 dBm and a power-down entry (func). The cold
+wake takes 14.9 to 15.5 ns; the 15 ns stretch is missed at typ and fast by a gain overshoot
+after the release that the bias block's retune halved but did not remove (doc/failures.rst,
+bias). Outside CI the crossings (doc/crossings.rst, run again on this design) meet every row's
+figure at all eight cases; the bias lines' 5 ns from 0 V (5.3 to 8.7 ns) and the output match
+at one end of the passives' spread (S22 -8.65 dB) are missed there and listed in
+signoff/pending. The held wake (`make wake-held`) was not run on this design; the bias block's
+wider VBN line switch leaks three times as much as before while VBN is held, which that case
+would show.
+
+Plots: the datasheet's (`doc/ds_*.png`, from the run above by `make datasheet-plots`),
+`doc/frames.png` (the model, `make frames`), `doc/core_layout.png` (the drawn core, `make
+layout-png`); `doc/phase_gain.png`, `doc/func_typ.png`, `doc/weights.png` and
+`doc/rates.txt` are from earlier runs of the design before this revision, named in their
+titles or headers. `doc/cpu.rst` records the CPU measures and what they cost in accuracy.
+
+Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off; the table above is not one.
+Rows not yet met, and every part not built yet, stand in [signoff/pending](signoff/pending) with
+their reasons. Design failures met on the way, each with its cause and fix, are in
+[doc/failures.rst](doc/failures.rst); the design review's findings and what covers each, in
+[doc/design_review.rst](doc/design_review.rst).
 
 ## Using it
 
