@@ -56,3 +56,20 @@ bulk, length and source/drain pair; widths, junction areas and perimeters summed
 the 120 shorted dummies, as LVS does: 98 MOS devices, the 84 HBTs, 4 MIM capacitors and every
 extracted capacitor unchanged. signoff/rovingbeam.toml gives that netlist as the core's
 `extracted`; signoff/core.toml judges the drawn core on signoff's own extraction.
+
+The clean-clone CI run
+----------------------
+
+``bash .ci/run`` on a clean clone of the commit "wake and wake_held back at reltol 1e-3 ...",
+2026-12-21, started 11:13 UTC, 8 cores: 72.9 minutes of wall time, 374 CPU-minutes
+(``/usr/bin/time``: 22,205 s user, 224 s system), both configurations SIGNOFF PASS. The spec
+group of ``signoff/rovingbeam.toml`` took 3,697 s; each cold wake at reltol 1e-3 about 48
+CPU-minutes and 58 minutes of wall time, at its run limit. The run's first 16 minutes shared
+the cores with an earlier CI run of the commit before it (stopped then) and one diagnosis run,
+which slowed every run of that stretch. Over the plan's budget (60 minutes, 300 CPU-minutes):
+signoff/pending, cpu_budget.
+
+A diagnosis run of that earlier CI run's wake deck at fast (reltol 1e-2, the smooth clock)
+showed why the wake stays at 1e-3: in a settled state the 2 ns means of the per-cycle gain
+alternate between 4.30 and 4.27 dB with the 4 ns clock period, and single cycles spread by
+about 0.3 deg within each 2 ns; the cause is not found yet.

@@ -91,7 +91,9 @@ the blocks' schematics with the core as its extracted layout (fingers merged, do
 signoff's table calls that "schematic" because every block but the core is one.
 model_agreement compares the Verilog-A model with that netlist; the logic and flow rows are
 Icarus and OpenROAD runs. The drawn core's own row (core_rms_phase, on signoff's extraction)
-and its DRC and LVS are in ``signoff/core.toml``: CORE_LINE
+and its DRC and LVS are in ``signoff/core.toml``: DRC zero errors, LVS
+matched, core_rms_phase 2.31 deg worst (slow) on the core's own extraction, SIGNOFF PASS in the
+same CI run.
 
 .. include:: ds_table.rst
 
@@ -148,7 +150,14 @@ Compression
 
 .. image:: ds_p1db.png
 
-FILL_P1DB
+Output power and gain against the available input power at 61 GHz, states 0 and 4, at typ
+(bench p1db, one transient with steps of 9 ns, each read over its last 2 ns; the CI run named
+under the table). Output 1 dB compression -8.01 dBm (state 0) and -8.13 dBm (state 4), input
+-9.9 and -10.7 dBm: the stretch row's -5 dBm is missed; the -20 dBm operating level is 10 dB
+under the input compression point. The step at -10 dBm held 25 ns moves the gain by -0.005 dB
+from 8 to 25 ns (self-heating, bounded at 0.3 dB by the plan). The transient runs at reltol
+1e-2, where the gain reads about 0.2 dB low (doc/cpu.rst), so these output powers are on the
+low side by up to 0.2 dB.
 
 Power-down
 ----------

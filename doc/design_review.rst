@@ -138,7 +138,8 @@ corner given, unless a row says otherwise.
        162 ns (not 180); the held wake out of CI (``make wake-held``); wake 92.6 ns (not 237);
        p1db one transient of 106 ns; the long transients at reltol 1e-2 with a 1.64 ps step
        (2.3 times less CPU, relative figures within 0.4 deg; the clock without time-step
-       breakpoints) and the drawn core with its fingers merged (doc/cpu.rst). FILL_CPU.
+       breakpoints) and the drawn core with its fingers merged (doc/cpu.rst). The clean-clone CI run the README names: 72.9
+       minutes and 374 CPU-minutes, still over the budget (signoff/pending, cpu_budget).
      - ``make rates``; the CI run quoted in the README.
    * - R13
      - p1db read compression before the bias settled: 0.6 ns steps against a 0.8 ns base feed

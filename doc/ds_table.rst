@@ -1,0 +1,190 @@
+.. GENERATED FILE: written by doc/datasheet.tcl (make datasheet-plots) from /tmp/ci2/build/signoff/rovingbeam/spec/values.csv and signoff/rovingbeam.limits.toml; do not edit.
+.. Every row of the locked limits with its values in one signoff run folder.
+
+.. list-table:: clean-clone CI run of 2026-12-21, started 11:13 UTC, commit aa20090 (signoff run folder /tmp/ci2/build/signoff/rovingbeam, 2026-12-21 12:15 UTC)
+   :header-rows: 1
+
+   * - Row
+     - What
+     - Limit
+     - Min
+     - Typ
+     - Max
+     - Margin
+     - Source
+   * - ``rms_phase``
+     - RMS phase error, 57 to 64 GHz, all 32 states (worst frequency point)
+     - ≤ 6 deg
+     - 2.07 (fast)
+     - 2.21
+     - 2.31 (slow)
+     - 3.69 deg
+     - schematic
+   * - ``rms_phase_mismatch``
+     - RMS phase error under mismatch, fixed seeds, every sample (worst of 10 mismatch samples: typ sample 10)
+     - ≤ 6 deg
+     - 2.2 (typ sample 6)
+     - —
+     - 2.31 (typ sample 10)
+     - 3.69 deg
+     - schematic
+   * - ``rms_gain``
+     - RMS gain error, 57 to 64 GHz, all 32 states (worst frequency point)
+     - ≤ 1.5 dB
+     - 0.361 (fast)
+     - 0.375
+     - 0.389 (slow)
+     - 1.11 dB
+     - schematic
+   * - ``rms_gain_mismatch``
+     - RMS gain error under mismatch, fixed seeds, every sample (worst of 10 mismatch samples: typ sample 3)
+     - ≤ 1.5 dB
+     - 0.364 (typ sample 8)
+     - —
+     - 0.393 (typ sample 3)
+     - 1.11 dB
+     - schematic
+   * - ``gain_avg``
+     - gain averaged over the 32 states at 61 GHz, lumped passives included
+     - ≥ -9 dB
+     - 3.71 (slow)
+     - 3.94
+     - 3.94 (typ)
+     - 12.7 dB
+     - schematic
+   * - ``input_match``
+     - input return loss, worst of 57 to 64 GHz and every state
+     - ≤ -10 dB
+     - -21.7 (fast)
+     - -21.3
+     - -21.3 (typ)
+     - 11.3 dB
+     - schematic
+   * - ``wake``
+     - power-down release to within 0.5 dB and 3 deg of the final state, per 61 GHz carrier cycle
+     - ≤ 50 ns
+     - 14.9 (slow)
+     - 15.1
+     - 15.5 (fast)
+     - 34.5 ns
+     - schematic
+   * - ``pd_current``
+     - power-down current, analog and logic supplies plus the reference input
+     - ≤ 5 uA
+     - —
+     - 1.41 (fast)
+     - —
+     - 3.59 uA
+     - schematic
+   * - ``active_power``
+     - active power, both supplies, worst of the 32 states, controller clocked
+     - ≤ 48 mW
+     - —
+     - 38.8
+     - —
+     - 9.2 mW
+     - schematic
+   * - ``hbt_vce``
+     - largest collector-emitter voltage of any biased HBT, DC plus a -20 dBm 61 GHz input, every state
+     - ≤ 1.5 V
+     - 1.32 (typ)
+     - 1.32
+     - 1.4 (fast)
+     - 0.099 V
+     - schematic
+   * - ``pd_vbe``
+     - in power-down every HBT base is switched to its emitter: largest base-emitter voltage
+     - ≤ 0.1 V
+     - 0.0253 (slow)
+     - 0.0394
+     - 0.0414 (fast)
+     - 0.0586 V
+     - schematic
+   * - ``function_typ``
+     - controller steps all 32 phase words at 61 GHz; each step advances the output phase by 0 to 22.5 deg
+     - ≥ 32 states
+     - —
+     - 32
+     - —
+     - 0 states
+     - schematic
+   * - ``function``
+     - the same whole-circuit run at every corner
+     - ≥ 32 states
+     - 32 (typ)
+     - 32
+     - 32 (typ)
+     - 0 states
+     - schematic
+   * - ``stability``
+     - Edwards-Sinsky mu of the macro as a two-port, 1 to 200 GHz, every state: unconditionally stable
+     - ≥ 1
+     - 1.06 (typ)
+     - 1.06
+     - 1.06 (fast)
+     - 0.0633
+     - schematic
+   * - ``model_agreement``
+     - Verilog-A model against transistors, RMS phase error at 61 GHz, parameters from block runs at the same corner
+     - ≤ 1 deg
+     - 0.0642 (slow)
+     - 0.0741
+     - 0.0754 (fast)
+     - 0.925 deg
+     - schematic
+   * - ``logic_bench``
+     - failures of the controller's self-checking bench
+     - ≤ 0 count
+     - —
+     - 0
+     - —
+     - 0 count
+     - schematic
+   * - ``logic_reset``
+     - controller outputs unknown after reset
+     - ≤ 0 count
+     - —
+     - 0
+     - —
+     - 0 count
+     - schematic
+   * - ``flow_violations``
+     - routing, DRC and antenna violations of the routed controller
+     - ≤ 0 count
+     - —
+     - 0
+     - —
+     - 0 count
+     - configured
+   * - ``flow_setup``
+     - worst setup slack of the routed controller
+     - ≥ 0 ns
+     - —
+     - 0.972
+     - —
+     - 0.972 ns
+     - configured
+   * - ``flow_hold``
+     - worst hold slack of the routed controller
+     - ≥ 0 ns
+     - —
+     - 0.0676
+     - —
+     - 0.0676 ns
+     - configured
+   * - ``wake_stretch`` (stretch)
+     - wake-up within 15 ns, every corner
+     - ≤ 15 ns
+     - 14.9 (slow)
+     - 15.1
+     - 15.5 (fast)
+     - -0.525 ns (not met)
+     - schematic
+   * - ``op1db`` (stretch)
+     - output 1 dB compression at 61 GHz
+     - ≥ -5 dBm
+     - —
+     - -8.12
+     - —
+     - -3.12 dBm (not met)
+     - schematic

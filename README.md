@@ -35,7 +35,15 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 From one `bash .ci/run` (`make test`: the measurement tests, the core's layout and extraction,
 then `signoff run` on `signoff/rovingbeam.toml` and `signoff/core.toml`) on a clean clone of
 the commit "wake and wake_held back at reltol 1e-3 ...", with an empty HOME, run on 2026-12-21
-on 8 cores, started 11:13 UTC: CI_SUMMARY
+on 8 cores, started 11:13 UTC: `make test` ran the measurement tests (129 passed, 0 failed), built the controller, the
+model, the core's layout and extraction and the probes, and both configurations ended **SIGNOFF
+PASS**: `signoff/rovingbeam.toml` (spec 20 of 20 items in 3,697 s, faults 3 of 3 in 322 s) and
+`signoff/core.toml` (DRC zero errors, LVS matched, extraction, core_rms_phase, the layout fault
+caught). The whole `.ci/run` took 72.9 minutes of wall time and 374 CPU-minutes (`/usr/bin/time`:
+22,205 s user, 224 s system), over the plan's budget of 60 minutes and 300 CPU-minutes: the
+three cold wakes at reltol 1e-3 took about 48 CPU-minutes each, and the run's first 16 minutes
+shared the cores with an earlier CI run of the commit before it and one diagnosis run (both
+stopped then), which slowed every run of that stretch (signoff/pending, cpu_budget).
 
 Figures of `signoff/rovingbeam.toml` come from the **schematic with the core extracted**: every
 block as transistors with the lumped passives, the drawn core as signoff's extraction of its
@@ -64,12 +72,13 @@ fixed-seed samples at typ. The last column is signoff's verdict on the row in th
 | hbt_vce: largest VCE of a biased HBT (func: cold wake, 32 states at -20 dBm, power-down entry) | at most 1.5 V | 1.401 V | fast, output CE pair (1.320 typ, 1.353 slow) | 0.099 V | met |
 | wake: cold wake (wake bench) | at most 50 ns | 15.53 ns | fast (15.07 typ, 14.90 slow) | 34.5 ns | met |
 | wake_stretch (stretch) | at most 15 ns | 15.53 ns | fast (15.07 typ) | -0.53 ns | missed (gates nothing) |
-ROW_P1DB
+| op1db: output 1 dB compression (stretch, p1db) | at least -5 dBm | -8.13 dBm | typ, state 4 (-8.01 state 0) | -3.13 dB | missed (gates nothing) |
 | model_agreement: model against transistors, RMS phase at 61 GHz | at most 1 deg | 0.075 deg | fast (0.074 typ, 0.064 slow) | 0.925 deg | met |
 | logic_bench: the controller's self-checking bench (RTL, gates, mixed run with the model) | 0 | 0 failures | | | met |
 | logic_reset: unknown outputs after reset (Icarus) | 0 | 0 | | | met |
 | flow_violations, flow_setup, flow_hold (stock OpenROAD flow, slow and fast, 5 % derate) | 0; at least 0 ns | 0; 0.972 ns; 0.068 ns | fast | 0.068 ns (hold) | met |
-ROW_CORE
+| core_rms_phase: RMS phase error on the core's own extraction (core.toml) | at most 6 deg | 2.31 deg | slow (2.07 fast) | 3.69 deg | met (extracted) |
+| core DRC, LVS, extraction, layout fault (core.toml) | zero errors, match | 0 errors, matched, fault caught | | | met |
 
 Also printed (no row): s22_max_db, the output match, -13.24 dB worst (fast) against the plan's
 -10 dB; the sweep's mean gain at 61 GHz 3.71 to 3.94 dB over the three corners; the model's
