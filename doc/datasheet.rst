@@ -19,7 +19,7 @@ nMOS set those currents; two sign bits pick the quadrant. The two cells' collect
 a de-Q'd inductive load and a degenerated cascode stage, matched to 50 ohm, drives the output
 balun. A 5-bit phase word selects one of 32 states 11.25 deg apart. A bias block with a wake
 boost, level shifters and a SystemVerilog controller complete it. The radar powers the macro
-down between chirp frames: it wakes in about 17 ns and draws about 1.6 uA while off. There is
+down between chirp frames: it wakes in about 15 ns and draws about 1.4 uA while off. There is
 no trim: every error is untrimmed.
 
 The hybrid, baluns and load inductors are lumped models with a stated Q (``passives/``), outside
@@ -52,7 +52,7 @@ pin        type      level and use
 ========== ========= ===========================================================================
 RFIN       RF in     50 ohm, 57 to 64 GHz; DC-coupled to the hybrid (no DC on the pin)
 RFOUT      RF out    50 ohm, the output balun's secondary
-VDDA       supply    2.5 V +-5 %, the analog part (about 15.6 mA biased)
+VDDA       supply    2.5 V +-5 %, the analog part (about 15 mA biased)
 VDDL       supply    1.2 V +-10 %, the controller and the level shifters' input side
 VSS        ground    common to both supplies and the RF ports
 IREF       bias in   50 uA into the pin from a reference that sources current from VDDA (a pMOS
