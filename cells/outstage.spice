@@ -19,8 +19,9 @@
 * while a device across it sits above 1.4 V VCE. Signals: enb = not ENA (fast), xs = not ENA
 * with a slow rise (about 1.5 ns), xsb = not xs, pdab = not PDA.
 * - power-down: cb at VDDA (Rcu), the cascode emitters xp/xn tied to cb by long pMOS (Mwp/Mwn,
-*   every cascode base at its own emitter), each CE base tied to its emitter and the tail node
-*   to VBO = VSS (Mbp/Mbn, Mv1/Mv2, while ENA is low); nothing conducts, no supply current flows;
+*   every cascode base at its own emitter), the CE bases at VSS through their clamps (Mp1/Mp2;
+*   their pMOS ties Mbp/Mbn pass nothing at 0 V) and the tail node on VBO = VSS through Mv2 and
+*   Mp5; nothing conducts, no supply current flows;
 * - wake, PDA low and ENA still low: Rcd (through Mcd1/Mcd2) pulls cb down to a pre-level of
 *   about 0.56 VDDA (about 1.5 ns) and the pMOS ties (Mtp1-3, Mtn1-3) hold xp/xn on it: the
 *   cascodes see VBE = 0; the CE pair's tail node and bases follow VBO, so the CE pair sees

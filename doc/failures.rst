@@ -329,3 +329,19 @@ the bench and corner that showed them.
        stage's CE pair is the wake's worst (1.717 V typ, 1.968 V fast). pdentry, schematic. A
        first tie of X1 to SP left its SN quad at SN - SP plus the tie's lag: 1.78 V at fast in
        the wake.
+   * - wake (measurement, CPU)
+     - At reltol 1e-2 the wake measurement refused its runs: single 61 GHz cycles spread by
+       1.3 deg in a settled state (typ, pulse clock), then by 0.59 deg at fast with a smooth clock
+       (the clean-clone CI run started 2026-12-21 10:44 UTC), against the check's 0.3 deg.
+     - The integration's absolute phase error moves with the step; the pulse clock's breakpoints
+       cut the step at every edge, and at fast something still moves single cycles with the
+       4 ns clock period (a diagnosis run: 2 ns means of the gain alternate by 0.03 dB); that
+       cause is not found.
+     - The clock is a smooth square wave (bench/lib/clocking.inc), and wake and wake_held stay at
+       reltol 1e-3 with 0.82 ps; func and p1db stay at 1e-2 (doc/cpu.rst).
+   * - model bench
+     - After the core became one extracted cell, the model bench's bias run stopped: unknown
+       subcircuit dac_unit.
+     - It dropped the deck's include of cells/dac.spice as if the netlist held the DAC, which it
+       no longer does once the core is listed as one cell.
+     - It drops only cells/bias.spice (bench/model.tcl).
