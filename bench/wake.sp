@@ -10,7 +10,7 @@
 * the final state (mean of the last 5 ns); the measurement fails if the last 10 ns drift by more
 * than 0.05 dB or 0.3 deg. The held case (power-down for 20 ns, then release) is
 * bench/wake_held.sp, outside CI (make wake-held).
-* Maximum time step T/20 = 0.82 ps (trapezoidal, reltol 1e-3: see the control block).
+* Maximum time step T/10 = 1.64 ps (trapezoidal, reltol 1e-2: see the control block).
 .include bench/lib/includes.inc
 .include bench/lib/supplies.inc
 .include bench/lib/clocking.inc
@@ -44,14 +44,13 @@ shell rm -f wake.txt wake_edges.txt
 set wr_singlescale
 set wr_vecnames
 save v(rfout) v(rf_s) v(pd)
-* trapezoidal integration at reltol 1e-3, maximum step T/20 = 0.82 ps (the truncation error then
-* holds the step at about 0.74 ps). func and p1db run at reltol 1e-2 with a 1.64 ps step (doc/cpu.rst),
-* but the wake measurement's drift check reads the spread of single cycles over the last 10 ns
-* (0.3 deg), and at reltol 1e-2 the fast corner's cycles spread by 0.59 deg in a settled state
-* (the clean-clone CI run of 2026-12-21, 10:44 UTC): the phase error of the integration moves
-* with the step wherever the step falls under its bound
-option method=trap reltol=1e-3
-tran 0.41p 92.6n 0 0.82p
+* trapezoidal integration at reltol 1e-2 with a maximum step of T/10 = 1.64 ps, which then binds,
+* as in func and p1db (doc/cpu.rst): the figure is a difference within the run. The per-cycle
+* demodulation reads a steady sine alike wherever the even step's samples fall (bench/meas/rf.tcl);
+* the trapezoid rule that it replaced had single cycles spread by 0.59 deg at fast on this step,
+* which the drift check refused (doc/failures.rst)
+option method=trap reltol=1e-2
+tran 0.41p 92.6n 0 1.64p
 meas tran tpd1 when v(pd)=0.5 fall=1
 echo "$&tpd1" > wake_edges.txt
 wrdata wake.txt v(rfout) v(rf_s)

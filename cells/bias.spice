@@ -2,7 +2,7 @@
 *
 * Reference: IREF -> nMOS diode (NREF) -> 2x nMOS mirror -> pMOS diode (PREF); pMOS mirrors
 * source the reference branches, nMOS mirrors sink the VDDA-referred ones.
-*   VBN  replica of a DAC unit (mirror + cascode, half size) fed 300 uA: one unit = 0.6 mA.
+*   VBN  replica of a DAC unit (mirror + cascode, 1.5 units) fed 900 uA: one unit = 0.6 mA.
 *        Passed to the line by an nMOS switch that opens in power-down (review R5: held).
 *   VCN  hv nMOS source follower over a replica of the unit cascode (VGS at unit density,
 *        source at 0.4 V of rppd drop): the mirror keeps 0.4 V of VDS (cells/dac). MOS, not an
@@ -17,15 +17,19 @@
 * Wake boost (design review R11): a one-shot from PDA's fall (an rppd-cap_cmim delay and a
 * NAND, so it tracks the lines' own RC over the res and cap corners) is on for about 3 ns
 * (BST high, BSTB low). Meanwhile each pull-up line gets a second, lower rppd from VDDA (its
-* shunt clamps it), VBN gets 1.2 mA into its replica with a switched copy of the replica
+* shunt clamps it), VBN gets 1.2 mA into its replica with a switched 2-unit copy of the replica
 * mirror, and BCN an nMOS lift. Off in power-down (PDA_B low) and in steady state (DLY low).
-* Settling from 0 V to 1 % of the final value, bias bench, slow: VBN 3.3 ns, VCN 5.3, VB1 3.9,
-* VQH 3.4, VQL 3.6, VBO 4.1, VCB 3.2 (typ: 2.8 to 5.6 ns, fast: 2.5 to 5.7 ns); 15 to 17 ns
-* before the boost. The DAC unit's current is within 1.2 % of its final value from 5 ns after
-* release at every corner (vbn_dev_pct, iunit_dev_pct). Over 5 ns: VCN at slow and typ (5.3,
-* 5.4: BCN's last 0.3 V on the replica stack's ~4 kohm), VB1 at typ and fast (5.6, 5.7: VG15,
-* lifted by the shunts' gate-to-well capacitance, lets VB1 clamp a few % high in the boost, and
-* the 20u shunt pulls it back with C/gm of ~1.4 ns).
+* Settling from 0 V to 1 % of the final value, bias bench, slow: VBN 5.7 ns, VCN 6.4, VB1 4.3,
+* VQH 3.4, VQL 3.6, VBO 3.9, VCB 3.2 (typ: 2.8 to 6.9 ns, fast: 2.5 to 6.4 ns); 15 to 17 ns
+* before the boost. The DAC unit's current is within 2.0 % (typ), 6.4 % (slow) and 0.5 % (fast)
+* of its final value from 5 ns after release (vbn_dev_pct, iunit_dev_pct). Over 5 ns: VCN at every
+* corner (6.4 to 6.9 ns: ECN, on which the VBN replica's cascode gate now hangs, three times the
+* gate it was, is charged by the 120 uA stack), VBN at slow and typ (5.7, 5.1), VB1 at typ and
+* fast (5.2, 5.3: VG15, lifted by the shunts' gate-to-well capacitance, lets VB1 clamp a few %
+* high in the boost, and the 20u shunt pulls it back with C/gm of ~1.4 ns). The VBN replica at
+* 1.5 units (below) traded these for the wake of the macro: 12.6 ns typ, 12.8 slow, 12.7 fast
+* (wake bench) against 15.1, 14.9 and 15.5 with the half-unit replica, whose slowest line took
+* 5.3 to 5.7 ns but whose VBN recovered from the codes' connection with about 3 ns.
 * Power-down (PDA = VDDA, PDA_B = 0; the lines follow PDD, PDA delayed by ~3 ns at entry only):
 * IREF pulled to VDDA and cut from NREF, NREF -> VSS,
 * PREF -> VDDA (every mirror off), pull-up paths opened, lines VB1 VQH VQL VBO VCB VCN and every
@@ -48,36 +52,48 @@ XSIR  IREF PDDB NREF VSS sg13_hv_nmos w=4u l=0.45u ng=1
 XMN0  NREF NREF VSS VSS sg13_hv_nmos w=5u l=0.5u ng=2
 * NREF to VSS in power-down (every nMOS mirror off); 1u, discharge only
 XPNR  NREF PDD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-* 2x mirror feeding the pMOS diode: 100 uA so PREF settles in under 2 ns
-XMN1  PREF NREF VSS VSS sg13_hv_nmos w=9.6u l=0.5u ng=4
-* PREF diode: 100 uA in 10u/0.5u; pMOS mirrors below scale as 10 uA per um. L=0.5u keeps
-* PREF's gate load small (it must fall 1.2 V within ~2 ns at wake on 100 uA)
-XMP0  PREF PREF VDDA VDDA sg13_hv_pmos w=10u l=0.5u ng=2
+* 4x mirror feeding the pMOS diode: 200 uA so PREF settles in under 2 ns with the 90u VBN replica
+* feed on it (100 uA and 10u in the first cut: with that feed VBO took 5.7 to 7.0 ns, bias bench)
+XMN1  PREF NREF VSS VSS sg13_hv_nmos w=19.2u l=0.5u ng=8
+* PREF diode: 200 uA in 20u/0.5u; pMOS mirrors below scale as 10 uA per um. L=0.5u keeps
+* PREF's gate load small (it must fall 1.2 V within ~2 ns at wake on 200 uA)
+XMP0  PREF PREF VDDA VDDA sg13_hv_pmos w=20u l=0.5u ng=4
 * PREF to VDDA in power-down (every pMOS mirror off)
 XPPR  PREF PDDB VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1
 
 * ===================== VBN: DAC mirror gate =====================
-* 300 uA into the replica: 30u at 10 uA/um
-XMPB  NBA PREF VDDA VDDA sg13_hv_pmos w=30u l=0.5u ng=6
-* replica cascode: half a dac_unit cascode (50u/0.45u, 10 fingers), gate on ECN (VCN's replica
+* 900 uA into the replica: 90u at 10 uA/um. The replica's 1/gm sets how fast VBN recovers when
+* the codes connect the units at a wake: their mirror drains step from 0 to 0.35 V and the gate
+* charge that they give up lifts VBN (about 6 pF with the line). At 300 uA (half a unit) VBN rose
+* 42 mV and fell back with about 3 ns, the tails 20 % high (VDDA current 19.4 against 16.2 mA)
+* and the gain 2.2 dB over its final value 1.3 ns after the RF came on: wake 15.1 ns typ, 15.5
+* fast. Three times the current (1.5 units) gives three times the gm: 1.3 dB and about 1.4 ns,
+* wake 12.5 ns typ, 12.7 fast (40 ns wake runs of the macro, 2026-12-21), for 1.5 mW more.
+* A one-shot from the RF enable that switched the boost copy below in for 2.4 ns held VBN within
+* 1 % meanwhile, but its end lifted VBN 32 mV (the copy's switch opens before the current
+* stops) and the wake stayed at 15.4 ns at fast: not kept
+XMPB  NBA PREF VDDA VDDA sg13_hv_pmos w=90u l=0.5u ng=18
+* replica cascode: 1.5 dac_unit cascodes (150u/0.45u, 30 fingers), gate on ECN (VCN's replica
 * node, equal to VCN at DC), not on VCN: the code and ENA release at 7.5 ns dips VCN by about 30 %,
 * which starved this cascode and lifted VBN 7.8 % (VDDA current +35 %, decaying over ~8 ns:
 * the gain creep after release); on ECN, with the line switch and boost below, VBN rises 4.8 %
 * (+20 %, +5.5 % 6.5 ns after release, +12.9 % before); the rest is the units' mirror drains
 * stepping up as their cascodes connect (afe run without RF, typ: with an ideal fixed gate here
 * VBN still rose 4.4 %)
-XMCR  NBA ECN NBM VSS sg13_hv_nmos w=50u l=0.45u ng=10
-* replica mirror: half a dac_unit mirror (25u/0.5u, 5 fingers of 5u) at 300 uA: unit = 2 x 300 uA
-XMBR  NBM NBA VSS VSS sg13_hv_nmos w=25u l=0.5u ng=5
+XMCR  NBA ECN NBM VSS sg13_hv_nmos w=150u l=0.45u ng=30
+* replica mirror: 1.5 dac_unit mirrors (75u/0.5u, 15 fingers of 5u) at 900 uA: unit = 0.6 mA
+XMBR  NBM NBA VSS VSS sg13_hv_nmos w=75u l=0.5u ng=15
 * line switch: on at VGS ~1.5 V (~50 ohm), opens in power-down so VBN is held (review R5). 30u,
 * not 10u: VBN's ~6 pF charges from NBA through it, and at 150 ohm the line lagged NBA by 0.2 V
 * in the boost and settled with C x (R + 1/gm) of about 3.5 ns after it (bias bench, slow)
 XSBN  NBA PDDB VBN VSS sg13_hv_nmos w=30u l=0.45u ng=6
-* wake boost: 1.0 to 1.7 mA more into NBA through 1.15 kohm while BSTB is low, taken by a 4x
-* copy of the replica mirror (its drain switched in by BST), so NBA sits near its final density
+* wake boost: 1.0 to 1.7 mA more into NBA through 1.15 kohm while BSTB is low, taken by a copy
+* of two unit mirrors (its drain switched in by BST), so NBA sits near its final density
 * while the boost lasts and VBN lands on its value: with the 2x copy VBN ended 1 to 7 % low and
 * the unit's current was still 4 to 9 % low 5 ns after release (bias bench, three corners); 4x
-* leaves it within 1.2 % there, +1.2 % at typ (3.6x: +2.3 %, 4.4x: -2.4 % at slow). The copy's
+* leaves it within 1.2 % there, +1.2 % at typ (3.6x: +2.3 %, 4.4x: -2.4 % at slow; ratios to the
+* first cut's half-unit replica: the copy and the boost current are sized to the unit, so the
+* 1.5-unit replica leaves them as they were). The copy's
 * switch opens with BST, before the boost current stops: opened after it (BSTD), the copy drew
 * VBN 4 % low
 XBNP  BNP BSTB VDDA VDDA sg13_hv_pmos w=20u l=0.45u ng=4

@@ -31,19 +31,45 @@ within one run (states_in_order, wake_ns, p1db's compression), a power or a volt
 state steps move by at most 0.4 deg against the 0 to 22.5 deg window and the wake's trend by
 0.01 dB. The absolute gain reads 0.19 dB low, which makes op1db_dbm read up to 0.2 dB low (on
 the safe side) and the signal swing in vce_max_v about 2 % low (under 0.01 V at -20 dBm). func,
-p1db and the design benches pdentry, outseq and headroom run at reltol 1e-2 with a maximum step
-of T/10 = 1.64 ps, which then binds. wake and wake_held stay at reltol 1e-3 with 0.82 ps: the
-wake measurement refuses a run whose single cycles spread by more than 0.3 deg over its last
-10 ns, and at reltol 1e-2 the fast corner's did by 0.59 deg in a settled state (typ 15.17 ns and
-slow 14.89 ns were accepted; the clean-clone CI run started 2026-12-21 10:44 UTC).
+p1db, wake, wake_held and the design benches pdentry, outseq and headroom run at reltol 1e-2
+with a maximum step of T/10 = 1.64 ps, which then binds.
 
-The absolute phase error of the integration depends on the step, so a step cut short for a
-while moves the per-cycle phase: with the bench clock as a pulse source (four time-step
-breakpoints a period), single 61 GHz cycles after each clock edge moved by about 1.3 deg and
-0.04 dB every 2 ns, and the wake measurement's drift check refused a settled state (two wake
-runs at typ, 2026-12-21). The clock is now a smooth square wave with the same 50 ps edges and
-no breakpoints (bench/lib/clocking.inc); the next wake run at typ was accepted (15.15 ns), but
-the fast corner's cycles still spread by 0.59 deg (above).
+The wake measurement refuses a run whose single cycles spread by more than 0.3 deg over its
+last 10 ns. At reltol 1e-2 it first refused the fast corner (0.59 deg in a settled state, the
+clean-clone CI run started 2026-12-21 10:44 UTC), and for a while wake and wake_held stayed at
+reltol 1e-3 and 0.82 ps, about 48 CPU-minutes a corner. Two diagnosis runs of the wake deck at
+fast (reltol 1e-2, 1.64 ps, one with the bench clock held still from 24.5 ns) gave the same
+spread with and without the clock: the cause was the demodulation, not the simulation. Its
+trapezoid rule on v cos and v sin weighted a period's two ends by where the samples fell, and on
+the even 1.64 ps step (ten samples a period, each cycle's 0.007 ps later against it) that
+pattern repeats every 4.1 ns; a steady sine on that step read 0.35 deg and 0.032 dB apart from
+cycle to cycle. rf::demod (bench/meas/rf.tcl) now integrates the straight lines between the
+samples exactly and solves for the sine that gives the same integrals on the record's own
+sample times, which reads a sine of the carrier exactly on any sampling (test demod-sliding:
+within 0.001 deg with a 2nd harmonic of a sixth). The wake at reltol 1e-2 (``signoff sim ... wake
+--corner typ,slow,fast``, 2026-12-21 13:54 UTC, three runs beside up to five others):
+
+======  ===========================  ==============================
+corner  wake_ns at 1e-2 (1e-3 [#]_)  spread of the last 10 ns
+======  ===========================  ==============================
+typ     15.083 (15.07)               0.0004 dB, 0.002 deg
+slow    14.887 (14.90)               0.0004 dB, 0.002 deg
+fast    15.542 (15.53)               0.0003 dB, 0.001 deg
+======  ===========================  ==============================
+
+.. [#] the clean-clone CI run of the commit "wake and wake_held back at reltol 1e-3 ...".
+
+The three runs took 2,974 CPU-s together (1,080 s of wall time): about 16.5 CPU-minutes a
+corner against 48.
+
+Other runs of this revision, one at a time beside others (``/usr/bin/time`` of ``signoff sim``,
+2026-12-21): func at typ 1,846 CPU-s (162 simulated ns), p1db at typ 1,287 CPU-s (106 ns),
+powerdown at typ 545 CPU-s (182.5 ns at a 20 ps step, 12,126 points: the controller as standard
+cells at transistor level, about 45 ms a point), sweep at typ with its ten mismatch samples
+941 CPU-s (about 85 s a run of 32 states), stability 84 s, model 110 s. A 100 ps step in
+powerdown saved 28 % of its CPU but read pd_current 3 % low at fast (1.362 against 1.406 uA),
+and was not kept. A profile of 20 ns of func at typ (perf): 37 % in the PSP model's evaluation
+(plus most of the 14 % in libm), 44 % in ngspice itself (the HBT model, the matrix, the loads).
 
 The extracted core
 ------------------

@@ -253,7 +253,7 @@ Cases:
    * - slow_cold_hi
      - bias
      - ts_vbn
-     - 5.6362
+     - 5.0536
      - 
      - 
    * - slow_cold_hi
@@ -265,7 +265,7 @@ Cases:
    * - slow_cold_hi
      - bias
      - ts_vcn
-     - 5.5362
+     - 6.6536
      - 
      - 
    * - slow_cold_hi
@@ -277,7 +277,7 @@ Cases:
    * - slow_cold_hi
      - bias
      - ts_vb1
-     - 6.1362
+     - 5.8536
      - 
      - 
    * - slow_cold_hi
@@ -289,7 +289,7 @@ Cases:
    * - slow_cold_hi
      - bias
      - ts_vqh
-     - 3.3761
+     - 3.3795
      - 
      - 
    * - slow_cold_hi
@@ -301,7 +301,7 @@ Cases:
    * - slow_cold_hi
      - bias
      - ts_vql
-     - 3.5473
+     - 3.5026
      - 
      - 
    * - slow_cold_hi
@@ -313,7 +313,7 @@ Cases:
    * - slow_cold_hi
      - bias
      - ts_vbo
-     - 4.4362
+     - 4.2536
      - 
      - 
    * - slow_cold_hi
@@ -325,13 +325,13 @@ Cases:
    * - slow_cold_hi
      - bias
      - ts_vcb
-     - 3.1458
+     - 3.1466
      - 
      - 
    * - slow_cold_hi
      - bias
      - settle_ns
-     - 6.1362
+     - 6.6536
      - <= 5.0, bias lines from 0 V (plan, revision 2)
      - not met
    * - slow_cold_hi
@@ -367,189 +367,243 @@ Cases:
    * - slow_cold_hi
      - bias
      - vbe_qcn
-     - 4.2029e-12
+     - 4.2028e-12
      - 
      - 
    * - slow_cold_hi
      - bias
      - vbe_qcr
-     - 7.8032e-12
+     - 7.7759e-12
      - 
      - 
-   * - fast_hot_lo
-     - bias
-     - vbn_v
-     - 0.8946
+   * - slow_cold_hi
+     - outstage
+     - v1
+     - 1.2131
      - 
      - 
-   * - fast_hot_lo
-     - bias
-     - vcn_v
-     - 1.1325
+   * - slow_cold_hi
+     - outstage
+     - v3
+     - 0.93927
      - 
      - 
-   * - fast_hot_lo
-     - bias
-     - vb1_v
-     - 1.4188
+   * - slow_cold_hi
+     - outstage
+     - tail_ma
+     - 6.0936
      - 
      - 
-   * - fast_hot_lo
-     - bias
-     - vqh_v
-     - 2.1181
+   * - slow_cold_hi
+     - outstage
+     - vce_dc_max_v
+     - 1.2131
      - 
      - 
-   * - fast_hot_lo
-     - bias
-     - vql_v
-     - 1.8369
+   * - slow_cold_hi
+     - outstage
+     - gain_db
+     - -3.4596
      - 
      - 
-   * - fast_hot_lo
-     - bias
-     - vbo_v
-     - 1.3999
+   * - slow_cold_hi
+     - outstage
+     - s22_db
+     - -28.218
      - 
      - 
-   * - fast_hot_lo
-     - bias
-     - vcb_v
-     - 2.1123
+   * - slow_cold_hi
+     - outstage
+     - s22_band_db
+     - -13.825
      - 
      - 
-   * - fast_hot_lo
-     - bias
-     - vf_vbn
-     - 0.8946
+   * - slow_cold_hi
+     - outstage
+     - f_res_ghz
+     - 64
      - 
      - 
-   * - fast_hot_lo
-     - bias
-     - ts_vbn
-     - 7.1874
+   * - slow_cold_hi
+     - outstage
+     - zd_ohm
+     - 159.48
      - 
      - 
-   * - fast_hot_lo
-     - bias
-     - vf_vcn
-     - 1.1325
+   * - slow_cold_hi
+     - outstage
+     - vin_pk
+     - 0.22616
      - 
      - 
-   * - fast_hot_lo
-     - bias
-     - ts_vcn
-     - 5.0873
+   * - slow_cold_hi
+     - outstage
+     - vce_q1
+     - 1.2683
      - 
      - 
-   * - fast_hot_lo
-     - bias
-     - vf_vb1
-     - 1.4188
+   * - slow_cold_hi
+     - outstage
+     - vce_q2
+     - 1.2683
      - 
      - 
-   * - fast_hot_lo
-     - bias
-     - ts_vb1
-     - 4.8873
+   * - slow_cold_hi
+     - outstage
+     - vce_q3
+     - 1.0396
      - 
      - 
-   * - fast_hot_lo
-     - bias
-     - vf_vqh
-     - 2.1181
+   * - slow_cold_hi
+     - outstage
+     - vce_q4
+     - 1.0397
      - 
      - 
-   * - fast_hot_lo
-     - bias
-     - ts_vqh
-     - 2.7493
+   * - slow_cold_hi
+     - outstage
+     - pbe1
+     - 8.9773e-06
      - 
      - 
-   * - fast_hot_lo
-     - bias
-     - vf_vql
-     - 1.8369
+   * - slow_cold_hi
+     - outstage
+     - pbe2
+     - 8.9773e-06
      - 
      - 
-   * - fast_hot_lo
-     - bias
-     - ts_vql
-     - 4.0873
+   * - slow_cold_hi
+     - outstage
+     - pbe3
+     - 0.021602
      - 
      - 
-   * - fast_hot_lo
-     - bias
-     - vf_vbo
-     - 1.3999
+   * - slow_cold_hi
+     - outstage
+     - pbe4
+     - 0.021602
      - 
      - 
-   * - fast_hot_lo
-     - bias
-     - ts_vbo
-     - 3.9874
+   * - slow_cold_hi
+     - outstage
+     - vce_max_v
+     - 1.2683
      - 
      - 
-   * - fast_hot_lo
-     - bias
-     - vf_vcb
-     - 2.1123
+   * - slow_cold_hi
+     - outstage
+     - vbe_max_v
+     - 0.021602
      - 
      - 
-   * - fast_hot_lo
-     - bias
-     - ts_vcb
-     - 2.541
+   * - slow_cold_hi
+     - sweep
+     - rms_phase_deg
+     - 2.2848
+     - <= 6.0, row rms_phase
+     - met
+   * - slow_cold_hi
+     - sweep
+     - rms_gain_db
+     - 0.3883
+     - <= 1.5, row rms_gain
+     - met
+   * - slow_cold_hi
+     - sweep
+     - gain_avg_db
+     - 4.3418
+     - >= -9.0, row gain_avg
+     - met
+   * - slow_cold_hi
+     - sweep
+     - s11_max_db
+     - -21.402
+     - <= -10.0, row input_match
+     - met
+   * - slow_cold_hi
+     - sweep
+     - s22_max_db
+     - -13.987
+     - <= -10.0, output match (plan, no row)
+     - met
+   * - slow_cold_hi
+     - headroom
+     - so30
+     - 0.027451
      - 
      - 
-   * - fast_hot_lo
-     - bias
-     - settle_ns
-     - 7.1874
-     - <= 5.0, bias lines from 0 V (plan, revision 2)
-     - not met
-   * - fast_hot_lo
-     - bias
-     - ivdd_pd
-     - -7.7746e-09
+   * - slow_cold_hi
+     - headroom
+     - si30
+     - 0.04
      - 
      - 
-   * - fast_hot_lo
-     - bias
-     - iref_pd
-     - 3.2625e-11
+   * - slow_cold_hi
+     - headroom
+     - so20
+     - 0.087587
      - 
      - 
-   * - fast_hot_lo
-     - bias
-     - iref_pd_v
-     - 2.375
+   * - slow_cold_hi
+     - headroom
+     - si20
+     - 0.1222
      - 
      - 
-   * - fast_hot_lo
-     - bias
-     - pd_ua
-     - 0.0078073
+   * - slow_cold_hi
+     - headroom
+     - so17
+     - 0.11978
      - 
      - 
-   * - fast_hot_lo
-     - bias
-     - iref_pd_na
-     - 0.032626
+   * - slow_cold_hi
+     - headroom
+     - si17
+     - 0.17889
      - 
      - 
-   * - fast_hot_lo
-     - bias
-     - vbe_qcn
-     - -1.7864e-06
+   * - slow_cold_hi
+     - headroom
+     - pwr_avg
+     - 0.037517
      - 
      - 
-   * - fast_hot_lo
-     - bias
-     - vbe_qcr
-     - 1.0856e-07
+   * - slow_cold_hi
+     - headroom
+     - g30_db
+     - 2.7506
      - 
      - 
+   * - slow_cold_hi
+     - headroom
+     - g20_db
+     - 3.1282
+     - 
+     - 
+   * - slow_cold_hi
+     - headroom
+     - g17_db
+     - 2.537
+     - 
+     - 
+   * - slow_cold_hi
+     - headroom
+     - comp17_db
+     - -0.21357
+     - 
+     - 
+   * - slow_cold_hi
+     - headroom
+     - power_mw
+     - 37.517
+     - 
+     - 
+   * - slow_cold_hi
+     - headroom
+     - vce20_max_v
+     - 1.2073
+     - <= 1.5, row hbt_vce (static, -20 dBm)
+     - met
    * - fast_hot_lo
      - lshift
      - ta1r
@@ -724,204 +778,180 @@ Cases:
      - 1
      - 
      - 
-   * - slow_cold_hi
-     - outstage
-     - v1
-     - 1.2131
+   * - fast_hot_lo
+     - bias
+     - vbn_v
+     - 0.8946
      - 
      - 
-   * - slow_cold_hi
-     - outstage
-     - v3
-     - 0.93927
+   * - fast_hot_lo
+     - bias
+     - vcn_v
+     - 1.1325
      - 
      - 
-   * - slow_cold_hi
-     - outstage
-     - tail_ma
-     - 6.0936
+   * - fast_hot_lo
+     - bias
+     - vb1_v
+     - 1.4188
      - 
      - 
-   * - slow_cold_hi
-     - outstage
-     - vce_dc_max_v
-     - 1.2131
+   * - fast_hot_lo
+     - bias
+     - vqh_v
+     - 2.1181
      - 
      - 
-   * - slow_cold_hi
-     - outstage
-     - gain_db
-     - -3.4596
+   * - fast_hot_lo
+     - bias
+     - vql_v
+     - 1.8369
      - 
      - 
-   * - slow_cold_hi
-     - outstage
-     - s22_db
-     - -28.218
+   * - fast_hot_lo
+     - bias
+     - vbo_v
+     - 1.3999
      - 
      - 
-   * - slow_cold_hi
-     - outstage
-     - s22_band_db
-     - -13.825
+   * - fast_hot_lo
+     - bias
+     - vcb_v
+     - 2.1123
      - 
      - 
-   * - slow_cold_hi
-     - outstage
-     - f_res_ghz
-     - 64
+   * - fast_hot_lo
+     - bias
+     - vf_vbn
+     - 0.8946
      - 
      - 
-   * - slow_cold_hi
-     - outstage
-     - zd_ohm
-     - 159.48
+   * - fast_hot_lo
+     - bias
+     - ts_vbn
+     - 3.2936
      - 
      - 
-   * - slow_cold_hi
-     - outstage
-     - vin_pk
-     - 0.22616
+   * - fast_hot_lo
+     - bias
+     - vf_vcn
+     - 1.1325
      - 
      - 
-   * - slow_cold_hi
-     - outstage
-     - vce_q1
-     - 1.2683
+   * - fast_hot_lo
+     - bias
+     - ts_vcn
+     - 6.7936
      - 
      - 
-   * - slow_cold_hi
-     - outstage
-     - vce_q2
-     - 1.2683
+   * - fast_hot_lo
+     - bias
+     - vf_vb1
+     - 1.4188
      - 
      - 
-   * - slow_cold_hi
-     - outstage
-     - vce_q3
-     - 1.0396
+   * - fast_hot_lo
+     - bias
+     - ts_vb1
+     - 4.2936
      - 
      - 
-   * - slow_cold_hi
-     - outstage
-     - vce_q4
-     - 1.0397
+   * - fast_hot_lo
+     - bias
+     - vf_vqh
+     - 2.1181
      - 
      - 
-   * - slow_cold_hi
-     - outstage
-     - pbe1
-     - 8.9773e-06
+   * - fast_hot_lo
+     - bias
+     - ts_vqh
+     - 2.7306
      - 
      - 
-   * - slow_cold_hi
-     - outstage
-     - pbe2
-     - 8.9773e-06
+   * - fast_hot_lo
+     - bias
+     - vf_vql
+     - 1.8369
      - 
      - 
-   * - slow_cold_hi
-     - outstage
-     - pbe3
-     - 0.021602
+   * - fast_hot_lo
+     - bias
+     - ts_vql
+     - 3.8936
      - 
      - 
-   * - slow_cold_hi
-     - outstage
-     - pbe4
-     - 0.021602
+   * - fast_hot_lo
+     - bias
+     - vf_vbo
+     - 1.3999
      - 
      - 
-   * - slow_cold_hi
-     - outstage
-     - vce_max_v
-     - 1.2683
+   * - fast_hot_lo
+     - bias
+     - ts_vbo
+     - 3.4936
      - 
      - 
-   * - slow_cold_hi
-     - outstage
-     - vbe_max_v
-     - 0.021602
+   * - fast_hot_lo
+     - bias
+     - vf_vcb
+     - 2.1123
      - 
      - 
-   * - slow_cold_hi
-     - headroom
-     - so30
-     - 0.027452
+   * - fast_hot_lo
+     - bias
+     - ts_vcb
+     - 2.5328
      - 
      - 
-   * - slow_cold_hi
-     - headroom
-     - si30
-     - 0.04
+   * - fast_hot_lo
+     - bias
+     - settle_ns
+     - 6.7936
+     - <= 5.0, bias lines from 0 V (plan, revision 2)
+     - not met
+   * - fast_hot_lo
+     - bias
+     - ivdd_pd
+     - -8.3542e-09
      - 
      - 
-   * - slow_cold_hi
-     - headroom
-     - so20
-     - 0.087589
+   * - fast_hot_lo
+     - bias
+     - iref_pd
+     - 3.2625e-11
      - 
      - 
-   * - slow_cold_hi
-     - headroom
-     - si20
-     - 0.1222
+   * - fast_hot_lo
+     - bias
+     - iref_pd_v
+     - 2.375
      - 
      - 
-   * - slow_cold_hi
-     - headroom
-     - so17
-     - 0.11979
+   * - fast_hot_lo
+     - bias
+     - pd_ua
+     - 0.0083868
      - 
      - 
-   * - slow_cold_hi
-     - headroom
-     - si17
-     - 0.17889
+   * - fast_hot_lo
+     - bias
+     - iref_pd_na
+     - 0.032626
      - 
      - 
-   * - slow_cold_hi
-     - headroom
-     - pwr_avg
-     - 0.035598
+   * - fast_hot_lo
+     - bias
+     - vbe_qcn
+     - -1.7863e-06
      - 
      - 
-   * - slow_cold_hi
-     - headroom
-     - g30_db
-     - 2.7509
+   * - fast_hot_lo
+     - bias
+     - vbe_qcr
+     - 8.4329e-08
      - 
      - 
-   * - slow_cold_hi
-     - headroom
-     - g20_db
-     - 3.1285
-     - 
-     - 
-   * - slow_cold_hi
-     - headroom
-     - g17_db
-     - 2.5373
-     - 
-     - 
-   * - slow_cold_hi
-     - headroom
-     - comp17_db
-     - -0.21362
-     - 
-     - 
-   * - slow_cold_hi
-     - headroom
-     - power_mw
-     - 35.598
-     - 
-     - 
-   * - slow_cold_hi
-     - headroom
-     - vce20_max_v
-     - 1.2073
-     - <= 1.5, row hbt_vce (static, -20 dBm)
-     - met
    * - fast_hot_lo
      - outstage
      - v1
@@ -1042,35 +1072,83 @@ Cases:
      - 0.052449
      - 
      - 
-   * - slow_cold_hi
-     - sweep
-     - rms_phase_deg
-     - 2.2847
-     - <= 6.0, row rms_phase
-     - met
-   * - slow_cold_hi
-     - sweep
-     - rms_gain_db
-     - 0.3883
-     - <= 1.5, row rms_gain
-     - met
-   * - slow_cold_hi
-     - sweep
-     - gain_avg_db
-     - 4.3421
-     - >= -9.0, row gain_avg
-     - met
-   * - slow_cold_hi
-     - sweep
-     - s11_max_db
-     - -21.402
-     - <= -10.0, row input_match
-     - met
-   * - slow_cold_hi
-     - sweep
-     - s22_max_db
-     - -13.987
-     - <= -10.0, output match (plan, no row)
+   * - fast_hot_lo
+     - headroom
+     - so30
+     - 0.027164
+     - 
+     - 
+   * - fast_hot_lo
+     - headroom
+     - si30
+     - 0.04
+     - 
+     - 
+   * - fast_hot_lo
+     - headroom
+     - so20
+     - 0.086469
+     - 
+     - 
+   * - fast_hot_lo
+     - headroom
+     - si20
+     - 0.1222
+     - 
+     - 
+   * - fast_hot_lo
+     - headroom
+     - so17
+     - 0.11832
+     - 
+     - 
+   * - fast_hot_lo
+     - headroom
+     - si17
+     - 0.17889
+     - 
+     - 
+   * - fast_hot_lo
+     - headroom
+     - pwr_avg
+     - 0.033665
+     - 
+     - 
+   * - fast_hot_lo
+     - headroom
+     - g30_db
+     - 2.6592
+     - 
+     - 
+   * - fast_hot_lo
+     - headroom
+     - g20_db
+     - 3.0166
+     - 
+     - 
+   * - fast_hot_lo
+     - headroom
+     - g17_db
+     - 2.43
+     - 
+     - 
+   * - fast_hot_lo
+     - headroom
+     - comp17_db
+     - -0.22919
+     - 
+     - 
+   * - fast_hot_lo
+     - headroom
+     - power_mw
+     - 33.665
+     - 
+     - 
+   * - fast_hot_lo
+     - headroom
+     - vce20_max_v
+     - 1.0302
+     - <= 1.5, row hbt_vce (static, -20 dBm)
      - met
    * - fast_cold
      - bias
@@ -1123,7 +1201,7 @@ Cases:
    * - fast_cold
      - bias
      - ts_vbn
-     - 5.3303
+     - 3.9212
      - 
      - 
    * - fast_cold
@@ -1135,7 +1213,7 @@ Cases:
    * - fast_cold
      - bias
      - ts_vcn
-     - 4.8303
+     - 6.0212
      - 
      - 
    * - fast_cold
@@ -1147,7 +1225,7 @@ Cases:
    * - fast_cold
      - bias
      - ts_vb1
-     - 5.1303
+     - 4.9212
      - 
      - 
    * - fast_cold
@@ -1159,7 +1237,7 @@ Cases:
    * - fast_cold
      - bias
      - ts_vqh
-     - 2.2626
+     - 2.2488
      - 
      - 
    * - fast_cold
@@ -1171,7 +1249,7 @@ Cases:
    * - fast_cold
      - bias
      - ts_vql
-     - 2.2428
+     - 4.7212
      - 
      - 
    * - fast_cold
@@ -1183,7 +1261,7 @@ Cases:
    * - fast_cold
      - bias
      - ts_vbo
-     - 3.4303
+     - 3.2212
      - 
      - 
    * - fast_cold
@@ -1195,19 +1273,19 @@ Cases:
    * - fast_cold
      - bias
      - ts_vcb
-     - 2.1696
+     - 2.1791
      - 
      - 
    * - fast_cold
      - bias
      - settle_ns
-     - 5.3303
+     - 6.0212
      - <= 5.0, bias lines from 0 V (plan, revision 2)
      - not met
    * - fast_cold
      - bias
      - ivdd_pd
-     - -5.3966e-10
+     - -5.4043e-10
      - 
      - 
    * - fast_cold
@@ -1225,7 +1303,7 @@ Cases:
    * - fast_cold
      - bias
      - pd_ua
-     - 0.0005399
+     - 0.00054066
      - 
      - 
    * - fast_cold
@@ -1237,15 +1315,45 @@ Cases:
    * - fast_cold
      - bias
      - vbe_qcn
-     - 4.6622e-09
+     - 4.662e-09
      - 
      - 
    * - fast_cold
      - bias
      - vbe_qcr
-     - 2.4385e-09
+     - 2.753e-09
      - 
      - 
+   * - fast_hot_lo
+     - sweep
+     - rms_phase_deg
+     - 2.0852
+     - <= 6.0, row rms_phase
+     - met
+   * - fast_hot_lo
+     - sweep
+     - rms_gain_db
+     - 0.3615
+     - <= 1.5, row rms_gain
+     - met
+   * - fast_hot_lo
+     - sweep
+     - gain_avg_db
+     - 3.3934
+     - >= -9.0, row gain_avg
+     - met
+   * - fast_hot_lo
+     - sweep
+     - s11_max_db
+     - -21.709
+     - <= -10.0, row input_match
+     - met
+   * - fast_hot_lo
+     - sweep
+     - s22_max_db
+     - -13.261
+     - <= -10.0, output match (plan, no row)
+     - met
    * - fast_cold
      - lshift
      - ta1r
@@ -1540,113 +1648,35 @@ Cases:
      - 0.013828
      - 
      - 
-   * - fast_hot_lo
+   * - fast_cold
      - sweep
      - rms_phase_deg
-     - 2.0852
+     - 2.0551
      - <= 6.0, row rms_phase
      - met
-   * - fast_hot_lo
+   * - fast_cold
      - sweep
      - rms_gain_db
-     - 0.3615
+     - 0.3572
      - <= 1.5, row rms_gain
      - met
-   * - fast_hot_lo
+   * - fast_cold
      - sweep
      - gain_avg_db
-     - 3.3938
+     - 8.8916
      - >= -9.0, row gain_avg
      - met
-   * - fast_hot_lo
+   * - fast_cold
      - sweep
      - s11_max_db
-     - -21.709
+     - -21.194
      - <= -10.0, row input_match
      - met
-   * - fast_hot_lo
+   * - fast_cold
      - sweep
      - s22_max_db
-     - -13.261
+     - -12.942
      - <= -10.0, output match (plan, no row)
-     - met
-   * - fast_hot_lo
-     - headroom
-     - so30
-     - 0.027165
-     - 
-     - 
-   * - fast_hot_lo
-     - headroom
-     - si30
-     - 0.04
-     - 
-     - 
-   * - fast_hot_lo
-     - headroom
-     - so20
-     - 0.086473
-     - 
-     - 
-   * - fast_hot_lo
-     - headroom
-     - si20
-     - 0.1222
-     - 
-     - 
-   * - fast_hot_lo
-     - headroom
-     - so17
-     - 0.11832
-     - 
-     - 
-   * - fast_hot_lo
-     - headroom
-     - si17
-     - 0.17889
-     - 
-     - 
-   * - fast_hot_lo
-     - headroom
-     - pwr_avg
-     - 0.03194
-     - 
-     - 
-   * - fast_hot_lo
-     - headroom
-     - g30_db
-     - 2.6596
-     - 
-     - 
-   * - fast_hot_lo
-     - headroom
-     - g20_db
-     - 3.0171
-     - 
-     - 
-   * - fast_hot_lo
-     - headroom
-     - g17_db
-     - 2.4306
-     - 
-     - 
-   * - fast_hot_lo
-     - headroom
-     - comp17_db
-     - -0.22904
-     - 
-     - 
-   * - fast_hot_lo
-     - headroom
-     - power_mw
-     - 31.94
-     - 
-     - 
-   * - fast_hot_lo
-     - headroom
-     - vce20_max_v
-     - 1.0302
-     - <= 1.5, row hbt_vce (static, -20 dBm)
      - met
    * - slow_hot
      - bias
@@ -1699,7 +1729,7 @@ Cases:
    * - slow_hot
      - bias
      - ts_vbn
-     - 7.9601
+     - 6.6202
      - 
      - 
    * - slow_hot
@@ -1711,7 +1741,7 @@ Cases:
    * - slow_hot
      - bias
      - ts_vcn
-     - 5.9493
+     - 7.3202
      - 
      - 
    * - slow_hot
@@ -1723,7 +1753,7 @@ Cases:
    * - slow_hot
      - bias
      - ts_vb1
-     - 8.7431
+     - 8.7111
      - 
      - 
    * - slow_hot
@@ -1735,7 +1765,7 @@ Cases:
    * - slow_hot
      - bias
      - ts_vqh
-     - 4.9493
+     - 4.8202
      - 
      - 
    * - slow_hot
@@ -1747,7 +1777,7 @@ Cases:
    * - slow_hot
      - bias
      - ts_vql
-     - 6.5493
+     - 6.3202
      - 
      - 
    * - slow_hot
@@ -1759,7 +1789,7 @@ Cases:
    * - slow_hot
      - bias
      - ts_vbo
-     - 3.964
+     - 3.94
      - 
      - 
    * - slow_hot
@@ -1771,19 +1801,19 @@ Cases:
    * - slow_hot
      - bias
      - ts_vcb
-     - 3.964
+     - 3.8667
      - 
      - 
    * - slow_hot
      - bias
      - settle_ns
-     - 8.7431
+     - 8.7111
      - <= 5.0, bias lines from 0 V (plan, revision 2)
      - not met
    * - slow_hot
      - bias
      - ivdd_pd
-     - -9.8295e-10
+     - -1.0348e-09
      - 
      - 
    * - slow_hot
@@ -1801,7 +1831,7 @@ Cases:
    * - slow_hot
      - bias
      - pd_ua
-     - 0.00098526
+     - 0.0010371
      - 
      - 
    * - slow_hot
@@ -1813,15 +1843,93 @@ Cases:
    * - slow_hot
      - bias
      - vbe_qcn
-     - -6.7526e-08
+     - -6.753e-08
      - 
      - 
    * - slow_hot
      - bias
      - vbe_qcr
-     - 9.0192e-09
+     - 9.017e-09
      - 
      - 
+   * - fast_cold
+     - headroom
+     - so30
+     - 0.052851
+     - 
+     - 
+   * - fast_cold
+     - headroom
+     - si30
+     - 0.04
+     - 
+     - 
+   * - fast_cold
+     - headroom
+     - so20
+     - 0.16774
+     - 
+     - 
+   * - fast_cold
+     - headroom
+     - si20
+     - 0.1222
+     - 
+     - 
+   * - fast_cold
+     - headroom
+     - so17
+     - 0.22713
+     - 
+     - 
+   * - fast_cold
+     - headroom
+     - si17
+     - 0.17889
+     - 
+     - 
+   * - fast_cold
+     - headroom
+     - pwr_avg
+     - 0.0406
+     - 
+     - 
+   * - fast_cold
+     - headroom
+     - g30_db
+     - 8.4405
+     - 
+     - 
+   * - fast_cold
+     - headroom
+     - g20_db
+     - 8.7719
+     - 
+     - 
+   * - fast_cold
+     - headroom
+     - g17_db
+     - 8.0947
+     - 
+     - 
+   * - fast_cold
+     - headroom
+     - comp17_db
+     - -0.34581
+     - 
+     - 
+   * - fast_cold
+     - headroom
+     - power_mw
+     - 40.6
+     - 
+     - 
+   * - fast_cold
+     - headroom
+     - vce20_max_v
+     - 1.1608
+     - <= 1.5, row hbt_vce (static, -20 dBm)
+     - met
    * - slow_hot
      - lshift
      - ta1r
@@ -1996,114 +2104,6 @@ Cases:
      - 1
      - 
      - 
-   * - fast_cold
-     - sweep
-     - rms_phase_deg
-     - 2.0551
-     - <= 6.0, row rms_phase
-     - met
-   * - fast_cold
-     - sweep
-     - rms_gain_db
-     - 0.3572
-     - <= 1.5, row rms_gain
-     - met
-   * - fast_cold
-     - sweep
-     - gain_avg_db
-     - 8.8918
-     - >= -9.0, row gain_avg
-     - met
-   * - fast_cold
-     - sweep
-     - s11_max_db
-     - -21.194
-     - <= -10.0, row input_match
-     - met
-   * - fast_cold
-     - sweep
-     - s22_max_db
-     - -12.942
-     - <= -10.0, output match (plan, no row)
-     - met
-   * - fast_cold
-     - headroom
-     - so30
-     - 0.052852
-     - 
-     - 
-   * - fast_cold
-     - headroom
-     - si30
-     - 0.04
-     - 
-     - 
-   * - fast_cold
-     - headroom
-     - so20
-     - 0.16774
-     - 
-     - 
-   * - fast_cold
-     - headroom
-     - si20
-     - 0.1222
-     - 
-     - 
-   * - fast_cold
-     - headroom
-     - so17
-     - 0.22715
-     - 
-     - 
-   * - fast_cold
-     - headroom
-     - si17
-     - 0.17889
-     - 
-     - 
-   * - fast_cold
-     - headroom
-     - pwr_avg
-     - 0.038557
-     - 
-     - 
-   * - fast_cold
-     - headroom
-     - g30_db
-     - 8.4407
-     - 
-     - 
-   * - fast_cold
-     - headroom
-     - g20_db
-     - 8.7723
-     - 
-     - 
-   * - fast_cold
-     - headroom
-     - g17_db
-     - 8.0952
-     - 
-     - 
-   * - fast_cold
-     - headroom
-     - comp17_db
-     - -0.34552
-     - 
-     - 
-   * - fast_cold
-     - headroom
-     - power_mw
-     - 38.557
-     - 
-     - 
-   * - fast_cold
-     - headroom
-     - vce20_max_v
-     - 1.1608
-     - <= 1.5, row hbt_vce (static, -20 dBm)
-     - met
    * - slow_hot
      - outstage
      - v1
@@ -2225,84 +2225,6 @@ Cases:
      - 
      - 
    * - slow_hot
-     - headroom
-     - so30
-     - 0.013563
-     - 
-     - 
-   * - slow_hot
-     - headroom
-     - si30
-     - 0.04
-     - 
-     - 
-   * - slow_hot
-     - headroom
-     - so20
-     - 0.042465
-     - 
-     - 
-   * - slow_hot
-     - headroom
-     - si20
-     - 0.1222
-     - 
-     - 
-   * - slow_hot
-     - headroom
-     - so17
-     - 0.059824
-     - 
-     - 
-   * - slow_hot
-     - headroom
-     - si17
-     - 0.17889
-     - 
-     - 
-   * - slow_hot
-     - headroom
-     - pwr_avg
-     - 0.029524
-     - 
-     - 
-   * - slow_hot
-     - headroom
-     - g30_db
-     - -3.3737
-     - 
-     - 
-   * - slow_hot
-     - headroom
-     - g20_db
-     - -3.1599
-     - 
-     - 
-   * - slow_hot
-     - headroom
-     - g17_db
-     - -3.4934
-     - 
-     - 
-   * - slow_hot
-     - headroom
-     - comp17_db
-     - -0.11972
-     - 
-     - 
-   * - slow_hot
-     - headroom
-     - power_mw
-     - 29.524
-     - 
-     - 
-   * - slow_hot
-     - headroom
-     - vce20_max_v
-     - 1.0966
-     - <= 1.5, row hbt_vce (static, -20 dBm)
-     - met
-   * - slow_hot
      - sweep
      - rms_phase_deg
      - 2.4054
@@ -2317,7 +2239,7 @@ Cases:
    * - slow_hot
      - sweep
      - gain_avg_db
-     - -1.7246
+     - -1.7252
      - >= -9.0, row gain_avg
      - met
    * - slow_hot
@@ -2332,10 +2254,88 @@ Cases:
      - -14.001
      - <= -10.0, output match (plan, no row)
      - met
+   * - slow_hot
+     - headroom
+     - so30
+     - 0.013562
+     - 
+     - 
+   * - slow_hot
+     - headroom
+     - si30
+     - 0.04
+     - 
+     - 
+   * - slow_hot
+     - headroom
+     - so20
+     - 0.042462
+     - 
+     - 
+   * - slow_hot
+     - headroom
+     - si20
+     - 0.1222
+     - 
+     - 
+   * - slow_hot
+     - headroom
+     - so17
+     - 0.059819
+     - 
+     - 
+   * - slow_hot
+     - headroom
+     - si17
+     - 0.17889
+     - 
+     - 
+   * - slow_hot
+     - headroom
+     - pwr_avg
+     - 0.031164
+     - 
+     - 
+   * - slow_hot
+     - headroom
+     - g30_db
+     - -3.3743
+     - 
+     - 
+   * - slow_hot
+     - headroom
+     - g20_db
+     - -3.1605
+     - 
+     - 
+   * - slow_hot
+     - headroom
+     - g17_db
+     - -3.4941
+     - 
+     - 
+   * - slow_hot
+     - headroom
+     - comp17_db
+     - -0.11975
+     - 
+     - 
+   * - slow_hot
+     - headroom
+     - power_mw
+     - 31.164
+     - 
+     - 
+   * - slow_hot
+     - headroom
+     - vce20_max_v
+     - 1.0965
+     - <= 1.5, row hbt_vce (static, -20 dBm)
+     - met
    * - pass_lo_slow
      - sweep
      - rms_phase_deg
-     - 2.5288
+     - 2.5289
      - <= 6.0, row rms_phase
      - met
    * - pass_lo_slow
@@ -2347,7 +2347,7 @@ Cases:
    * - pass_lo_slow
      - sweep
      - gain_avg_db
-     - 0.1312
+     - 0.1308
      - >= -9.0, row gain_avg
      - met
    * - pass_lo_slow
@@ -2369,6 +2369,12 @@ Cases:
      - >= 1.0, row stability
      - met
    * - pass_lo_fast
+     - stability
+     - mu_min
+     - 1.1013
+     - >= 1.0, row stability
+     - met
+   * - pass_lo_fast
      - sweep
      - rms_phase_deg
      - 2.3324
@@ -2383,7 +2389,7 @@ Cases:
    * - pass_lo_fast
      - sweep
      - gain_avg_db
-     - 1.2643
+     - 1.264
      - >= -9.0, row gain_avg
      - met
    * - pass_lo_fast
@@ -2397,12 +2403,6 @@ Cases:
      - s22_max_db
      - -12.651
      - <= -10.0, output match (plan, no row)
-     - met
-   * - pass_lo_fast
-     - stability
-     - mu_min
-     - 1.1013
-     - >= 1.0, row stability
      - met
    * - pass_hi_slow
      - sweep
@@ -2419,7 +2419,7 @@ Cases:
    * - pass_hi_slow
      - sweep
      - gain_avg_db
-     - 5.1648
+     - 5.1645
      - >= -9.0, row gain_avg
      - met
    * - pass_hi_slow
@@ -2455,7 +2455,7 @@ Cases:
    * - pass_hi_fast
      - sweep
      - gain_avg_db
-     - 3.9363
+     - 3.9361
      - >= -9.0, row gain_avg
      - met
    * - pass_hi_fast

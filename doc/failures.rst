@@ -339,6 +339,39 @@ the bench and corner that showed them.
        cause is not found.
      - The clock is a smooth square wave (bench/lib/clocking.inc), and wake and wake_held stay at
        reltol 1e-3 with 0.82 ps; func and p1db stay at 1e-2 (doc/cpu.rst).
+   * - wake (measurement), cause found
+     - The 0.59 deg above: the same record at fast, reltol 1e-2 and 1.64 ps, with the bench clock
+       held still from 24.5 ns, showed the same single cycles, 0.76 deg and 0.059 dB apart over
+       10 ns, with 2 ns means alternating at a 4.1 ns period (two diagnosis runs of the wake deck,
+       2026-12-21; the co-simulated controller had not loaded in either, so the macro stayed
+       off, which does not enter a reading of the demodulation).
+     - Not the clock: the demodulation. It integrated v cos and v sin by trapezoids on the
+       samples, with the period's ends interpolated; on an even 1.64 ps step (ten samples a
+       period, each cycle's samples 0.007 ps later against the period) that weights each end by
+       where the samples fall, and the pattern repeats every 4.1 ns. A steady sine on that step
+       read 0.35 deg and 0.032 dB apart from cycle to cycle.
+     - rf::demod integrates the straight lines between the samples exactly against cos and sin
+       and solves for the sine that gives the same integrals on the record's own sample times
+       (bench/meas/rf.tcl; test demod-sliding): the steady sine reads within 0.001 deg. On the
+       two records above the spread fell to 0.011 deg and 0.0016 dB. The wake runs at reltol
+       1e-2 with 1.64 ps; the three corners were accepted with 0.002 deg of drift
+       (doc/cpu.rst).
+   * - bias (VBN) / wake
+     - The wake stretch (15 ns) missed at typ and fast: 15.08 and 15.54 ns. Once the RF came on
+       the gain stood 2.2 dB and 4 deg over its final value and fell back with about 3 ns
+       (wake runs at reltol 1e-2, 2026-12-21).
+     - When the codes connect the DAC units, their mirror drains step from 0 to 0.35 V and the
+       gate charge that the mirrors give up lifted VBN by 42 mV (a 40 ns wake run at fast with
+       the bias lines saved): the tails ran 20 % high (VDDA current 19.4 against 16.2 mA) until
+       VBN's 6 pF recovered through the half-unit replica's 1/gm, about 3 ns.
+     - Not kept: a one-shot from the RF enable that switched the wake boost's 2-unit copy in for
+       2.4 ns held VBN within 1 % meanwhile, but at its end VBN jumped 32 mV (the copy's switch
+       opens before its current stops) and the wake stayed at 15.4 ns at fast. Kept: the VBN
+       replica at 1.5 units and 900 uA (three times the gm) with the PREF diode at 200 uA, so
+       that its larger feed does not slow PREF: 1.3 dB of overshoot falling with about 1.4 ns,
+       wake 12.56 typ, 12.82 slow, 12.74 fast (wake bench), for about 1.75 mW. The bias lines
+       from 0 V now take up to 6.9 ns (VCN, whose replica node ECN carries the larger cascode
+       gate), against the plan's 5 ns (pending, crossings).
    * - model bench
      - After the core became one extracted cell, the model bench's bias run stopped: unknown
        subcircuit dac_unit.

@@ -122,9 +122,17 @@ proc rf::mu {s11 s12 s21 s22} {
 # ---- per-cycle demodulation -------------------------------------------------------------------
 
 # t, v: sample lists (any spacing, t increasing). For each whole period [t0 + iT, t0 + (i+1)T]
-# returns {t_end re im}: 2/T integral v cos(w t), -2/T integral v sin(w t) (trapezoids on the
-# samples, with interpolation at the period's ends), so that v = A cos(w t + phi) gives
-# re + j im = A e^{j phi}.
+# returns {t_end re im} such that v = A cos(w t + phi) gives re + j im = A e^{j phi}.
+# The record is read as the straight lines between its samples (interpolated at the period's
+# ends) and each line's product with cos(w t) and sin(w t) is integrated exactly. The same is
+# done to cos(w t) and sin(w t) sampled at the record's own times, and the 2 x 2 system that
+# maps a sine's two components to what the straight lines give is solved: a sine of the
+# frequency is then read exactly on any sampling, its harmonics leak only through the lines'
+# corners. A trapezoid rule on the product instead weights a period's ends by where the samples
+# fall: on the long transients' even 1.64 ps step (T/10 at 61 GHz, 0.007 ps longer each cycle
+# than a tenth of the period, so the samples slide through a period's ends every 4.1 ns) single
+# cycles of a steady sine read up to 0.03 dB and 0.35 deg apart, which the wake measurement's
+# drift check refused as settling (doc/failures.rst).
 proc rf::demod {t v T {t0 ""}} {
     variable pi
     set n [llength $t]
@@ -143,27 +151,66 @@ proc rf::demod {t v T {t0 ""}} {
         set b [expr {$a + $T}]
         # advance to the first sample at or after a
         while {$i < $n-1 && [lindex $t [expr {$i+1}]] <= $a} { incr i }
-        set sc 0.0; set ss 0.0
-        set j $i
-        # points: start at a (interpolated), samples inside, end at b (interpolated)
-        set pts [list [list $a [rf::interp $t $v $a $j]]]
-        set k [expr {$j+1}]
+        # points {t v cos sin}: start at a (interpolated), samples inside, end at b (interpolated);
+        # phases from the period's start, w (t - a), which keeps them small
+        set pts [list [rf::demod_point $t $v $a $i $w $a]]
+        set k [expr {$i+1}]
         while {$k < $n && [lindex $t $k] < $b} {
-            if {[lindex $t $k] > $a} { lappend pts [list [lindex $t $k] [lindex $v $k]] }
+            set tk [lindex $t $k]
+            if {$tk > $a} {
+                set x [expr {$w*($tk - $a)}]
+                lappend pts [list $tk [lindex $v $k] [expr {cos($x)}] [expr {sin($x)}]]
+            }
             incr k
         }
-        lappend pts [list $b [rf::interp $t $v $b [expr {max($k-1,0)}]]]
+        lappend pts [rf::demod_point $t $v $b [expr {max($k-1,0)}] $w $a]
+        # integrals of each straight line against cos and sin: {record, cos samples, sin samples}
+        set vc 0.0; set vs 0.0; set cc 0.0; set cs 0.0; set sc 0.0; set ss 0.0
         for {set p 1} {$p < [llength $pts]} {incr p} {
-            lassign [lindex $pts [expr {$p-1}]] ta va
-            lassign [lindex $pts $p] tb vb
+            lassign [lindex $pts [expr {$p-1}]] ta va caa saa
+            lassign [lindex $pts $p] tb vb cbb sbb
             set h [expr {$tb - $ta}]
-            set sc [expr {$sc + 0.5*$h*($va*cos($w*$ta) + $vb*cos($w*$tb))}]
-            set ss [expr {$ss + 0.5*$h*($va*sin($w*$ta) + $vb*sin($w*$tb))}]
+            if {$h <= 0.0} continue
+            set xa [expr {$w*($ta - $a)}]; set xb [expr {$w*($tb - $a)}]
+            set ca [expr {cos($xa)}]; set sa [expr {sin($xa)}]
+            set cb [expr {cos($xb)}]; set sb [expr {sin($xb)}]
+            # a line from fa to fb integrates to fa Ia + fb Ib against cos (c) and sin (s)
+            set ibc [expr {$sb/$w + ($cb - $ca)/($w*$w*$h)}]
+            set iac [expr {($sb - $sa)/$w - $ibc}]
+            set ibs [expr {-$cb/$w + ($sb - $sa)/($w*$w*$h)}]
+            set ias [expr {-($cb - $ca)/$w - $ibs}]
+            set vc [expr {$vc + $va*$iac + $vb*$ibc}];   set vs [expr {$vs + $va*$ias + $vb*$ibs}]
+            set cc [expr {$cc + $caa*$iac + $cbb*$ibc}]; set cs [expr {$cs + $caa*$ias + $cbb*$ibs}]
+            set sc [expr {$sc + $saa*$iac + $sbb*$ibc}]; set ss [expr {$ss + $saa*$ias + $sbb*$ibs}]
         }
-        lappend out [list $b [expr {2.0*$sc/$T}] [expr {-2.0*$ss/$T}]]
+        # v = x cos + y sin (phases from a) gives vc = x cc + y sc, vs = x cs + y ss
+        set det [expr {$cc*$ss - $sc*$cs}]
+        if {$det == 0.0} { error "rf: demod: the period ending at $b s has too few samples" }
+        set x [expr {($vc*$ss - $sc*$vs)/$det}]
+        set y [expr {($cc*$vs - $vc*$cs)/$det}]
+        # x cos(w (t - a)) + y sin(w (t - a)) = A cos(w t + phi) with A e^{j phi} = (x - j y) e^{-j w a}
+        set ph [expr {-$w*$a}]
+        set cp [expr {cos($ph)}]; set sp [expr {sin($ph)}]
+        lappend out [list $b [expr {$x*$cp + $y*$sp}] [expr {$x*$sp - $y*$cp}]]
     }
     if {[llength $out] == 0} { error "rf: demod: not one whole period in the record" }
     return $out
+}
+
+# one point {x v cos sin} of a period at time x (not a sample): the record and its times' cos and
+# sin of w (t - a), each interpolated linearly between the samples around x (searched from j)
+proc rf::demod_point {t v x j w a} {
+    set n [llength $t]
+    while {$j < $n-1 && [lindex $t [expr {$j+1}]] < $x} { incr j }
+    while {$j > 0 && [lindex $t $j] > $x} { incr j -1 }
+    if {$j >= $n-1} { set j [expr {$n-2}] }
+    set ta [lindex $t $j]; set tb [lindex $t [expr {$j+1}]]
+    set f [expr {$tb == $ta ? 0.0 : ($x-$ta)/($tb-$ta)}]
+    if {$f > 1.0} { set f 1.0 }
+    set xa [expr {$w*($ta - $a)}]; set xb [expr {$w*($tb - $a)}]
+    set va [lindex $v $j]; set vb [lindex $v [expr {$j+1}]]
+    list $x [expr {$va + $f*($vb - $va)}] [expr {cos($xa) + $f*(cos($xb) - cos($xa))}] \
+        [expr {sin($xa) + $f*(sin($xb) - sin($xa))}]
 }
 
 # linear interpolation of v at time x, searching from index j

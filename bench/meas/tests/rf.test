@@ -96,6 +96,25 @@ test demod-ratio {gain and phase of one sine against another} -body {
     set gp [lindex [rf::cycle_gain_phase [rf::demod $t $v2 $T] [rf::demod $t $v1 $T]] 1]
     list [near [lindex $gp 1] [expr {20*log10(2.0)}] 0.01] [near [lindex $gp 2] 45.0 0.2]
 } -result {1 1}
+test demod-sliding {a steady sine with a 2nd harmonic on the long transients' even 1.64 ps step
+(10 samples a period, sliding through its ends every 4.1 ns): every cycle of 5 ns reads within
+0.002 dB and 0.01 deg of the sine} -body {
+    set T [expr {1/61e9}]
+    set w [expr {2*acos(-1)/$T}]
+    set t {}; set v {}
+    for {set i 0} {$i <= 3050} {incr i} {
+        set x [expr {$i*1.64e-12}]
+        lappend t $x; lappend v [expr {0.3*cos($w*$x + 0.5) + 0.05*cos(2*$w*$x + 1.0) + 0.2}]
+    }
+    set worst_db 0.0; set worst_deg 0.0
+    foreach c [rf::demod $t $v $T] {
+        lassign $c te re im
+        set worst_db [expr {max($worst_db, abs(20*log10(hypot($re,$im)/0.3)))}]
+        set e [rf::wrap [expr {[rf::deg [expr {atan2($im,$re)}]] - [rf::deg 0.5]}]]
+        set worst_deg [expr {max($worst_deg, abs($e))}]
+    }
+    list [expr {$worst_db < 0.002}] [expr {$worst_deg < 0.01}]
+} -result {1 1}
 test demod-short {a record shorter than a period fails} -body {
     rf::demod {0 1e-12 2e-12 3e-12} {0 1 0 -1} [expr {1/61e9}]
 } -returnCodes error -match glob -result {*whole period*}
