@@ -16,7 +16,6 @@
 #   make datasheet-plots [RUN=DIR] [CAPTION=TEXT]  the datasheet's plots (doc/ds_*.png) and its
 #                   electrical table (doc/ds_table.rst) from a signoff run folder, outside CI
 SHELL := /bin/bash
-CONFIGS := signoff/rovingbeam.toml signoff/core.toml
 # the netlists the macro's benches simulate: the core as its extracted layout with each MOS
 # transistor's fingers merged (build/extracted/core_lean.spice, layout/lean.tcl), whose device and
 # net names the HBT probes must use; every other block as its schematic
@@ -95,9 +94,17 @@ layout-png: build/layout/core.gds layout/core_png.py
 meas-test:
 	tclsh bench/meas/tests/all.tcl
 
-# every configuration runs, and the target fails if any of them failed
+# every configuration runs, and the target fails if any of them failed. The drawn core's
+# configuration (DRC, LVS, extraction, its RMS phase row, the layout fault; a few minutes on two
+# cores) runs beside the macro's, whose three func runs of about 35 minutes each set CI's wall
+# time; its report is printed when both have ended.
 test: meas-test build layout
-	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
+	@mkdir -p build; rc=0; \
+	signoff run signoff/core.toml -j 2 > build/test_core.log 2>&1 & core=$$!; \
+	echo "== signoff run signoff/rovingbeam.toml"; signoff run signoff/rovingbeam.toml || rc=1; \
+	wait $$core || rc=1; \
+	echo "== signoff run signoff/core.toml -j 2 (run beside signoff/rovingbeam.toml)"; cat build/test_core.log; \
+	exit $$rc
 
 weights: build
 	$(SIM) weights --corner typ | tee build/weights_typ.log
