@@ -5,7 +5,9 @@
 #   make build      the generated files the benches read (controller netlist, states, HBT probes,
 #                   the core's one-file schematic)
 #   make weights    the weights bench at typ, the weights file and the code table from it
-#   make rates      each transient bench's rate on a 2 ns slice (time points, CPU)
+#   make rates [RUN=DIR]  each transient bench's rate past its operating point (time points and
+#                   CPU a simulated ns) and its whole run's CPU, from 2 and 4 ns slices of the
+#                   decks in a signoff run folder (default build/signoff/rovingbeam)
 #   make layout     the core's layout (layout/core.tcl in Magic): build/layout/core.gds
 #   make layout-png the picture of the drawn core, doc/core_layout.png (KLayout)
 #   make wake-held  the held wake (20 ns of power-down, then release) at typ, outside CI
@@ -94,7 +96,8 @@ layout-png: build/layout/core.gds layout/core_png.py
 meas-test:
 	tclsh bench/meas/tests/all.tcl
 
-# every configuration runs, and the target fails if any of them failed. The drawn core's
+# every configuration runs, and the target fails if any of them failed; signoff/pending is printed
+# last. The drawn core's
 # configuration (DRC, LVS, extraction, its RMS phase row, the layout fault; a few minutes on two
 # cores) runs beside the macro's, whose three func runs of about 35 minutes each set CI's wall
 # time; its report is printed when both have ended.
@@ -104,6 +107,7 @@ test: meas-test build layout
 	echo "== signoff run signoff/rovingbeam.toml"; signoff run signoff/rovingbeam.toml || rc=1; \
 	wait $$core || rc=1; \
 	echo "== signoff run signoff/core.toml -j 2 (run beside signoff/rovingbeam.toml)"; cat build/test_core.log; \
+	echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending; \
 	exit $$rc
 
 weights: build
@@ -112,9 +116,10 @@ weights: build
 	tclsh bench/codegen.tcl rtl/code_table.svh bench/weights/typ.txt
 
 rates: build
-	{ echo "# Rates of the transient benches (make rates, bench/rates.tcl): the first 2 ns of each"; \
-	  echo "# deck as signoff last wrote it, on one ngspice thread, run while other runs shared the cores."; \
-	  tclsh bench/rates.tcl wake func powerdown; } > doc/rates.txt
+	{ echo "# GENERATED FILE: written by 'make rates' (bench/rates.tcl), do not edit. Rates of the transient"; \
+	  echo "# benches: each deck as the signoff run folder $(RUN) holds it, cut to its"; \
+	  echo "# first 2 and 4 ns, one ngspice thread each, run while other runs may share the cores."; \
+	  tclsh bench/rates.tcl -run $(RUN) wake func p1db powerdown; } > doc/rates.txt
 
 wake-held: build
 	$(SIM) wake_held --corner typ | tee build/wake_held_typ.log

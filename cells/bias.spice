@@ -1,6 +1,6 @@
 * rovingbeam: bias block. IREF (50 uA in) -> every bias line of the core and output stage.
 *
-* Reference: IREF -> nMOS diode (NREF) -> 2x nMOS mirror -> pMOS diode (PREF); pMOS mirrors
+* Reference: IREF -> nMOS diode (NREF) -> 4x nMOS mirror -> pMOS diode (PREF); pMOS mirrors
 * source the reference branches, nMOS mirrors sink the VDDA-referred ones.
 *   VBN  replica of a DAC unit (mirror + cascode, 1.5 units) fed 900 uA: one unit = 0.6 mA.
 *        Passed to the line by an nMOS switch that opens in power-down (review R5: held).
@@ -68,7 +68,8 @@ XPPR  PREF PDDB VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1
 * 42 mV and fell back with about 3 ns, the tails 20 % high (VDDA current 19.4 against 16.2 mA)
 * and the gain 2.2 dB over its final value 1.3 ns after the RF came on: wake 15.1 ns typ, 15.5
 * fast. Three times the current (1.5 units) gives three times the gm: 1.3 dB and about 1.4 ns,
-* wake 12.5 ns typ, 12.7 fast (40 ns wake runs of the macro, 2026-12-21), for 1.5 mW more.
+* wake 12.56 ns typ, 12.82 slow, 12.74 fast (wake bench, with the PREF diode at 200 uA), for
+* about 1.8 mW (active power 40.6 against 38.8 mW at typ, func).
 * A one-shot from the RF enable that switched the boost copy below in for 2.4 ns held VBN within
 * 1 % meanwhile, but its end lifted VBN 32 mV (the copy's switch opens before the current
 * stops) and the wake stayed at 15.4 ns at fast: not kept

@@ -64,7 +64,9 @@ corner against 48.
 
 Other runs of this revision, one at a time beside others (``/usr/bin/time`` of ``signoff sim``,
 2026-12-21): func at typ 1,846 CPU-s (162 simulated ns), p1db at typ 1,287 CPU-s (106 ns),
-powerdown at typ 545 CPU-s (182.5 ns at a 20 ps step, 12,126 points: the controller as standard
+wake_held at typ 1,599 CPU-s (152.6 ns; wake_held_ns 12.558 ns, on the design of the CI run
+below; its first try stopped at signoff's default 30 minutes beside four other runs, so the bench
+now has a run limit of 45), powerdown at typ 545 CPU-s (182.5 ns at a 20 ps step, 12,126 points: the controller as standard
 cells at transistor level, about 45 ms a point), sweep at typ with its ten mismatch samples
 941 CPU-s (about 85 s a run of 32 states), stability 84 s, model 110 s. A 100 ps step in
 powerdown saved 28 % of its CPU but read pd_current 3 % low at fast (1.362 against 1.406 uA),
@@ -86,16 +88,39 @@ extracted capacitor unchanged. signoff/rovingbeam.toml gives that netlist as the
 The clean-clone CI run
 ----------------------
 
-``bash .ci/run`` on a clean clone of the commit "wake and wake_held back at reltol 1e-3 ...",
-2026-12-21, started 11:13 UTC, 8 cores: 72.9 minutes of wall time, 374 CPU-minutes
-(``/usr/bin/time``: 22,205 s user, 224 s system), both configurations SIGNOFF PASS. The spec
-group of ``signoff/rovingbeam.toml`` took 3,697 s; each cold wake at reltol 1e-3 about 48
-CPU-minutes and 58 minutes of wall time, at its run limit. The run's first 16 minutes shared
-the cores with an earlier CI run of the commit before it (stopped then) and one diagnosis run,
-which slowed every run of that stretch. Over the plan's budget (60 minutes, 300 CPU-minutes):
-signoff/pending, cpu_budget.
+``bash .ci/run`` on a clean clone of commit 7405fa1 ("wake_held: its run limit (outside CI)"),
+2026-12-21, started 16:10 UTC, 8 cores, nothing else running: 53.5 minutes of wall time, 280
+CPU-minutes (``/usr/bin/time``: 16,633 s user, 194 s system), both configurations SIGNOFF PASS.
+The spec group of ``signoff/rovingbeam.toml`` took 2,880 s and its faults 291 s; signoff/core.toml
+ran beside it on two cores (DRC 285 s, its spec 610 s) and ended long before it. Runs of the
+spec group (from their run folders' times, one thread each):
 
-A diagnosis run of that earlier CI run's wake deck at fast (reltol 1e-2, the smooth clock)
-showed why the wake stays at 1e-3: in a settled state the 2 ns means of the per-cycle gain
-alternate between 4.30 and 4.27 dB with the 4 ns clock period, and single cycles spread by
-about 0.3 deg within each 2 ns; the cause is not found yet.
+==========================  =============================================
+bench                       minutes a run
+==========================  =============================================
+func (162 ns), 3 corners    34.2 slow, 34.3 typ, 36.8 fast
+p1db (106 ns), typ          24.0
+wake (92.6 ns), 3 corners   20.0 slow, 20.5 typ, 21.7 fast
+powerdown, 3 corners        9.2 slow, 11.2 typ, 12.0 fast
+sweep, 13 runs              about 2 each (10 of them the mismatch samples)
+model, 3 corners            2.3 to 2.5
+logic                       4.2
+==========================  =============================================
+
+signoff starts the runs in the order of the locked rows (sweep, wake, powerdown, func, ...,
+p1db last), so the three func runs, started about 4 minutes in, set the spec group's wall time.
+The plan's budget (60 minutes, 300 CPU-minutes) is met; its goals (30 minutes, 200 CPU-minutes)
+are not (signoff/pending, cpu_goal): func alone is about 105 CPU-minutes, and a run of it cannot
+be shorter than the reset, the wake, 33 dwells of 4 ns and the power-down entry (148 ns against
+162). The profile above says where the rest would come from: the devices evaluated at every
+time point.
+
+``make rates`` on that run's folder (doc/rates.txt, 2026-12-21, one slice at a time beside one
+other run) predicts 21.3 CPU-minutes for a wake, 35.4 for func, 20.7 for p1db and 17.8 for
+powerdown (whose 2 to 4 ns are biased and clocked, dearer than its power-down stretch: the CI
+run's took 9 to 12); each bench's ``minutes`` key is half again over the larger of that and the
+CI run's time.
+
+The earlier clean-clone CI run (commit aa20090, wake and wake_held at reltol 1e-3, 11:13 UTC the
+same day) took 72.9 minutes and 374 CPU-minutes, the three cold wakes about 48 CPU-minutes each
+and its first 16 minutes shared with other runs.

@@ -55,8 +55,9 @@ corner given, unless a row says otherwise.
      - DAC units are cut at their cascode gate; mirror gates stay on VBN, which is isolated and
        held in power-down; line drivers settle every line from 0 V within 20 ns at slow; the
        wake row is measured from the cold case, the held case printed beside it.
-     - ``bias`` design bench (settling from 0 V at slow); ``wake`` bench from the cold case,
-       wake_held_ns beside it; row wake.
+     - ``bias`` design bench (settling from 0 V at slow); ``wake`` bench from the cold case;
+       row wake; the held case outside CI (``make wake-held``: 12.56 ns at typ on the design of
+       the CI run the README names, 2026-12-21).
    * - R6
      - Level shifters too weak at slow-cold: 14 to 24 ns to drive PDA.
      - blocks wake, function at slow
@@ -122,14 +123,17 @@ corner given, unless a row says otherwise.
      - Wake slow and refused by its measurement: codes after 6 edges, lines 15 ns from 0 V at
        slow, a creep of 10 to 20 ns after release.
      - blocks wake; stretch missed
-     - Wake boost in the bias block (a 3 ns one-shot from PDA: second pull-ups, a 4x copy of the
+     - Wake boost in the bias block (a 3 ns one-shot from PDA: second pull-ups, a 2-unit copy of the
        VBN replica, a lift of the VCN follower's gate, a doubled replica stack), the VBN
-       replica's cascode on its own gate line (so the code release no longer lifts VBN), lower-
+       replica's cascode on its own gate line (so VCN's dip at the release no longer starves it), lower-
        impedance shunt references; a VCN follower of 240 uA; codes and ENA at the second edge
-       (rtl/ctrl.sv, WAKE_EDGES = 2). Lines from 0 V to 1 % within 5.3 ns at slow, 5.6 typ, 5.7
-       fast (bias bench; 5.3 to 8.7 ns at the crossings, listed in signoff/pending); wake 15.07 ns typ, 14.90 ns
-       slow, 15.53 ns fast (the CI run the README names): row met, the 15 ns stretch missed at
-       typ and fast by the gain overshoot after the release (doc/failures.rst, bias).
+       (rtl/ctrl.sv, WAKE_EDGES = 2). The gain overshoot after the release (VBN lifted by the
+       DAC units' mirror drains as their cascodes connect, 2.2 dB falling with 3 ns) is cut by a
+       VBN replica of 1.5 units at 900 uA (three times the gm; the PREF diode at 200 uA so that it
+       stays quick): wake 12.56 ns typ, 12.82 ns slow, 12.74 ns fast (the CI run the README
+       names): row met and the 15 ns stretch met at every corner. The lines from 0 V to 1 % now
+       take up to 6.4 to 6.9 ns at the three corners (VCN; bias bench) and 6.0 to 8.7 ns at the
+       crossings, against the plan's 5 ns (signoff/pending, crossings; doc/failures.rst, bias).
      - ``wake`` at every corner (row wake; wake_stretch printed); ``bias`` bench.
    * - R12
      - CI far over its time aim: about 90 minutes on 8 cores and 560 CPU-minutes.
@@ -138,8 +142,12 @@ corner given, unless a row says otherwise.
        162 ns (not 180); the held wake out of CI (``make wake-held``); wake 92.6 ns (not 237);
        p1db one transient of 106 ns; the long transients at reltol 1e-2 with a 1.64 ps step
        (2.3 times less CPU, relative figures within 0.4 deg; the clock without time-step
-       breakpoints) and the drawn core with its fingers merged (doc/cpu.rst). The clean-clone CI run the README names: 72.9
-       minutes and 374 CPU-minutes, still over the budget (signoff/pending, cpu_budget).
+       breakpoints) and the drawn core with its fingers merged (doc/cpu.rst); the wake at reltol
+       1e-2 too, once the per-cycle demodulation read a sine exactly on any sampling (its
+       trapezoid rule had moved single cycles with the even step, doc/failures.rst); the core's
+       configuration beside the macro's. The clean-clone CI run the README names: 53.5 minutes
+       and 280 CPU-minutes, inside the budget (60, 300) and over its goals (30, 200;
+       signoff/pending, cpu_goal).
      - ``make rates``; the CI run quoted in the README.
    * - R13
      - p1db read compression before the bias settled: 0.6 ns steps against a 0.8 ns base feed
@@ -149,7 +157,7 @@ corner given, unless a row says otherwise.
        small-signal step and steps from -14 to -8 dBm, the step at -10 dBm in state 4 held 25 ns
        (p1db_heat_db, its gain drift from 8 to 25 ns). The measurement fails unless two steps
        bracket compression (rf::op1db and its tests). In the CI run the README names: OP1dB
-       -7.57 dBm (state 4; the stretch's -5 dBm is missed), drift 0.000 dB over the held step.
+       -7.97 dBm (state 0; the stretch's -5 dBm is missed), drift +0.001 dB over the held step.
      - ``p1db`` (row op1db, stretch).
    * - R14
      - mu_min 1.047 at every corner, where it falls not said.
@@ -192,7 +200,8 @@ corner given, unless a row says otherwise.
      - The wake run was sized for the stretch: an 80 ns run accepts at most 26.7 ns.
      - margin (wake)
      - The wake bench is the cold case alone; it runs 80 ns after the edge while the figure
-       stays under 26.7 ns (16.95 ns worst), and is lengthened with the figure.
+       stays under 26.7 ns (12.82 ns worst in the CI run the README names), and is lengthened
+       with the figure.
      - ``wake`` (rf::wake_check refuses a run under 3 times the figure).
    * - R19
      - At the cold, highest-gain point the output cascode's DC VCE is 0.25 V + VBE = 1.25 V,

@@ -1,7 +1,7 @@
-.. GENERATED FILE: written by doc/datasheet.tcl (make datasheet-plots) from /tmp/ci2/build/signoff/rovingbeam/spec/values.csv and signoff/rovingbeam.limits.toml; do not edit.
+.. GENERATED FILE: written by doc/datasheet.tcl (make datasheet-plots) from /tmp/ci/rovingbeam/build/signoff/rovingbeam/spec/values.csv and signoff/rovingbeam.limits.toml; do not edit.
 .. Every row of the locked limits with its values in one signoff run folder.
 
-.. list-table:: clean-clone CI run of 2026-12-21, started 11:13 UTC, commit aa20090 (signoff run folder /tmp/ci2/build/signoff/rovingbeam, 2026-12-21 12:15 UTC)
+.. list-table:: clean-clone CI run of 2026-12-21, started 16:10 UTC, commit 7405fa1 (signoff run folder /tmp/ci/rovingbeam/build/signoff/rovingbeam, 2026-12-21 16:59 UTC)
    :header-rows: 1
 
    * - Row
@@ -63,10 +63,10 @@
    * - ``wake``
      - power-down release to within 0.5 dB and 3 deg of the final state, per 61 GHz carrier cycle
      - ≤ 50 ns
-     - 14.9 (slow)
-     - 15.1
-     - 15.5 (fast)
-     - 34.5 ns
+     - 12.6 (typ)
+     - 12.6
+     - 12.8 (slow)
+     - 37.2 ns
      - schematic
    * - ``pd_current``
      - power-down current, analog and logic supplies plus the reference input
@@ -80,9 +80,9 @@
      - active power, both supplies, worst of the 32 states, controller clocked
      - ≤ 48 mW
      - —
-     - 38.8
+     - 40.6
      - —
-     - 9.2 mW
+     - 7.42 mW
      - schematic
    * - ``hbt_vce``
      - largest collector-emitter voltage of any biased HBT, DC plus a -20 dBm 61 GHz input, every state
@@ -90,12 +90,12 @@
      - 1.32 (typ)
      - 1.32
      - 1.4 (fast)
-     - 0.099 V
+     - 0.0975 V
      - schematic
    * - ``pd_vbe``
      - in power-down every HBT base is switched to its emitter: largest base-emitter voltage
      - ≤ 0.1 V
-     - 0.0253 (slow)
+     - 0.0252 (slow)
      - 0.0394
      - 0.0414 (fast)
      - 0.0586 V
@@ -175,16 +175,16 @@
    * - ``wake_stretch`` (stretch)
      - wake-up within 15 ns, every corner
      - ≤ 15 ns
-     - 14.9 (slow)
-     - 15.1
-     - 15.5 (fast)
-     - -0.525 ns (not met)
+     - 12.6 (typ)
+     - 12.6
+     - 12.8 (slow)
+     - 2.18 ns
      - schematic
    * - ``op1db`` (stretch)
      - output 1 dB compression at 61 GHz
      - ≥ -5 dBm
      - —
-     - -8.12
+     - -7.97
      - —
-     - -3.12 dBm (not met)
+     - -2.97 dBm (not met)
      - schematic

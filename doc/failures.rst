@@ -378,3 +378,14 @@ the bench and corner that showed them.
      - It dropped the deck's include of cells/dac.spice as if the netlist held the DAC, which it
        no longer does once the core is listed as one cell.
      - It drops only cells/bias.spice (bench/model.tcl).
+   * - rates (tool)
+     - After the clean-clone CI run of commit 7405fa1, the first ``make rates`` on that run's
+       folder left the wake and func records of its typ runs missing: the datasheet's wake plot
+       could not read ``spec/wake/typ/wake_edges.txt``.
+     - bench/rates.tcl ran its cut decks in the run folder itself, and each deck's control block
+       begins by deleting the bench's records (``shell rm -f wake.txt ...``) and then writes its
+       own.
+     - The slices run in a copy of the run folder under build/rates/ (records not copied). The
+       datasheet's wake plot takes its typ trace from a ``signoff sim`` run of the same netlists
+       (wake_ns 12.558 ns, as in the CI run); the CI run's figures stand in its
+       values.csv and logs, which the slices did not touch.

@@ -78,10 +78,11 @@ The rest are the module's defaults, from the schematics and the measured figures
 ``gmo`` 22.5 mS (that stage's degenerated pair: 1/(2 (re + 15 ohm)) at 3.6 mA a side, an
 estimate; it sets where the tanh limit sits, not the small-signal gain, which g carries),
 ``cout`` 6 fF (the cascode collectors, the output balun's comment), ``idda`` 15.5 mA (active
-power 39.0 mW at typ, func in the README's CI run, less the logic), ``tau_off`` 0.3 ns, ``cin``
+power 39.0 mW at typ, func in an earlier CI run, less the logic; the bias block's 1.5-unit VBN
+replica has since added about 0.7 mA, which this default does not carry), ``tau_off`` 0.3 ns, ``cin``
 0 (the core's input loading is not modelled: the fit folds it into the weights), ``rcore``,
 ``rb1`` and ``vlog`` (25 mV). The compression point that follows from ``itail`` and ``gmo`` was
-not compared with the p1db bench (op1db -7.57 dBm at typ): the model is not a compression model
+not compared with the p1db bench (op1db -7.97 dBm at typ, the README's CI run): the model is not a compression model
 until that is run.
 
 The fitted cards of the three corners are committed as ``model/params/typ.inc``,
@@ -103,7 +104,8 @@ cells' weights: the cells' interaction when both conduct, and a sign's effect on
 fit sees positive signs only).
 
 ``make model-params`` (the model bench through ``signoff sim``, one corner at a time) on
-2026-12-21, on the design of the commit "Crossings run again on this design ..." (the core as
+2026-12-21, on the design of the commit "Wake at reltol 1e-2: ..." (the VBN replica at 1.5
+units; the core as
 its extracted layout with fingers merged, the other blocks as schematics; figures from the
 model and from those netlists). Its cards are the committed ``model/params/*.inc``:
 
@@ -126,8 +128,8 @@ model and from those netlists). Its cards are the committed ``model/params/*.inc
      - 0.370 / 0.325
      - -0.145
      - 0.365
-     - 5.56
-     - 1.21
+     - 6.87
+     - 1.49
    * - slow
      - 2.267
      - 2.203
@@ -135,8 +137,8 @@ model and from those netlists). Its cards are the committed ``model/params/*.inc
      - 0.375 / 0.334
      - -0.409
      - 0.999
-     - 5.32
-     - 1.16
+     - 6.42
+     - 1.39
    * - fast
      - 2.035
      - 1.960
@@ -144,8 +146,8 @@ model and from those netlists). Its cards are the committed ``model/params/*.inc
      - 0.361 / 0.318
      - 0.085
      - -0.036
-     - 5.67
-     - 1.23
+     - 6.44
+     - 1.40
 
 Each run takes about 2.5 minutes on one thread (the transistor AC run about 2 of them).
 
@@ -198,6 +200,7 @@ Compression (not fitted)
 
 One check outside any bench, at typ, codes 5 and 5 with positive signs, 0.5 ns transients of
 the model at 61 GHz from 50 ohm: gain 4.61 dB at -20 dBm in, 3.60 dB at about -11 dBm in, so
-about -7.7 dBm out at 1 dB under the -20 dBm gain; the p1db bench gave op1db -7.57 dBm on the
-transistors (typ, state 4, the README's CI run). That one point agrees; the other corners were
-not compared.
+about -7.7 dBm out at 1 dB under the -20 dBm gain; the p1db bench gave -7.57 dBm on the
+transistors (typ, state 4) in an earlier CI run and -7.90 dBm (state 4; -7.97 state 0) in the
+README's, on this design. That one point agrees within 0.2 dB; the other corners were not
+compared.

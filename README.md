@@ -6,7 +6,7 @@ baluns feed two npn13G2 Gilbert cells, built of binary slices at one current den
 are cascoded 3-bit current DACs of sg13_hv nMOS; two sign bits pick the quadrant. A bias block
 with a wake boost, level shifters, a degenerated cascode output stage matched to 50 ohm and a
 SystemVerilog controller complete it. The radar powers the macro down between chirp frames: it
-wakes in about 15 ns and draws about 1.4 uA while off, with every HBT base switched to its
+wakes in about 13 ns and draws about 1.4 uA while off, with every HBT base switched to its
 emitter. Its main figure is the RMS phase error over the band across all 32 states. The
 vector-modulator core (both Gilbert cells, both DACs, the sign and power-down switches) is drawn:
 layout/core.tcl, DRC clean and LVS matched, and every bench simulates its extraction. A
@@ -33,17 +33,19 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 ## Results
 
 From one `bash .ci/run` (`make test`: the measurement tests, the core's layout and extraction,
-then `signoff run` on `signoff/rovingbeam.toml` and `signoff/core.toml`) on a clean clone of
-the commit "wake and wake_held back at reltol 1e-3 ...", with an empty HOME, run on 2026-12-21
-on 8 cores, started 11:13 UTC: `make test` ran the measurement tests (129 passed, 0 failed), built the controller, the
-model, the core's layout and extraction and the probes, and both configurations ended **SIGNOFF
-PASS**: `signoff/rovingbeam.toml` (spec 20 of 20 items in 3,697 s, faults 3 of 3 in 322 s) and
+then `signoff run` on `signoff/rovingbeam.toml` with `signoff/core.toml` beside it on two
+cores) on a clean clone of the commit 7405fa1 ("wake_held: its run limit (outside CI)"), with an
+empty HOME, run on 2026-12-21 on 8 cores, started 16:10 UTC, with nothing else running:
+`make test` ran the measurement tests (130 passed, 0 failed), built the controller, the model,
+the core's layout and extraction and the probes, and both configurations ended **SIGNOFF PASS**:
+`signoff/rovingbeam.toml` (spec 20 of 20 items in 2,880 s, faults 3 of 3 in 291 s) and
 `signoff/core.toml` (DRC zero errors, LVS matched, extraction, core_rms_phase, the layout fault
-caught). The whole `.ci/run` took 72.9 minutes of wall time and 374 CPU-minutes (`/usr/bin/time`:
-22,205 s user, 224 s system), over the plan's budget of 60 minutes and 300 CPU-minutes: the
-three cold wakes at reltol 1e-3 took about 48 CPU-minutes each, and the run's first 16 minutes
-shared the cores with an earlier CI run of the commit before it and one diagnosis run (both
-stopped then), which slowed every run of that stretch (signoff/pending, cpu_budget).
+caught). The whole `.ci/run` took **53.5 minutes of wall time and 280 CPU-minutes**
+(`/usr/bin/time`: 16,633 s user, 194 s system), inside the plan's budget of 60 minutes and 300
+CPU-minutes and over its goals of 30 minutes and 200 CPU-minutes (signoff/pending, cpu_goal):
+the three func runs took 34 to 37 minutes each on one thread, the three wakes 20 to 22, p1db 24
+(doc/cpu.rst, doc/rates.txt). Commits after it change comments, docs, the rates script
+(`make rates`, outside CI) and `make test`'s printing of signoff/pending at its end.
 
 Figures of `signoff/rovingbeam.toml` come from the **schematic with the core extracted**: every
 block as transistors with the lumped passives, the drawn core as signoff's extraction of its
@@ -64,15 +66,15 @@ fixed-seed samples at typ. The last column is signoff's verdict on the row in th
 | gain_avg: mean gain at 61 GHz | at least -9 dB | 3.71 dB | slow (3.94 typ, 3.91 fast) | 12.7 dB | met |
 | input_match: S11 | at most -10 dB | -21.28 dB | typ | 11.3 dB | met |
 | stability: mu, 1 to 200 GHz | at least 1 | 1.0633 | every corner, at 1 GHz | 0.063 | met |
-| pd_current (powerdown, CLK running, 85 C) | at most 5 uA | 1.41 uA | fast | 3.6 uA | met |
+| pd_current (powerdown, CLK running, 85 C) | at most 5 uA | 1.41 uA | fast | 3.59 uA | met |
 | pd_vbe (powerdown) | at most 0.1 V | 0.041 V | fast | 0.059 V | met |
 | function_typ: states in order (func) | 32 | 32 | typ | 0 | met |
 | function | 32 | 32 | typ, slow, fast | 0 | met |
-| active_power (func) | at most 48 mW | 38.8 mW | typ | 9.2 mW | met |
-| hbt_vce: largest VCE of a biased HBT (func: cold wake, 32 states at -20 dBm, power-down entry) | at most 1.5 V | 1.401 V | fast, output CE pair (1.320 typ, 1.353 slow) | 0.099 V | met |
-| wake: cold wake (wake bench) | at most 50 ns | 15.53 ns | fast (15.07 typ, 14.90 slow) | 34.5 ns | met |
-| wake_stretch (stretch) | at most 15 ns | 15.53 ns | fast (15.07 typ) | -0.53 ns | missed (gates nothing) |
-| op1db: output 1 dB compression (stretch, p1db) | at least -5 dBm | -8.13 dBm | typ, state 4 (-8.01 state 0) | -3.13 dB | missed (gates nothing) |
+| active_power (func) | at most 48 mW | 40.6 mW | typ (36.0 slow, 44.8 fast) | 7.4 mW | met |
+| hbt_vce: largest VCE of a biased HBT (func: cold wake, 32 states at -20 dBm, power-down entry) | at most 1.5 V | 1.402 V | fast, output CE pair (1.323 typ, 1.353 slow) | 0.098 V | met |
+| wake: cold wake (wake bench) | at most 50 ns | 12.82 ns | slow (12.56 typ, 12.74 fast) | 37.2 ns | met |
+| wake_stretch (stretch) | at most 15 ns | 12.82 ns | slow | 2.18 ns | met |
+| op1db: output 1 dB compression (stretch, p1db) | at least -5 dBm | -7.97 dBm | typ, state 0 (-7.90 state 4) | -2.97 dB | missed (gates nothing) |
 | model_agreement: model against transistors, RMS phase at 61 GHz | at most 1 deg | 0.075 deg | fast (0.074 typ, 0.064 slow) | 0.925 deg | met |
 | logic_bench: the controller's self-checking bench (RTL, gates, mixed run with the model) | 0 | 0 failures | | | met |
 | logic_reset: unknown outputs after reset (Icarus) | 0 | 0 | | | met |
@@ -80,43 +82,47 @@ fixed-seed samples at typ. The last column is signoff's verdict on the row in th
 | core_rms_phase: RMS phase error on the core's own extraction (core.toml) | at most 6 deg | 2.31 deg | slow (2.07 fast) | 3.69 deg | met (extracted) |
 | core DRC, LVS, extraction, layout fault (core.toml) | zero errors, match | 0 errors, matched, fault caught | | | met |
 
-Also printed (no row): s22_max_db, the output match, -13.24 dB worst (fast) against the plan's
--10 dB; the sweep's mean gain at 61 GHz 3.71 to 3.94 dB over the three corners; the model's
-fitted I/Q gain ratio -0.41 to +0.08 dB and I/Q phase -0.04 to +1.0 deg.
+Also printed (no row): s22_max_db, the output match, -13.24 dB worst (fast; -13.71 typ, -14.01
+slow) against the plan's -10 dB; the model's fitted I/Q gain ratio -0.41 to +0.08 dB, I/Q phase
+-0.04 to +1.0 deg and bias time constant 1.39 to 1.49 ns.
 
 Where the figures stand: the phase shifter does its job at every corner (32 of 32 states in
 order, RMS phase error 2.1 to 2.3 deg against 6 over the corners and the mismatch samples),
-every binding row is met, and every figure of the macro now comes from its drawn core's
-extraction. The power-down rules hold in both transitions: every HBT base is switched to its
-emitter (the core's ties on TIE, the output stage's CE and cascode ties), and no conducting HBT
-passes 1.41 V VCE over a cold wake, 32 states at -20 dBm and a power-down entry (func). The cold
-wake takes 14.9 to 15.5 ns; the 15 ns stretch is missed at typ and fast by a gain overshoot
-after the release that the bias block's retune halved but did not remove (doc/failures.rst,
-bias). Outside CI the crossings (doc/crossings.rst, run again on this design) meet every row's
-figure at all eight cases; the bias lines' 5 ns from 0 V (5.3 to 8.7 ns) and the output match
-at one end of the passives' spread (S22 -8.65 dB) are missed there and listed in
-signoff/pending. The held wake (`make wake-held`) was not run on this design; the bias block's
-wider VBN line switch leaks three times as much as before while VBN is held, which that case
-would show.
+every binding row is met, and every figure of the macro comes from its drawn core's extraction.
+The power-down rules hold in both transitions: every HBT base is switched to its emitter (the
+core's ties on TIE, the output stage's CE and cascode ties), and no conducting HBT passes
+1.41 V VCE over a cold wake, 32 states at -20 dBm and a power-down entry (func). The cold wake
+takes 12.6 to 12.8 ns and meets the 15 ns stretch at every corner: the bias block's VBN replica
+at 1.5 units pulls back the lift that the DAC units give VBN when the codes connect them
+(doc/failures.rst, bias). The wake runs at reltol 1e-2 like the other long transients, since
+the per-cycle demodulation now reads a sine exactly on any sampling (doc/failures.rst, wake).
+Outside CI the crossings (doc/crossings.rst, run again on this design) meet every row's figure
+at all eight cases; the bias lines' 5 ns from 0 V (6.0 to 8.7 ns there, 6.4 to 6.9 ns at the
+three corners, VCN) and the output match at one end of the passives' spread (S22 -8.65 dB) are
+missed there and listed in signoff/pending. The held wake (`make wake-held`: 20 ns of
+power-down after a wake, then release) gave 12.56 ns at typ on this design, as the cold one
+(2026-12-21, outside CI).
 
-Plots: the datasheet's (`doc/ds_*.png`, from the run above by `make datasheet-plots`),
-`doc/frames.png` (the model, `make frames`), `doc/core_layout.png` (the drawn core, `make
-layout-png`); `doc/phase_gain.png`, `doc/func_typ.png`, `doc/weights.png` and
-`doc/rates.txt` are from earlier runs of the design before this revision, named in their
-titles or headers. `doc/cpu.rst` records the CPU measures and what they cost in accuracy.
+Plots: the datasheet's (`doc/ds_*.png`, from the run above by `doc/datasheet.tcl`; the wake
+plot's typ trace from a `signoff sim` run of the same netlists, since `make rates` overwrote that
+run's typ record before the plots were drawn, doc/failures.rst), `doc/frames.png` (the model,
+`make frames`, on this design's cards), `doc/core_layout.png` (the drawn core, `make
+layout-png`); `doc/phase_gain.png`, `doc/func_typ.png` and `doc/weights.png` are from earlier
+runs of the design before this revision, named in their titles. `doc/rates.txt` is `make
+rates` on the run above; `doc/cpu.rst` records the CPU measures and what they cost in accuracy.
 
 Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off; the table above is not one.
 Rows not yet met, and every part not built yet, stand in [signoff/pending](signoff/pending) with
-their reasons. Design failures met on the way, each with its cause and fix, are in
-[doc/failures.rst](doc/failures.rst); the design review's findings and what covers each, in
-[doc/design_review.rst](doc/design_review.rst).
+their reasons; `make test` prints that list at its end. Design failures met on the way, each
+with its cause and fix, are in [doc/failures.rst](doc/failures.rst); the design review's
+findings and what covers each, in [doc/design_review.rst](doc/design_review.rst).
 
 ## Using it
 
 | command | what it does |
 |---|---|
 | `make` | simulates the macro at typical (sweep, 32 states, 57 to 64 GHz) and writes `doc/phase_gain.png` |
-| `make test` | what CI runs: the measurement tests (tcltest), the core's layout and extraction, then `signoff run` whole on each configuration in `signoff/` |
+| `make test` | what CI runs: the measurement tests (tcltest), the core's layout and extraction, then `signoff run` whole on each configuration in `signoff/` (the core's beside the macro's), then prints `signoff/pending` |
 | `make build` | the generated files the benches read: the controller as the kit's standard cells, the states of the code table, the core's layout, its extraction and the lean copy of it that the macro's benches simulate (`layout/lean.tcl`), the HBT probes, the model (OpenVAF) and its analog part |
 | `make layout` | the core's layout from `layout/core.tcl` (Magic, the kit's device generators and npn13G2 cells): `build/layout/core.gds`; `make layout-png` draws `doc/core_layout.png` |
 | `make weights` | the weights bench at typical; its weights file `bench/weights/typ.txt` and the code table `rtl/code_table.svh` made from it |
@@ -125,7 +131,7 @@ their reasons. Design failures met on the way, each with its cause and fix, are 
 | `make frames` | a train of chirp frames through the model at typ: `doc/frames.png` |
 | `make wake-held` | the held wake (20 ns of power-down, then release) at typical, outside CI |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI: `doc/crossings.rst` |
-| `make rates` | each transient bench's rate on a 2 ns slice (`doc/rates.txt`) |
+| `make rates [RUN=DIR]` | each transient bench's rate past its operating point and its whole run's CPU, from 2 and 4 ns slices of the decks in a signoff run folder (`doc/rates.txt`) |
 | `make datasheet-plots RUN=DIR` | the datasheet's plots `doc/ds_*.png` and electrical table `doc/ds_table.rst` from a signoff run folder (default `build/signoff/rovingbeam`; `CAPTION=TEXT` heads the table), outside CI (`doc/datasheet.tcl`) |
 | `signoff sim signoff/rovingbeam.toml BENCH --corner typ --samples 0` | one bench at one corner, while designing |
 
