@@ -97,10 +97,9 @@ meas-test:
 	tclsh bench/meas/tests/all.tcl
 
 # every configuration runs, and the target fails if any of them failed; signoff/pending is printed
-# last. The drawn core's
-# configuration (DRC, LVS, extraction, its RMS phase row, the layout fault; a few minutes on two
-# cores) runs beside the macro's, whose three func runs of about 35 minutes each set CI's wall
-# time; its report is printed when both have ended.
+# last. The drawn core's configuration (DRC, LVS, extraction, its RMS phase row, the layout
+# fault; about 16 minutes on two cores) runs beside the macro's, whose three func runs of 34 to
+# 37 minutes each set CI's wall time; its report is printed when both have ended.
 test: meas-test build layout
 	@mkdir -p build; rc=0; \
 	signoff run signoff/core.toml -j 2 > build/test_core.log 2>&1 & core=$$!; \

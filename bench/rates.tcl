@@ -23,7 +23,7 @@ proc seconds {x} {
     expr {$num * [dict get $scale $u]}
 }
 
-# runs the deck cut at stop (a time string) in its run folder; returns {points cpu_s}
+# runs the deck cut at stop (a time string) in dir, the copy of its run folder; returns {points cpu_s}
 proc slice {dir init deck all step stop tmax tag} {
     set cut "\ntran $step $stop 0 $tmax\nrusage all\nquit"
     set f [open $dir/$tag.sp w]; puts $f [string map [list $all $cut] $deck]; close $f

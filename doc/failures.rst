@@ -369,7 +369,8 @@ the bench and corner that showed them.
        opens before its current stops) and the wake stayed at 15.4 ns at fast. Kept: the VBN
        replica at 1.5 units and 900 uA (three times the gm) with the PREF diode at 200 uA, so
        that its larger feed does not slow PREF: 1.3 dB of overshoot falling with about 1.4 ns,
-       wake 12.56 typ, 12.82 slow, 12.74 fast (wake bench), for about 1.75 mW. The bias lines
+       wake 12.56 typ, 12.82 slow, 12.74 fast (wake bench), for about 1.8 mW (active power 40.6
+       against 38.8 mW at typ). The bias lines
        from 0 V now take up to 6.9 ns (VCN, whose replica node ECN carries the larger cascode
        gate), against the plan's 5 ns (pending, crossings).
    * - model bench
