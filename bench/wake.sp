@@ -1,6 +1,7 @@
 * rovingbeam wake (design reviews R5, R7, R11, R18): a 61 GHz tone at -20 dBm, power-down
-* released from the cold case at 12.5 ns (CLK high); the run ends 80 ns after that edge, enough
-* for a wake up to 26.7 ns (the measurement refuses a run under 3 times the figure).
+* released from the cold case at 8.5 ns (CLK high), the first edge after the reset synchroniser
+* releases (8 ns); the run ends 80 ns after it, enough for a wake up to 26.7 ns (the measurement
+* refuses a run under 3 times the figure).
 * Cold case: the run starts in power-down, its operating point is every line's power-down
 * leakage balance (the drivers off, VBN isolated, every other line pulled to 0 V).
 * The controller is its RTL co-simulated through d_cosim (Icarus), driving the macro through the
@@ -16,8 +17,8 @@
 .include bench/lib/clocking.inc
 .include bench/lib/ctrl_cosim.inc
 
-* PD: high from the start, released at 12.5 ns (CLK high); 50 ps edge
-Vpd   pd_s  0 pwl(0 {vddl} 12.5n {vddl} 12.55n 0)
+* PD: high from the start, released at 8.5 ns (CLK high); 50 ps edge
+Vpd   pd_s  0 pwl(0 {vddl} 8.5n {vddl} 8.55n 0)
 Rpd   pd_s  pd 200
 * phase word k = 5 (binary 00101)
 Vph0  ph0_s 0 dc {vddl}
@@ -50,7 +51,7 @@ save v(rfout) v(rf_s) v(pd)
 * the trapezoid rule that it replaced had single cycles spread by 0.59 deg at fast on this step,
 * which the drift check refused (doc/failures.rst)
 option method=trap reltol=1e-2
-tran 0.41p 92.6n 0 1.64p
+tran 0.41p 88.6n 0 1.64p
 meas tran tpd1 when v(pd)=0.5 fall=1
 echo "$&tpd1" > wake_edges.txt
 wrdata wake.txt v(rfout) v(rf_s)
