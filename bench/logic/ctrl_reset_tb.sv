@@ -13,7 +13,10 @@
 module ctrl_reset_tb;
     localparam int NC = 6;
     // case c: clock mode c / 2 (0 running, 1 stopped low, 2 stopped high), PD = c % 2
-    logic [NC-1:0] clk, pd;
+    logic [NC-1:0] clk;
+    // PD high from its declaration (no edge at time 0) in the odd cases: the reset must clear
+    // the registers with PD held high throughout (design review R27)
+    logic [NC-1:0] pd = 6'b101010;
     logic          rst_n = 1'b1;
     logic    [4:0] phase = 5'd21;
     logic          run_all = 1'b0;   // every clock runs from 40 ns
@@ -26,7 +29,6 @@ module ctrl_reset_tb;
 
     for (genvar c = 0; c < NC; c++) begin : g
         localparam int MODE = c / 2;
-        initial pd[c] = c % 2;
         always @* clk[c] = (MODE == 0 || run_all) ? clk_free : (MODE == 2);
         ctrl_dut dut (.clk(clk[c]), .rst_n, .pd(pd[c]), .phase,
                       .bias_en(bias_en[c]), .rf_en(rf_en[c]), .si(si[c]), .sq(sq[c]),
