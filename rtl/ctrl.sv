@@ -15,9 +15,14 @@
 //   4 to 8 ns after pd falls, 7.5 ns in the benches). rf_en also gates the output stage's tail.
 //   Reset: rst_n low holds bias_en, rf_en and every code low (asynchronous assert, release
 //   synchronised to clk; the synchroniser's clock is held too once released and in power-down).
+//   Two clears, one asynchronous control a flip-flop (design review R27): reset clears the data
+//   registers and the reset-side count, pd clears the release mask and the wake-side count; each
+//   output is its data register AND the mask, so either clear reaches it in any state of the
+//   other. (One clear shared by reset and pd makes no edge when rst_n falls with pd high, so a
+//   register unknown since power-up stayed unknown in simulation though the gates clear.)
 `timescale 1ns/1ps
 module ctrl #(
-    parameter int WAKE_EDGES = 2
+    parameter int WAKE_EDGES = 2  // at least 2: the data registers load 0 at an edge before release
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -51,14 +56,18 @@ module ctrl #(
     // Bias follows pd at once, without waiting for a clock edge.
     assign bias_en = rst_ok & ~pd;
 
-    // Everything below clears asynchronously on pd or reset.
-    logic arst_n;
-    assign arst_n = rst_ok & ~pd;
-
-    localparam int CW = $clog2(WAKE_EDGES + 1);
-    logic [CW-1:0] wake_cnt;
+    // Release at the WAKE_EDGES-th rising edge of gclk after both reset and pd are released:
+    // a shift register of ones on each side, each cleared by its own side.
+    localparam int NW = WAKE_EDGES - 1;
+    logic [NW-1:0] rst_cnt, pd_cnt;
     logic          release_now;
-    assign release_now = (wake_cnt >= CW'(WAKE_EDGES - 1));
+    always_ff @(posedge gclk or negedge rst_ok)
+        if (!rst_ok) rst_cnt <= '0;
+        else         rst_cnt <= NW'({rst_cnt, 1'b1});
+    always_ff @(posedge gclk or posedge pd)
+        if (pd) pd_cnt <= '0;
+        else    pd_cnt <= NW'({pd_cnt, 1'b1});
+    assign release_now = rst_cnt[NW-1] & pd_cnt[NW-1];
 
     // Map the phase word: table for m, rotation for q.
     logic [2:0] n_i, n_q, mag_i, mag_q;
@@ -73,23 +82,35 @@ module ctrl #(
         endcase
     end
 
-    always_ff @(posedge gclk or negedge arst_n)
-        if (!arst_n) begin
-            wake_cnt <= '0;
-            rf_en    <= 1'b0;
-            si       <= 1'b0;
-            sq       <= 1'b0;
-            ci       <= 3'd0;
-            cq       <= 3'd0;
+    // Data registers (cleared by reset): loaded with the mapped word at release, with 0 before,
+    // so that they are 0 when the mask rises with them (no glitch at the release edge).
+    logic       rf_q, si_q, sq_q;
+    logic [2:0] ci_q, cq_q;
+    always_ff @(posedge gclk or negedge rst_ok)
+        if (!rst_ok) begin
+            rf_q <= 1'b0;
+            si_q <= 1'b0;
+            sq_q <= 1'b0;
+            ci_q <= 3'd0;
+            cq_q <= 3'd0;
         end else begin
-            if (!release_now) wake_cnt <= wake_cnt + 1'b1;
-            rf_en <= release_now;
-            if (release_now) begin
-                // sign bit high = positive weight (quad base line A on VQH)
-                si <= ~neg_i;
-                sq <= ~neg_q;
-                ci <= mag_i;
-                cq <= mag_q;
-            end
+            rf_q <= release_now;
+            // sign bit high = positive weight (quad base line A on VQH)
+            si_q <= release_now & ~neg_i;
+            sq_q <= release_now & ~neg_q;
+            ci_q <= release_now ? mag_i : 3'd0;
+            cq_q <= release_now ? mag_q : 3'd0;
         end
+
+    // Release mask (cleared by pd): rises with the data registers at the release edge.
+    logic rel;
+    always_ff @(posedge gclk or posedge pd)
+        if (pd) rel <= 1'b0;
+        else    rel <= release_now;
+
+    assign rf_en = rf_q & rel;
+    assign si    = si_q & rel;
+    assign sq    = sq_q & rel;
+    assign ci    = ci_q & {3{rel}};
+    assign cq    = cq_q & {3{rel}};
 endmodule

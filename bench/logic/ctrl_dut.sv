@@ -36,7 +36,7 @@ module ctrl_dut (
         .bias_en(bias_en), .rf_en(rf_en), .si(si), .sq(sq), .ci(ci), .cq(cq)
     );
     wire [1:0] flop_clk = {u.gclk, u.sclk};
-    wire [$bits(u.rst_sync) + $bits(u.wake_cnt) + 9 - 1:0] flop_q =
-        {u.rst_sync, u.wake_cnt, u.rf_en, u.si, u.sq, u.ci, u.cq};
+    wire [$bits(u.rst_sync) + $bits(u.rst_cnt) + $bits(u.pd_cnt) + 10 - 1:0] flop_q =
+        {u.rst_sync, u.rst_cnt, u.pd_cnt, u.rf_q, u.si_q, u.sq_q, u.ci_q, u.cq_q, u.rel};
 `endif
 endmodule
