@@ -135,8 +135,9 @@ crossings: build
 # flow): bench/logic/run.tcl (Icarus on the RTL and on the gate netlist; writes build/logic/)
 # and flow/run.tcl (OpenROAD-flow-scripts from scratch into build/flow/, then OpenSTA at the
 # slow and fast corners)
-logic: build/ctrl/ctrl.v
-	tclsh bench/logic/run.tcl
+# through signoff, whose command bench gives the mixed ngspice run its corner's header and netlist
+logic: build
+	set -o pipefail; $(SIM) logic --corner typ | tee build/logic_typ.log
 
 flow:
 	tclsh flow/run.tcl

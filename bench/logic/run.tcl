@@ -1,5 +1,7 @@
 # rovingbeam controller: the command bench `logic` (signoff/rovingbeam.toml; make logic).
-#   tclsh bench/logic/run.tcl
+#   signoff sim signoff/rovingbeam.toml logic --corner typ     (what make logic runs)
+# It needs signoff's command-bench environment (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_CORNER)
+# for its mixed ngspice run, and stops at once without it.
 # Compiles and runs, from source, the controller's self-checking bench (bench/logic/ctrl_tb.sv)
 # and its reset test (bench/logic/ctrl_reset_tb.sv) with Icarus, each on the RTL (rtl/ctrl.sv)
 # and on the gate netlist that Yosys makes of it (build/ctrl/ctrl.v, brought up to date here by
@@ -11,13 +13,18 @@
 # up over the parts, so a further run (a mixed ngspice run, say) joins by adding a proc that
 # returns {failures N}. A part that can't compile, can't run or prints no result line stops the
 # script with a message and exit status 1, and no figure is printed.
-# Works in $SIGNOFF_DIR when signoff runs it, else in build/logic.
+# Works in $SIGNOFF_DIR, else in build/logic.
 
 set root [pwd]
 if {![file exists [file join $root rtl ctrl.sv]]} {
     puts stderr "logic: run from the project's root (no rtl/ctrl.sv here)"; exit 1
 }
 source [file join $root bench meas logparse.tcl]
+foreach v {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
+    if {![info exists env($v)] || $env($v) eq ""} {
+        puts stderr "logic: $v is not set: run it through signoff (make logic)"; exit 1
+    }
+}
 if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
     set out [file normalize $env(SIGNOFF_DIR)]
 } else {
