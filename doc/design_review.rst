@@ -4,7 +4,10 @@ Design review
 The plan of rovingbeam was reviewed before any circuit existed, by reviewers who had no part in
 it and read only the requirements and the plan; a second review of the plan later added case S1.
 The first cut, measured, was reviewed again (findings R10 to R15), and a reviewer who had no part
-in the plan worked cases through its revision (R16 to R19).
+in the plan worked cases through its revision (R16 to R19). The design with the drawn core was
+read again, with runs of the review's own, and a reviewer who had no part in the plan worked cases
+through that revision (R20 to R36); the rows below hold those findings whose fix is built (R27,
+R29, R31, R32), and signoff/pending lists the rest.
 Each row is a failing case the review showed, its severity, the fix, and the bench, run or row of
 this project that now covers it. Runs named here are `signoff sim` runs of the schematic at the
 corner given, unless a row says otherwise.
@@ -211,3 +214,26 @@ corner given, unless a row says otherwise.
        worst biased VCE at -20 dBm 1.15 V at ff -40 C, input compressed by 0.54 dB at -17 dBm
        there (headroom bench, schematic core).
      - ``headroom`` design bench; ``make crossings`` (the ranges' gain extremes).
+   * - R27
+     - The RTL was not cleared by a reset during power-down: with PD high from time zero, RST_N
+       made no edge on the one clear (rst_ok AND NOT pd), and rf_en and the codes stayed unknown
+       after the wake (12 unknowns in Icarus) while the gates cleared; the co-simulation read an
+       unknown as 0.
+     - blocks logic_reset (false pass)
+     - Reset and PD clear separate registers, one asynchronous control a flip-flop: the reset
+       the data registers, PD a release mask; each output is its data register AND the mask
+       (rtl/ctrl.sv). The reset test keeps PD high from its declaration and pulses RST_N then:
+       12 unknowns on the old RTL, 0 on the new RTL and on the gates. The co-simulated benches
+       read an unknown output as VDDL/2, a level no valid state has (``out_undef``). ``make
+       logic`` runs the bench through signoff.
+     - row logic_reset (RTL and gates); row logic_bench; the stock flow (flow_setup 0.357 ns,
+       flow_hold 0.068 ns, ``flow``, 2026-12-21).
+   * - R29
+     - The power-down bench never reached the biased state: PD rose at 12.5 ns, before the codes
+       and the RF enable (16 ns).
+     - margin (pd_current, pd_vbe)
+     - PD rises at 24.5 ns (CLK high), every tail of word 5 on for about 6 ns before it (I bit 2,
+       Q bits 1 and 2, the output tail; fast). The window stays 150 to 170 ns after the edge,
+       where the supply current still falls (about 60 ns at fast). pd_current 1.457 uA at fast,
+       0.991 uA at typ; pd_vbe 0.0414 V at fast (``powerdown``, 2026-12-21).
+     - rows pd_current, pd_vbe (``powerdown``).

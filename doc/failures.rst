@@ -390,3 +390,38 @@ the bench and corner that showed them.
        datasheet's wake plot takes its typ trace from a ``signoff sim`` run of the same netlists
        (wake_ns 12.558 ns, as in the CI run); the CI run's figures stand in its
        values.csv and logs, which the slices did not touch.
+   * - ctrl (reset in power-down)
+     - With PD high from time zero and RST_N pulsed during power-down, the RTL's rf_en and codes
+       stayed unknown after the wake (12 unknowns in the reset test, Icarus) while the gate
+       netlist cleared; the reset test had passed only through PD's own edge at time zero
+       (design review R27).
+     - One asynchronous clear, rst_ok AND NOT pd, for every register: it stays low while PD is
+       high, so a reset then makes no edge on it, and a flip-flop takes one asynchronous control
+       (the slang front end refuses a second: "multiple asynchronous loads unsupported").
+     - Reset and PD clear separate registers: the reset clears the data registers and a
+       reset-side count, PD a release mask and a wake-side count; each output is its data
+       register AND the mask (rtl/ctrl.sv). The reset test sets PD at its declaration: 12
+       unknowns on the old RTL, 0 on the new RTL and on the gates. 14 flip-flops, 56 cells.
+   * - ctrl (flow)
+     - After that change the stock flow's worst setup slack fell from 0.972 to 0.357 ns (slow,
+       5 % derate); hold 0.068 ns as before.
+     - Hold repair put about 0.66 ns of delay buffers on PD for the removal checks at the two
+       PD-cleared flip-flops; the clock-gating setup check of PD at the clock's OR gate then
+       carries that delay.
+     - None: every slack stays positive at both corners, and no timing exception was added.
+   * - logic bench
+     - ``make logic`` failed outside signoff (exit 2: SIGNOFF_HEADER not set).
+     - Its mixed ngspice run of the controller and the model needs signoff's header and netlist
+       of the corner.
+     - The target runs the bench through ``signoff sim ... logic --corner typ``; the script
+       stops at once with exit 1, naming the variable, when run outside signoff.
+   * - powerdown bench
+     - pd_current and pd_vbe were read after an entry in which no tail had turned on (design
+       review R29).
+     - PD rose at 12.5 ns, before the controller released the codes and the RF enable at 16 ns.
+     - PD rises at 24.5 ns (CLK high), after every tail of word 5 has been on for about 6 ns
+       (fast: I bit 2 and Q bit 2 at 2.63 mA, Q bit 1 at 1.31 mA, the output tail at 7.71 mA, each
+       at 90 % by 18.2 to 18.7 ns); VDDA 17.0 mA before the edge. The supply current still falls
+       150 ns after the edge at fast (VDDA, about 60 ns; 20 ns windows from 100, 120 and 140 ns
+       read 14.7, 7.2 and 2.0 % over the 150 ns window's mean), so the window stays there and the
+       figure reads the high side of a decaying current.
