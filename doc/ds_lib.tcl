@@ -4,13 +4,10 @@
 # each run's files, DIR/spec/values.csv the rows' values. Every procedure fails (error) on a
 # missing, short or garbled input; nothing is read as zero and no corner is skipped.
 source [file join [file dirname [info script]] .. bench meas rf.tcl]
+source [file join [file dirname [info script]] .. bench meas p1db_steps.tcl]
 
 namespace eval ds {
     variable corners {typ slow fast}
-    # bench/p1db.sp: the available input power of each step (dBm) and the end of each step (ns),
-    # state 0 then state 4 (as bench/meas/p1db_post.tcl reads them)
-    variable p1db_pins {-30 -14 -12 -10 -8}
-    variable p1db_ends {0 {9 18 27 36 45} 4 {54 63 72 97 106}}
 }
 
 # ---- run folder --------------------------------------------------------------------------------
@@ -180,9 +177,9 @@ proc ds::p1db_window {rows a b} {
 # takes them. Returns dict state -> {{pin_dbm pout_dbm gain_db} ...} and, per state, op1db: {op
 # pin} from rf::op1db. Each step's measured available power must be the deck's within 0.1 dB.
 proc ds::p1db_curves {path} {
-    variable p1db_pins; variable p1db_ends
+    set p1db_pins $p1db::pins; set p1db_ends $p1db::ends
     set rows [rf::read_table $path 3]
-    if {[lindex $rows end 0] < 106e-9 - 1e-12} { error "ds: '$path' ends at [expr {[lindex $rows end 0]*1e9}] ns, before 106 ns" }
+    if {[lindex $rows end 0] < $p1db::tend*1e-9 - 1e-12} { error "ds: '$path' ends at [expr {[lindex $rows end 0]*1e9}] ns, before $p1db::tend ns" }
     set out [dict create]
     foreach {state ends} $p1db_ends {
         set pts {}; set gains {}

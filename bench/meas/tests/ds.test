@@ -27,7 +27,7 @@ foreach c {typ slow fast} {
 }
 rec::wake $run/spec/wake/typ; rec::cells $run/spec/wake/typ wake
 foreach c {slow fast} { file copy $run/spec/wake/typ $run/spec/wake/$c }
-rec::p1db $run/spec/p1db/typ {5.0 4.8 4.2 3.5 2.4} {4.6 4.5 4.0 3.0 2.0}; rec::cells $run/spec/p1db/typ p1db
+rec::p1db $run/spec/p1db/typ {5.0 4.2 3.5 2.4} {4.6 4.0 3.0 2.0}; rec::cells $run/spec/p1db/typ p1db
 rec::values $run/spec/values.csv
 
 # ---- sweep
@@ -98,18 +98,18 @@ test p1db-points {each step's available power and output power; OP1dB of state 0
     set p0 [dict get $cv 0 points]; set p4 [dict get $cv 4 points]
     # state 0: 0.8 dB down at -12, 1.5 at -10: input P1dB -12 + 2 x 0.2/0.7, output 4 dB above it
     set pin [expr {-12 + 2*0.2/0.7}]
-    list [near [lindex $p0 0 1] -25.0 0.01] [near [lindex $p0 3 1] -6.5 0.01] [near [lindex $p4 4 2] 2.0 0.01] \
+    list [near [lindex $p0 0 1] -25.0 0.01] [near [lindex $p0 2 1] -6.5 0.01] [near [lindex $p4 3 2] 2.0 0.01] \
         [near [lindex [dict get $cv 0 op1db] 0] [expr {$pin + 4.0}] 0.02] [near [lindex [dict get $cv 0 op1db] 1] $pin 0.02]
 } -result {1 1 1 1 1}
 test p1db-changed-deck {input powers 1 dB off the deck's fail} -body {
-    rec::p1db $tmp/p1 {5 5 5 5 5} {5 5 5 5 5} 1.0
+    rec::p1db $tmp/p1 {5 5 5 5} {5 5 5 5} 1.0
     ds::p1db_curves $tmp/p1/p1db.txt
 } -returnCodes error -match glob -result {*dBm available, not -30*}
-test p1db-short {a run that ends before 106 ns fails} -body {
+test p1db-short {a run that ends before 64 ns fails} -body {
     file mkdir $tmp/p2
     set f [open $tmp/p2/p1db.txt w]; puts $f " time v(rf_s) v(rfout)\n0 0 0\n50e-9 0 0"; close $f
     ds::p1db_curves $tmp/p2/p1db.txt
-} -returnCodes error -match glob -result {*before 106 ns*}
+} -returnCodes error -match glob -result {*before 64 ns*}
 
 # ---- limits and the table
 test limits-real {the locked limits: three corners, 22 rows, rms_phase at most 6 deg} -body {

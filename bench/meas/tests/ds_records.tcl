@@ -62,21 +62,25 @@ proc rec::wake {dir {tend 94.6e-9} {ppc 8}} {
     close $f
 }
 
-# p1db.txt: the steps of bench/p1db.sp (available power per step, state 0 to 45 ns, state 4 after)
-# with a given gain per step (dB); pshift (dB) moves every step's input power (a changed deck).
+# p1db.txt: the steps of bench/p1db.sp (bench/meas/p1db_steps.tcl: available power and end of
+# each step, state 0 then state 4) with a given gain per step (dB); pshift (dB) moves every
+# step's input power (a changed deck).
 proc rec::p1db {dir gains0 gains4 {pshift 0.0} {ppc 8}} {
     variable pi
     file mkdir $dir
-    set steps {0 -30 9 -14 18 -12 27 -10 36 -8 45 -30 54 -14 63 -12 72 -10 97 -8}
+    # {start_ns pin} of each step; a step takes over 10 ps after its start (the deck's 20 ps ramp)
+    set steps {}; set t0 0
+    foreach {state ends} $p1db::ends { foreach e $ends pin $p1db::pins { lappend steps $t0 $pin; set t0 $e } }
+    set nst [expr {[llength $steps]/2}]
     set gl [concat $gains0 $gains4]
     set w [expr {2*$pi*61e9}]; set dt [expr {1.0/61e9/$ppc}]
     set f [open [file join $dir p1db.txt] w]
     puts $f " time v(rf_s) v(rfout)"
-    set n [expr {int(106e-9/$dt) + 1}]
+    set n [expr {int($p1db::tend*1e-9/$dt) + 1}]
     for {set i 0} {$i <= $n} {incr i} {
         set t [expr {$i*$dt}]
         set s 0
-        for {set j 0} {$j < 10} {incr j} { if {$t >= [lindex $steps [expr {2*$j}]]*1e-9} { set s $j } }
+        for {set j 0} {$j < $nst} {incr j} { if {$t > ([lindex $steps [expr {2*$j}]] + 0.01)*1e-9} { set s $j } }
         set p [expr {[lindex $steps [expr {2*$s+1}]] + $pshift}]
         set g [lindex $gl $s]
         set a [expr {2*sqrt(0.1*pow(10, $p/10.0))}]
