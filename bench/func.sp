@@ -1,18 +1,24 @@
 * rovingbeam func: the whole macro doing its job. The controller (its RTL through d_cosim, driving
 * the macro through the kit's standard-cell buffers at transistor level) wakes the macro from the
-* cold case, steps the phase word k = 0..31 and back to 0, one word a clock (4 ns a state), with
+* cold case, steps the phase word k = 1..31 and back to 0, one word a clock (4 ns a state), with
 * a 61 GHz tone at -20 dBm on RFIN, and ends with a power-down entry from the biased state.
-* Timeline: power-down until 8.5 ns (CLK high); codes and RF enable released by the controller at
-* the second rising edge after that (16 ns); k = 0 until the word k = 1 is loaded at 28 ns; word k
-* loaded at 24 + 4k ns (k = 1..31), k = 0 again at 152 ns; PD rises at 156.5 ns; the run ends at
-* 162 ns (architecture revision 2: func's floor is the reset, the wake, 33 dwells of 4 ns and
-* the power-down entry).
+* Timeline (bench/meas/func_post.tcl holds the same times): power-down until 8.5 ns (CLK high);
+* codes and RF enable released by the controller at the second rising edge after that (16 ns),
+* word 0 held, unread, through the wake; word k loaded at 20 + 4k ns (k = 1..31), word 0 again at
+* 148 ns, so every step k -> k+1 and 31 -> 0 is made; each state read over the last 1 ns of its
+* dwell (a code change settles in 2.1 to 2.9 ns over the corners); PD rises at 152.5 ns; the run
+* ends at 161.5 ns, after the last HBT has fallen under 1 uA (the output cascodes, whose emitters
+* drift up to their base through the long ties: 7.4, 6.6 and 7.9 ns after PD at typ, slow and
+* fast, pdentry). The wake's slow tail (state 0 held: +0.05 dB and +0.2 deg at 28 ns against
+* 60 ns, typ) stays in the first states read.
 * Figures (bench/meas/func_post.tcl from func.txt): states_in_order (the phase over each state's
-* last 1 ns; a step k -> k+1, 31 -> 0 included, counts when it advances by 0 to 22.5 deg) and
+* read; a step k -> k+1, 31 -> 0 included, counts when it advances by 0 to 22.5 deg) and
 * power_mw (largest mean VDDA.I + VDDL.I over a state's dwell). vce_max_v (largest V_CE of any
 * biased HBT, collector current over 1 uA, over the whole run: power-down, wake, all 32 states and
 * the power-down entry) comes from the probe build/bench/hbt_afe.inc (made by 'make build' from
-* the netlists).
+* the netlists); it is printed only if no HBT carries over 1 uA at more than 0.1 V V_CE in the
+* run's last 0.5 ns (in power-down the Gilbert pairs carry the tone's displacement current at
+* V_CE near 0).
 * Maximum time step T/10 = 1.64 ps (trapezoidal, reltol 1e-2: see the control block).
 .include bench/lib/includes.inc
 .include bench/lib/supplies.inc
@@ -20,34 +26,33 @@
 .include bench/lib/ctrl_cosim.inc
 
 * PD: high from the start (cold case), released at 8.5 ns while CLK is high (the reset
-* synchroniser has released at the 8 ns edge), and raised again at 156.5 ns (CLK high) for the
+* synchroniser has released at the 8 ns edge), and raised again at 152.5 ns (CLK high) for the
 * power-down entry from the biased state (design review R17)
-Vpd   pd_s  0 pwl(0 {vddl} 8.5n {vddl} 8.55n 0 156.5n 0 156.55n {vddl})
+Vpd   pd_s  0 pwl(0 {vddl} 8.5n {vddl} 8.55n 0 152.5n 0 152.55n {vddl})
 Rpd   pd_s  pd 200
-* the phase word k, changed at CLK's falling edges (22 + 4k ns, k = 1..31, then 0 again at
-* 150 ns), loaded at the next rising edge (24 + 4k ns)
-Vph0  ph0_s 0 pwl(0 0 26n 0 26.05n {vddl} 30n {vddl} 30.05n 0 34n 0 34.05n {vddl} 38n {vddl}
-+ 38.05n 0 42n 0 42.05n {vddl} 46n {vddl} 46.05n 0 50n 0 50.05n {vddl} 54n {vddl} 54.05n 0 58n 0
-+ 58.05n {vddl} 62n {vddl} 62.05n 0 66n 0 66.05n {vddl} 70n {vddl} 70.05n 0 74n 0 74.05n {vddl}
-+ 78n {vddl} 78.05n 0 82n 0 82.05n {vddl} 86n {vddl} 86.05n 0 90n 0 90.05n {vddl} 94n {vddl}
-+ 94.05n 0 98n 0 98.05n {vddl} 102n {vddl} 102.05n 0 106n 0 106.05n {vddl} 110n {vddl} 110.05n 0
-+ 114n 0 114.05n {vddl} 118n {vddl} 118.05n 0 122n 0 122.05n {vddl} 126n {vddl} 126.05n 0 130n 0
-+ 130.05n {vddl} 134n {vddl} 134.05n 0 138n 0 138.05n {vddl} 142n {vddl} 142.05n 0 146n 0
-+ 146.05n {vddl} 150n {vddl} 150.05n 0)
+* the phase word k, changed at CLK's falling edges (18 + 4k ns, k = 1..31, then 0 again at
+* 146 ns), loaded at the next rising edge (20 + 4k ns)
+Vph0  ph0_s 0 pwl(0 0 22n 0 22.05n {vddl} 26n {vddl} 26.05n 0 30n 0 30.05n {vddl} 34n {vddl}
++ 34.05n 0 38n 0 38.05n {vddl} 42n {vddl} 42.05n 0 46n 0 46.05n {vddl} 50n {vddl} 50.05n 0 54n 0
++ 54.05n {vddl} 58n {vddl} 58.05n 0 62n 0 62.05n {vddl} 66n {vddl} 66.05n 0 70n 0 70.05n {vddl}
++ 74n {vddl} 74.05n 0 78n 0 78.05n {vddl} 82n {vddl} 82.05n 0 86n 0 86.05n {vddl} 90n {vddl}
++ 90.05n 0 94n 0 94.05n {vddl} 98n {vddl} 98.05n 0 102n 0 102.05n {vddl} 106n {vddl} 106.05n 0
++ 110n 0 110.05n {vddl} 114n {vddl} 114.05n 0 118n 0 118.05n {vddl} 122n {vddl} 122.05n 0 126n 0
++ 126.05n {vddl} 130n {vddl} 130.05n 0 134n 0 134.05n {vddl} 138n {vddl} 138.05n 0 142n 0
++ 142.05n {vddl} 146n {vddl} 146.05n 0)
 Rph0  ph0_s ph0 200
-Vph1  ph1_s 0 pwl(0 0 30n 0 30.05n {vddl} 38n {vddl} 38.05n 0 46n 0 46.05n {vddl} 54n {vddl}
-+ 54.05n 0 62n 0 62.05n {vddl} 70n {vddl} 70.05n 0 78n 0 78.05n {vddl} 86n {vddl} 86.05n 0 94n 0
-+ 94.05n {vddl} 102n {vddl} 102.05n 0 110n 0 110.05n {vddl} 118n {vddl} 118.05n 0 126n 0
-+ 126.05n {vddl} 134n {vddl} 134.05n 0 142n 0 142.05n {vddl} 150n {vddl} 150.05n 0)
+Vph1  ph1_s 0 pwl(0 0 26n 0 26.05n {vddl} 34n {vddl} 34.05n 0 42n 0 42.05n {vddl} 50n {vddl}
++ 50.05n 0 58n 0 58.05n {vddl} 66n {vddl} 66.05n 0 74n 0 74.05n {vddl} 82n {vddl} 82.05n 0 90n 0
++ 90.05n {vddl} 98n {vddl} 98.05n 0 106n 0 106.05n {vddl} 114n {vddl} 114.05n 0 122n 0
++ 122.05n {vddl} 130n {vddl} 130.05n 0 138n 0 138.05n {vddl} 146n {vddl} 146.05n 0)
 Rph1  ph1_s ph1 200
-Vph2  ph2_s 0 pwl(0 0 38n 0 38.05n {vddl} 54n {vddl} 54.05n 0 70n 0 70.05n {vddl} 86n {vddl}
-+ 86.05n 0 102n 0 102.05n {vddl} 118n {vddl} 118.05n 0 134n 0 134.05n {vddl} 150n {vddl}
-+ 150.05n 0)
+Vph2  ph2_s 0 pwl(0 0 34n 0 34.05n {vddl} 50n {vddl} 50.05n 0 66n 0 66.05n {vddl} 82n {vddl}
++ 82.05n 0 98n 0 98.05n {vddl} 114n {vddl} 114.05n 0 130n 0 130.05n {vddl} 146n {vddl} 146.05n 0)
 Rph2  ph2_s ph2 200
-Vph3  ph3_s 0 pwl(0 0 54n 0 54.05n {vddl} 86n {vddl} 86.05n 0 118n 0 118.05n {vddl} 150n {vddl}
-+ 150.05n 0)
+Vph3  ph3_s 0 pwl(0 0 50n 0 50.05n {vddl} 82n {vddl} 82.05n 0 114n 0 114.05n {vddl} 146n {vddl}
++ 146.05n 0)
 Rph3  ph3_s ph3 200
-Vph4  ph4_s 0 pwl(0 0 86n 0 86.05n {vddl} 150n {vddl} 150.05n 0)
+Vph4  ph4_s 0 pwl(0 0 82n 0 82.05n {vddl} 146n {vddl} 146.05n 0)
 Rph4  ph4_s ph4 200
 
 * RF: -20 dBm available from a 50 ohm source (incident wave v(rf_s)/2), 50 ohm load
@@ -73,7 +78,7 @@ save v(rfout) v(rf_s) v(vdda) v(vddl) i(vdda) i(vddl)
 * which no figure reads alone (each is a difference within one run, a power, or a voltage); CPU
 * 570 s against 1,286 s (doc/cpu.rst)
 option method=trap reltol=1e-2
-tran 0.41p 162n 0 1.64p
+tran 0.41p 161.5n 0 1.64p
 let pa = v(vdda) * (-i(vdda))
 let pl = v(vddl) * (-i(vddl))
 wrdata func.txt v(rfout) v(rf_s) pa pl
@@ -81,6 +86,17 @@ let hbt_mask = time ge 0
 .endc
 .include $ROOT/build/bench/hbt_afe.inc
 .control
-echo "vce_max_v = $&hbt_vce_max"
+let vce_run = hbt_vce_max
+* the entry's end: the same probe over the run's last 0.5 ns
+let t_last = vecmax(time)
+let hbt_mask = time ge (t_last - 0.5n)
+.endc
+.include $ROOT/build/bench/hbt_afe.inc
+.control
+if hbt_vce_max > 0.1
+  echo "func: $hbt_vce_worst carries over 1 uA at $&hbt_vce_max V V_CE in the run's last 0.5 ns: the run ends inside the power-down entry"
+else
+  echo "vce_max_v = $&vce_run"
+end
 .endc
 .end

@@ -1,12 +1,31 @@
 # Post script of the func bench: per-cycle phase of v(rfout) against the incident wave at 61 GHz,
-# averaged (circular mean) over each state's last 1 ns, gives states_in_order; the largest mean
-# supply power over a state's dwell gives power_mw. The state times are those of bench/func.sp:
-# codes released at 16 ns, word k = 1..31 loaded at 24 + 4k ns, k = 0 held until 28 ns and
-# loaded again at 152 ns, PD raised at 156.5 ns, the run ends at 162 ns.
+# averaged (circular mean) over each state's last cycles before the next word is loaded, gives
+# states_in_order; the largest mean supply power over a state's dwell gives power_mw.
 source [file join [file dirname [info script]] rf.tcl]
+
+# ---- the timeline of bench/func.sp (s), its one place here -----------------------------------
+# codes released with word 0 at the 16 ns edge, word 0 held unread while the macro settles; word
+# k = 1..31 loaded at tw1 + (k - 1) tclk, word 0 again at tw1 + 31 tclk (each at CLK's rising
+# edge, 25 ps after); the run ends at tend (PD rises at 152.5 ns). A state is read over its last
+# nread cycles before the next word's edge: 61 cycles, 1 ns, from 2.96 ns after the edge; a code
+# change settles to within 0.05 dB and 0.3 deg of that read in 2.1 to 2.7 ns at typ, 2.2 to 2.8
+# at fast and 2.5 to 2.9 at slow (func), which leaves no room for a longer read.
+set tclk  4e-9
+set tw1   24e-9
+set tend  161.5e-9
+set nread 61
+# dwell of state k: [start, end) in seconds; state 0 is read after word 31
+proc dwell {k} {
+    global tclk tw1
+    set i [expr {$k == 0 ? 31 : $k - 1}]
+    list [expr {$tw1 + $i*$tclk}] [expr {$tw1 + ($i + 1)*$tclk}]
+}
+
 set dir [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : "."}]
 set rows [rf::read_table [file join $dir func.txt] 5]
-if {[lindex $rows end 0] < 162e-9 - 1e-12} { error "func: the run ends at [expr {[lindex $rows end 0]*1e9}] ns, before 162 ns" }
+if {[lindex $rows end 0] < $tend - 1e-12} {
+    error "func: the run ends at [expr {[lindex $rows end 0]*1e9}] ns, before [expr {$tend*1e9}] ns"
+}
 set T [expr {1.0/61e9}]
 set t {}; set vo {}; set vr {}
 foreach r $rows {
@@ -14,30 +33,21 @@ foreach r $rows {
     if {$x >= 14e-9} { lappend t $x; lappend vo $o; lappend vr [expr {$s/2.0}] }
 }
 set cyc [rf::cycle_gain_phase [rf::demod $t $vo $T] [rf::demod $t $vr $T]]
-# dwell of state k: [start, end) in seconds
-proc dwell {k} {
-    if {$k == 0} { return [list 16e-9 28e-9] }
-    list [expr {(24.0 + 4*$k)*1e-9}] [expr {(28.0 + 4*$k)*1e-9}]
-}
 set phases {}; set gains {}
 for {set k 0} {$k < 32} {incr k} {
     lassign [dwell $k] a b
     set ps {}; set gs {}
     foreach c $cyc {
         lassign $c te g p
-        if {$te > $b - 1e-9 && $te <= $b + 1e-13} { lappend ps $p; lappend gs $g }
+        if {$te > $a && $te <= $b + 1e-13} { lappend ps $p; lappend gs $g }
     }
-    if {[llength $ps] < 30} { error "func: state $k has only [llength $ps] cycles in its last 1 ns" }
+    if {[llength $ps] < $nread} { error "func: state $k has only [llength $ps] cycles in its dwell" }
+    set ps [lrange $ps end-[expr {$nread - 1}] end]; set gs [lrange $gs end-[expr {$nread - 1}] end]
     set p [rf::circmean $ps]
     set g 0.0; foreach x $gs { set g [expr {$g + $x}] }; set g [expr {$g/[llength $gs]}]
     lappend phases $p; lappend gains $g
     puts [format "func state %2d: phase %8.2f deg, gain %6.2f dB" $k $p $g]
 }
-# k = 0 again at the end (152 to 156 ns), printed beside the first
-set ps {}
-foreach c $cyc { lassign $c te g p; if {$te > 155e-9 && $te <= 156e-9 + 1e-13} { lappend ps $p } }
-if {[llength $ps] < 30} { error "func: the final state 0 has too few cycles" }
-puts [format "func state  0 again at 156 ns: phase %8.2f deg" [rf::circmean $ps]]
 # power: mean over each state's dwell, the largest
 set pw {}
 for {set k 0} {$k < 32} {incr k} {
