@@ -16,7 +16,7 @@ Vpdb  pda_b 0 pwl(0 0 200n 0 200.1n {vdd})
 * RF enable's complement: released 7.5 ns after PDA, as the controller does at the second edge
 Venb  enab 0 pwl(0 {vdd} 207.6n {vdd} 207.7n 0)
 
-Xdut iref pda pda_b enab vbn vcn vb1 vqh vql vbo vcb tie vdda 0 bias
+Xdut iref pda pda_b enab vbn vcn vb1 vqh vql vbo tie vdda 0 bias
 
 * ---- loads (stand-ins for the core and output stage) ----
 * VBN: 14 DAC unit mirrors + the outstage tail (12 units' worth) as real gates, 26 x 50u/0.5u
@@ -43,14 +43,10 @@ Rlbp  lbp 0 75k
 XRlbn vbo lbn 0 rppd w=1u l=7.5u b=0
 Xclbn lbn 0 cap_cmim w=16.3u l=16.3u
 Rlbn  lbn 0 75k
-* VCB: 1 pF of line and 40 uA of base current. The output stage's cascode base behind its 2.9
-* kohm feed (2 pF) is charged at wake by that stage's own pull-up, not through VCB
-Xccb  vcb 0 cap_cmim w=25.8u l=25.8u
-Rlcb  vcb 0 56k
 * TIE: the core's tie switches and its line, about 0.15 pF
 Xcti  tie 0 cap_cmim w=10u l=10u
 
-.ic v(vbn)=0 v(vcn)=0 v(vb1)=0 v(vqh)=0 v(vql)=0 v(vbo)=0 v(vcb)=0 v(lbp)=0 v(lbn)=0
+.ic v(vbn)=0 v(vcn)=0 v(vb1)=0 v(vqh)=0 v(vql)=0 v(vbo)=0 v(lbp)=0 v(lbn)=0
 .tran 0.05n 400n 0 0.1n
 
 .control
@@ -62,10 +58,9 @@ meas tran vb1_v avg v(vb1) from=390n to=400n
 meas tran vqh_v avg v(vqh) from=390n to=400n
 meas tran vql_v avg v(vql) from=390n to=400n
 meas tran vbo_v avg v(vbo) from=390n to=400n
-meas tran vcb_v avg v(vcb) from=390n to=400n
 * per-line settling: latest time outside 1 % of the final value; settle_ns is the worst line
 let tl = 0
-foreach ln vbn vcn vb1 vqh vql vbo vcb
+foreach ln vbn vcn vb1 vqh vql vbo
   meas tran vf_$ln avg v($ln) from=390n to=400n
   let e = abs(v($ln) - vf_$ln) gt (0.01*vf_$ln)
   let tt = (vecmax(time * e) - 200.1e-9)*1e9

@@ -28,14 +28,12 @@ Iap inap vdda dc 0 ac 1m
 Ian inan vdda dc 0 ac 1m 180
 Vbo_a vboa 0 1.5
 Rbo_a vboa vbo_a 1k
-Vcb_a vcba 0 {vdd-0.25}
-Rcb_a vcba vcb_a 1k
 Vcn_a vcna 0 1.3
 Rcn_a vcna vcn_a 1k
 Vena_a ena_a 0 {vdd}
 Vpda_a pda_a 0 0
 Vcta cta 0 {vdd}
-Xda inap inan oap oan vbo_a vcb_a vbn vcn_a ena_a pda_a vdda 0 outstage
+Xda inap inan oap oan vbo_a vbn vcn_a ena_a pda_a vdda 0 outstage
 Xoba rfa oap oan cta 0 balun lp=60p ls=200p k=0.8 kc=0.6 q=15 cp=0 cs=65f
 Rla rfa 0 50
 
@@ -43,7 +41,7 @@ Rla rfa 0 50
 Xlb inbp inbn vdda lload l=70p
 Cqb1 inbp 0 {cq}
 Cqb2 inbn 0 {cq}
-Xdb inbp inbn obp obn vbo_a vcb_a vbn vcn_a ena_a pda_a vdda 0 outstage
+Xdb inbp inbn obp obn vbo_a vbn vcn_a ena_a pda_a vdda 0 outstage
 Xobb rfb obp obn vdda 0 balun lp=60p ls=200p k=0.8 kc=0.6 q=15 cp=0 cs=65f
 Vsb sb 0 dc 0 ac 2
 Rsb sb rfb 50
@@ -59,13 +57,11 @@ Btn intn vdda i = -0.68m*sin(2*3.14159265*61g*time)*(time < 0.95n ? 1 : 0)
 * bias lines and logic: PD at 1.0 ns (ENA falls at 0.9 ns), 100 ps edges
 Vbo_t vbot 0 pwl(0 1.5 1n 1.5 1.1n 0)
 Rbo_t vbot vbo_t 1k
-Vcb_t vcbt 0 pwl(0 {vdd-0.25} 1n {vdd-0.25} 1.1n 0)
-Rcb_t vcbt vcb_t 1k
 Vcn_t vcnt 0 1.3
 Rcn_t vcnt vcn_t 1k
 Vena_t ena_t 0 pwl(0 {vdd} 0.9n {vdd} 1.0n 0)
 Vpda_t pda_t 0 pwl(0 0 1n 0 1.1n {vdd})
-Xdt intp intn otp otn vbo_t vcb_t vbn vcn_t ena_t pda_t vdda 0 outstage
+Xdt intp intn otp otn vbo_t vbn vcn_t ena_t pda_t vdda 0 outstage
 Xobt rft otp otn vdda 0 balun lp=60p ls=200p k=0.8 kc=0.6 q=15 cp=0 cs=65f
 Rlt rft 0 50
 

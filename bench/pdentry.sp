@@ -41,11 +41,11 @@ shell rm -f pdentry.txt
 set wr_singlescale
 set wr_vecnames
 save v(rfout) v(rf_s) v(pd) v(xdut.pda) v(xdut.ena) v(xdut.vbn) v(xdut.vcn) v(xdut.vb1)
-+ v(xdut.vqh) v(xdut.vql) v(xdut.vbo) v(xdut.vcb) v(xdut.xout.cb) v(xdut.xout.tail)
++ v(xdut.vqh) v(xdut.vql) v(xdut.vbo) v(xdut.xout.cb) v(xdut.xout.tail)
 option method=trap reltol=1e-2
 tran 0.41p 50n 0 1.64p
 wrdata pdentry.txt v(rfout) v(rf_s) v(xdut.pda) v(xdut.ena) v(xdut.vbn) v(xdut.vcn) v(xdut.vb1)
-+ v(xdut.vqh) v(xdut.vql) v(xdut.vbo) v(xdut.vcb) v(xdut.xout.cb) v(xdut.xout.tail)
++ v(xdut.vqh) v(xdut.vql) v(xdut.vbo) v(xdut.xout.cb) v(xdut.xout.tail)
 let hbt_mask = (time ge 12.5n) * (time lt 40.5n)
 .endc
 .include $ROOT/build/bench/hbt_afe.inc

@@ -39,7 +39,7 @@ Cw_sqb  SQAB  VSS 30f
 
 * ---- bias --------------------------------------------------------------------------------------
 * ENAB (the RF enable's complement) makes the core's emitter-tie line TIE, delayed at an entry
-Xbias IREF PDA PDA_B ENAB VBN VCN VB1 VQH VQL VBO VCB TIE VDDA VSS bias
+Xbias IREF PDA PDA_B ENAB VBN VCN VB1 VQH VQL VBO TIE VDDA VSS bias
 * wire estimates on the bias lines (about 500 um each)
 * wire estimate
 Cw_vbn VBN VSS 50f
@@ -92,7 +92,7 @@ XRdqn OUTN VDDA VSS rppd w=2u l=1u b=0
 * lp 60 pH (45 pH in the first cut): with the output stage's rppd shunts, the best output match
 * over 57 to 64 GHz (S22 -13.6 dB worst at typ, -12.8 dB at ff -40 C: outstage bench scan of lp
 * 35 to 80 pH and cs 50 to 80 fF); a lower collector load, so less swing a side per dBm out
-Xout OUTP OUTN OCP OCN VBO VCB VBN VCN ENA PDA VDDA VSS outstage
+Xout OUTP OUTN OCP OCN VBO VBN VCN ENA PDA VDDA VSS outstage
 Xbo  RFOUT OCP OCN VDDA VSS balun lp=60p ls=200p k=0.8 kc=0.6 q=15 cp=0 cs=65f
 
 * ---- supply decoupling (cap_cmim, 4 x 30 um square = 5.4 pF on VDDA) -------------------------

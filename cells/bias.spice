@@ -8,7 +8,7 @@
 *        source at 0.4 V of rppd drop): the mirror keeps 0.4 V of VDS (cells/dac). MOS, not an
 *        npn: a follower charging VCN from 0 V at wake would see VDDA across it while it conducts
 *        (2.7 V VCE in a 45 ns cold-wake run at fast with the HBT probe).
-*   VB1, VBO (1.5 V), VQH, VCB (VDDA - 0.25 V), VQL (VDDA - 0.55 V): rppd pull-up from VDDA
+*   VB1, VBO (1.5 V), VQH (VDDA - 0.25 V), VQL (VDDA - 0.55 V): rppd pull-up from VDDA
 *        (low R: the line charges from 0 V in a few RC) and a pMOS source-follower shunt
 *        (gate on a reference, body on its source) that clamps the line where it belongs and
 *        takes the current the load does not. Open loop: no amplifier, nothing to compensate.
@@ -20,7 +20,7 @@
 * shunt clamps it), VBN gets 1.2 mA into its replica with a switched 2-unit copy of the replica
 * mirror, and BCN an nMOS lift. Off in power-down (PDA_B low) and in steady state (DLY low).
 * Settling from 0 V to 1 % of the final value, bias bench, slow: VBN 5.7 ns, VCN 6.4, VB1 4.3,
-* VQH 3.4, VQL 3.6, VBO 3.9, VCB 3.2 (typ: 2.8 to 6.9 ns, fast: 2.5 to 6.4 ns); 15 to 17 ns
+* VQH 3.4, VQL 3.6, VBO 3.9 (typ: 2.8 to 6.9 ns, fast: 2.5 to 6.4 ns); 15 to 17 ns
 * before the boost. The DAC unit's current is within 2.0 % (typ), 6.4 % (slow) and 0.5 % (fast)
 * of its final value from 5 ns after release (vbn_dev_pct, iunit_dev_pct). Over 5 ns: VCN at every
 * corner (6.4 to 6.9 ns: ECN, on which the VBN replica's cascode gate now hangs, three times the
@@ -32,14 +32,14 @@
 * 5.3 to 5.7 ns but whose VBN recovered from the codes' connection with about 3 ns.
 * Power-down (PDA = VDDA, PDA_B = 0; the lines follow PDD, PDA delayed by ~3 ns at entry only):
 * IREF pulled to VDDA and cut from NREF, NREF -> VSS,
-* PREF -> VDDA (every mirror off), pull-up paths opened, lines VB1 VQH VQL VBO VCB VCN and every
+* PREF -> VDDA (every mirror off), pull-up paths opened, lines VB1 VQH VQL VBO VCN and every
 * HBT base pulled to VSS; VBN isolated and held on its capacitance.
 * Emitter ties (TIE, to the core): TIE = ENAB and ENAB delayed (rppd-cap_cmim, as DLY), so at an
 * entry it closes 2 to 3 ns after the RF enable falls, once the DAC tails are off, and at a wake
 * it opens as soon as the RF enable rises. While it is high the core ties every quad emitter to
 * its quads' base line SN and every tail to VB1, and lets its quad base lines fall with PDA.
 
-.subckt bias IREF PDA PDA_B ENAB VBN VCN VB1 VQH VQL VBO VCB TIE VDDA VSS
+.subckt bias IREF PDA PDA_B ENAB VBN VCN VB1 VQH VQL VBO TIE VDDA VSS
 
 * ===================== reference =====================
 * IREF pulled to VDDA in power-down: the external pMOS mirror drops out (review R4); small, off-state only
@@ -153,7 +153,7 @@ XPCN  VCN PDD VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 * the impedance the kick and its decay are halved (bias bench, slow)
 XMPG  VG15 PREF VDDA VDDA sg13_hv_pmos w=5u l=0.5u ng=2
 XRG   VG15 VSS VSS rppd w=2u l=51u b=0
-* VGQH: gate of the VQH/VCB shunts. 25 uA through 10 kohm from VDDA makes XQH = VDDA - 0.25 V;
+* VGQH: gate of the VQH shunt. 25 uA through 10 kohm from VDDA makes XQH = VDDA - 0.25 V;
 * a replica of the shunt (4.5u: the shunts' 5.5 uA/um; well on VDDA like theirs) drops
 * |VGS| below it, so the shunts hold their sources at XQH whatever the pMOS threshold. The
 * diode makes VGQH a ~5 kohm node: line edges coupled through the shunts' Cgs die in ~1 ns.
@@ -163,10 +163,10 @@ XRG   VG15 VSS VSS rppd w=2u l=51u b=0
 * and VCB overshot 2 to 5 %, bias bench, slow). On VDDA the wells see the same body bias (the
 * replica's source sits at the lines' voltage); XRQH 36.1u and XRQL 90.2u (35u, 84u before)
 * take up the few mV that moved, so each line is within 0.3 % of its first-cut value
-* The 10 kohm is opened in power-down (XSQH; 20u: under 5 mV of drop at 25 uA), so that VGQH
-* can sit at VSS there without a path from VDDA
-XSQH  SQH PDD VDDA VDDA sg13_hv_pmos w=20u l=0.45u ng=4
-XRQH  SQH XQH VSS rppd w=2u l=36.1u b=0
+* The 10 kohm (and VGQL's 22 kohm) is opened in power-down, so that VGQH and VGQL can sit at
+* VSS there without a path from VDDA: one switch for both (XSQ, 40u: under 5 mV of drop at 75 uA)
+XSQ   SQ PDD VDDA VDDA sg13_hv_pmos w=40u l=0.45u ng=8
+XRQH  SQ XQH VSS rppd w=2u l=36.1u b=0
 XRPQ  XQH VGQH VGQH VDDA sg13_hv_pmos w=9u l=0.5u ng=2
 XMNQ  VGQH NREF VSS VSS sg13_hv_nmos w=5u l=0.5u ng=2
 * VGQH to VSS in power-down: at wake the diode pulls it up (fast, it can source) instead of the
@@ -174,8 +174,7 @@ XMNQ  VGQH NREF VSS VSS sg13_hv_nmos w=5u l=0.5u ng=2
 XPGH  VGQH PDD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 * VGQL: gate of the VQL shunt, same scheme: 25 uA in 22 kohm = 0.55 V; replica 4.2u (6 uA/um);
 * wells on VDDA as VGQH's
-XSQL  SQL PDD VDDA VDDA sg13_hv_pmos w=20u l=0.45u ng=4
-XRQL  SQL XQL VSS rppd w=1u l=90.2u b=0
+XRQL  SQ XQL VSS rppd w=1u l=90.2u b=0
 XRPL  XQL VGQL VGQL VDDA sg13_hv_pmos w=4.2u l=0.5u ng=1
 XMNL  VGQL NREF VSS VSS sg13_hv_nmos w=2.5u l=0.5u ng=1
 * VGQL to VSS in power-down, as VGQH
@@ -233,18 +232,6 @@ XSHL  VSS VGQL VQL VDDA sg13_hv_pmos w=20u l=0.5u ng=4
 XLFL  VDDA PDA_B VQL VSS sg13_hv_nmos w=5u l=0.45u ng=1
 XPDL  VQL PDD VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 
-* ===================== VCB (VDDA - 0.25 V, 1 pF, up to 40 uA) =====================
-XSUC  UCB PDD VDDA VDDA sg13_hv_pmos w=10u l=0.45u ng=2
-* 2.63 kohm: 95 uA at 0.25 V (shunt 55 uA at XSHQ's density + 40 uA of load)
-XRUC  UCB VCB VSS rppd w=2u l=19u b=0
-* wake boost: 1.3 kohm more while BSTB is low (800 ohm pushed 4.5x its current through the
-* 10u shunt, which then clamped VCB 4 % high at the boost's end: bias bench, slow)
-XBUC  BUC BSTB VDDA VDDA sg13_hv_pmos w=20u l=0.45u ng=4
-XRBC  BUC VCB VSS rppd w=1.2u l=6.2u b=0
-XSHC  VSS VGQH VCB VDDA sg13_hv_pmos w=10u l=0.5u ng=2
-XLFC  VDDA PDA_B VCB VSS sg13_hv_nmos w=2.5u l=0.45u ng=1
-XPDC  VCB PDD VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
-
 * ===================== wake boost one-shot =====================
 * DLY follows PDA through rppd and cap_cmim, the materials of the lines' own RC, so the boost
 * tracks the lines over the res and cap corners. BS0 = NAND(PDA_B, DLY) is low from PDA falling
@@ -272,7 +259,7 @@ XBDN  BSTD BSTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 * through the half-way point, about 3 ns after PDA at power-down entry (pdentry, typ: the lines
 * fall 3.4 ns after PDA). Every line driver, pull-
 * down and reference in this block switches on PDD/PDDB, so at entry every base line (VB1 VBO
-* VQH VQL VCB) is still driven for those 3 ns, while the codes and ENA (cleared with PD) turn the
+* VQH VQL) is still driven for those 3 ns, while the codes and ENA (cleared with PD) turn the
 * DAC tails off within about 1 ns: the tails are off before any base falls.
 * NAND2 (PDDB): a wide pMOS on PDA for the wake edge (PDDB drives about 40 fF of gates plus the
 * inverter), a narrow one on DLY and a narrow nMOS stack, so that at entry it switches when DLY
@@ -281,7 +268,7 @@ XDP1  PDDB PDA VDDA VDDA sg13_hv_pmos w=8u l=0.45u ng=2
 XDP2  PDDB DLY VDDA VDDA sg13_hv_pmos w=2u l=0.45u ng=1
 XDN1  PDDB PDA DDN VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XDN2  DDN DLY VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
-* PDD drives about 140u of switch gates (about 0.3 pF): it falls within ~0.3 ns at wake
+* PDD drives about 120u of switch gates (about 0.25 pF): it falls within ~0.3 ns at wake
 XDIP  PDD PDDB VDDA VDDA sg13_hv_pmos w=12u l=0.45u ng=2
 XDIN  PDD PDDB VSS VSS sg13_hv_nmos w=12u l=0.45u ng=2
 

@@ -1,8 +1,8 @@
 * outstage: cascode differential output stage of rovingbeam (IHP SG13G2), a 50 ohm driver.
 * INP/INN: core output nodes (at VDDA DC through the load inductors), AC-coupled here.
 * OUTP/OUTN: cascode collectors into the output balun's secondary (centre tap at VDDA).
-* VBO 1.5 V CE base bias; VCB (VDDA - 0.25 V) is no longer used here: the cascode base cb is
-* made inside from VDDA (see below); VBN/VCN tail mirror/cascode gates.
+* VBO 1.5 V CE base bias; the cascode base cb is made inside from VDDA (see below); VBN/VCN
+* tail mirror/cascode gates.
 * ENA high: tail on; PDA high: power-down (every HBT base at its emitter, nothing conducts).
 * Current: 7.2 mA tail (12 DAC units of 0.6 mA), 3.6 mA per side.
 *
@@ -10,7 +10,7 @@
 * - emitter degeneration (rppd, 15 ohm a side): the stage's gain is about R_L/(re + R_E),
 *   less of it moves with 1/T, and the pair stays linear to a larger input;
 * - cascode base at VDDA: the cascode's DC VCE is VBE alone (1.0 V at the cold, high-VBE end,
-*   0.78 V fast-hot), 0.25 V more swing under 1.4 V than with VCB;
+*   0.78 V fast-hot), 0.25 V more swing under 1.4 V than with a base at VDDA - 0.25 V;
 * - rppd shunts from each collector to VDDA: a resistive 50 ohm output match through the balun
 *   (the cascode collectors alone are nearly open: S22 was about -3 dB).
 *
@@ -33,7 +33,7 @@
 * - power-down entry (ENA falls with PDA rising): the tail gate is cut in about 0.3 ns (Ms2,
 *   48u) as the CE ties close; cb stays at VDDA; the CE bases and the tail node fall with VBO,
 *   so the CE pair stays off while xp drifts up to cb through the long ties.
-.subckt outstage INP INN OUTP OUTN VBO VCB VBN VCN ENA PDA VDDA VSS
+.subckt outstage INP INN OUTP OUTN VBO VBN VCN ENA PDA VDDA VSS
 * ---- input coupling and CE base bias -------------------------------------------------
 * 400 fF (16.3 um square, 1.5 fF/um2): about 10x the CE input capacitance, ~10 % divider loss
 XCip INP bp cap_cmim w=16.3u l=16.3u
@@ -122,7 +122,8 @@ XMs2 gc enb VSS VSS sg13_hv_nmos w=48u l=0.45u ng=8
 * weak (0.45u x 2u on the CE bases, 0.45u x 8u on the tail node, tens of ns): they only hold
 * the nodes at VSS in power-down (with VBO at VSS); at an entry the tail node must fall after
 * the bases, or the CE pair would conduct with its collectors high (their off capacitance on
-* the RF inputs is under 1 fF)
+* the RF inputs is under 1 fF, yet without them the gain is 0.03 dB and the phase 0.26 deg
+* higher in every state: func slice, typ)
 XMp1 bp PDA VSS VSS sg13_hv_nmos w=0.45u l=2u
 XMp2 bn PDA VSS VSS sg13_hv_nmos w=0.45u l=2u
 * ---- CE pair: each base tied to its emitter, the tail node to VBO, while ENA is low ----------
