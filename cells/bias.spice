@@ -19,13 +19,13 @@
 * (BST high, BSTB low). Meanwhile each pull-up line gets a second, lower rppd from VDDA (its
 * shunt clamps it), VBN gets 1.2 mA into its replica with a switched 2-unit copy of the replica
 * mirror, and BCN an nMOS lift. Off in power-down (PDA_B low) and in steady state (DLY low).
-* Settling from 0 V to 1 % of the final value, bias bench, slow: VBN 5.7 ns, VCN 6.4, VB1 4.3,
-* VQH 3.4, VQL 3.6, VBO 3.9 (typ: 2.8 to 6.9 ns, fast: 2.5 to 6.4 ns); 15 to 17 ns
-* before the boost. The DAC unit's current is within 2.0 % (typ), 6.4 % (slow) and 0.5 % (fast)
+* Settling from 0 V to 1 % of the final value, bias bench, slow: VBN 5.6 ns, VCN 6.4, VB1 4.5,
+* VQH 3.6, VQL 3.6, VBO 3.9 (typ: 3.3 to 6.8 ns, fast: 2.8 to 6.4 ns); 15 to 17 ns
+* before the boost. The DAC unit's current is within 1.6 % (typ), 5.5 % (slow) and 0.6 % (fast)
 * of its final value from 5 ns after release (vbn_dev_pct, iunit_dev_pct). Over 5 ns: VCN at every
-* corner (6.4 to 6.9 ns: ECN, on which the VBN replica's cascode gate now hangs, three times the
-* gate it was, is charged by the 120 uA stack), VBN at slow and typ (5.7, 5.1), VB1 at typ and
-* fast (5.2, 5.3: VG15, lifted by the shunts' gate-to-well capacitance, lets VB1 clamp a few %
+* corner (6.4 to 6.8 ns: ECN, on which the VBN replica's cascode gate now hangs, three times the
+* gate it was, is charged by the 120 uA stack), VBN at slow (5.6), VB1 at typ and
+* fast (5.1, 5.3: VG15, lifted by the shunts' gate-to-well capacitance, lets VB1 clamp a few %
 * high in the boost, and the 20u shunt pulls it back with C/gm of ~1.4 ns). The VBN replica at
 * 1.5 units (below) traded these for the wake of the macro: 12.6 ns typ, 12.8 slow, 12.7 fast
 * (wake bench) against 15.1, 14.9 and 15.5 with the half-unit replica, whose slowest line took
@@ -159,12 +159,13 @@ XRG   VG15 VSS VSS rppd w=2u l=51u b=0
 * diode makes VGQH a ~5 kohm node: line edges coupled through the shunts' Cgs die in ~1 ns.
 * Built at twice that (50 uA: 9u replica, 5u sink, 2u-wide rppd, so XQH is unchanged) and with
 * every well of this scheme on VDDA (the shunts' wells were on their lines): a line rising 2 V
-* under a well-tied gate lifted VGQH 0.29 V, and the 25 uA sink took ~4 ns to pull it back (VQH
-* and VCB overshot 2 to 5 %, bias bench, slow). On VDDA the wells see the same body bias (the
+* under a well-tied gate lifted VGQH 0.29 V, and the 25 uA sink took ~4 ns to pull it back (the
+* lines on VGQH overshot 2 to 5 %, bias bench, slow). On VDDA the wells see the same body bias (the
 * replica's source sits at the lines' voltage); XRQH 36.1u and XRQL 90.2u (35u, 84u before)
 * take up the few mV that moved, so each line is within 0.3 % of its first-cut value
 * The 10 kohm (and VGQL's 22 kohm) is opened in power-down, so that VGQH and VGQL can sit at
-* VSS there without a path from VDDA: one switch for both (XSQ, 40u: under 5 mV of drop at 75 uA)
+* VSS there without a path from VDDA: one switch for both (XSQ, 40u: 13 mV of drop at 75 uA; VQH
+* and VQL within 3.1 mV of their values with a 20u switch each: bias bench, three corners)
 XSQ   SQ PDD VDDA VDDA sg13_hv_pmos w=40u l=0.45u ng=8
 XRQH  SQ XQH VSS rppd w=2u l=36.1u b=0
 XRPQ  XQH VGQH VGQH VDDA sg13_hv_pmos w=9u l=0.5u ng=2
