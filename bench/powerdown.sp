@@ -7,6 +7,9 @@
 * Figures: pd_current_ua (mean of |I(VDDA)| + |I(VDDL)| + |I(IREF)| over the window),
 * vbe_max_v (largest |V_BE| of every HBT in the window, from build/bench/hbt_top.inc), and beside
 * them the IREF pin's voltage and current and each supply's share.
+* KLU: 22 % less CPU than Sparse at fast, pd_current within 0.02 % (doc/cpu.rst); the long 61 GHz
+* transients and the AC benches keep Sparse, whose cold operating points KLU fails at slow
+.option klu
 .include bench/lib/includes.inc
 .include bench/lib/supplies.inc
 .include bench/lib/clocking.inc

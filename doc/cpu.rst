@@ -1,11 +1,106 @@
 CPU of the long transients
 ==========================
 
-The plan's budget (architecture, "CPU", revision 2): CI at most 60 minutes of wall time on 8
-cores, no run over 60 minutes, the whole CI with the extracted core at most 300 CPU-minutes
-(goal 200). A 61 GHz transient of the whole macro is paid per time point and per evaluated
-device. Two measures were taken in this revision; each is recorded here with the runs that
-decided it.
+The plan's budget (architecture, "CPU floors", revision 3): the whole ``.ci/run`` at most 200
+CPU-minutes on a clean clone on 8 cores (goal 150), at most 40 minutes of wall time there (goal
+30), no run over 45 minutes. A 61 GHz transient of the whole macro is paid per time point and per
+evaluated device. Each lever of this revision was tried on a slice of a bench and kept only with
+its accuracy recorded: against the present settings, state steps and per-cycle gain and phase
+within 0.3 deg and 0.05 dB. The sections after this one record the earlier revision's measures.
+
+The levers of revision 3
+------------------------
+
+Slices: a bench's deck as ``signoff sim`` lays it out, its transient cut (func at typ to 40 ns:
+power-down to 8.5 ns, the wake, codes at 16 ns, words 1 to 3), one ngspice thread, ``rusage all``;
+records compared by the figures' own per-cycle demodulation (bench/meas/rf.tcl). All runs on
+2026-12-21, UTC times, with other runs sharing the cores as stated.
+
+==============================  ===========================================  ====================================  ==========
+lever                           CPU (same slice, side by side)               accuracy against the present settings  kept
+==============================  ===========================================  ====================================  ==========
+maximum step T/8 (2.05 ps)      func 40 ns, typ, 21:45: 24,456 to 19,604     steps within 0.06 deg; per cycle       no
+against T/10 (1.64 ps)          points, 166.1 to 138.1 CPU-s (-17 %)         -0.64 dB and -16.4 deg (at most 0.82
+                                                                             dB, 16.8 deg)
+KLU against Sparse, func        func 40 ns, typ, 22:30: 182.8 to 155.2       identical record (0.0000 dB, 0.000     no
+                                CPU-s (-15 %), same 24,456 points            deg); the operating point fails at
+                                                                             slow (func, wake: NaN, gmin and
+                                                                             source stepping fail) and at typ in
+                                                                             the AC benches (sweep, stability)
+KLU against Sparse, powerdown   powerdown, fast, 23:00: 378 to 294 CPU-s     pd_current 1.4564 to 1.4567 uA,        yes
+                                (-22 %; its 1,100 PSP devices of the         pd_vbe 0.041342 to 0.041344 V; the
+                                controller at transistor level)              operating point holds at slow and typ
+bias: the VCB line driver (5    func 40 ns, typ, three pairs 22:07 to        per cycle at most 0.0093 dB and        yes (dead
+MOS, 2 rppd; no block takes     22:47: 0 to 1 % (the pairs' spread is        0.162 deg; steps within 0.00 deg       circuit)
+VCB) and one of two reference   3 %); one PSP instance is about 0.13 % of
+switches, 353 to 347 PSP        the slice
+level shifters: a common-gate   (not run for CPU)                            the latch never flipped at slow and    no
+input without the lv inverter                                                drew 196 uA (lshift bench)
+the bench's 10 sg13g2_buf_1     194.8 to 194.0 CPU-s: Sparse's factor time   edges 0.11 to 0.30 ns earlier; 1.77    no
+behind the bridges as 200 ohm   rose 26 % on the smaller matrix              dB and 33 deg per cycle at the code
+                                                                             steps (buf_1 is the controller's
+                                                                             output cell)
+output stage: its weak          (not kept for accuracy)                      +0.03 dB and +0.26 deg in every        no
+power-down clamps removed                                                    state (their off capacitance on the
+                                                                             CE bases)
+func re-timed                   162 to 161.5 simulated ns                    typ 32 states, power 40.582 mW,        yes
+                                                                             vce_max_v 1.32264 V (as before)
+p1db re-timed                   106 to 64 simulated ns; p1db at typ 528 to   op1db_dbm -7.968 to -7.972,            yes
+                                318 CPU-s                                    p1db_heat_db 0.001 to 0.000; every
+                                                                             step's gain within 0.0012 dB
+wake released at 8.5 ns         92.6 to 88.6 simulated ns                    wake_ns 12.558, 12.821, 12.738 (typ,   yes
+                                                                             slow, fast; 12.56, 12.82, 12.74)
+powerdown from the biased       182.5 to 194.5 simulated ns                  (design review R29; the figures are    (a fix,
+state                                                                        in doc/design_review.rst)              not a lever)
+==============================  ===========================================  ====================================  ==========
+
+**The maximum step.** At reltol 1e-2 the T/10 step binds; T/8 cuts the points by a fifth and keeps
+every state step, but moves the absolute per-cycle gain by 0.64 dB and the phase by 16 deg, far
+over the bound (vce_max_v reads the signal swing, and p1db the absolute gain): T/10 stays.
+
+**KLU.** The same func slice with KLU gave the same time points and the same record at 15 % less
+CPU (matrix factor 28.9 to 14.6 s, solve 7.3 to 3.8 s), but its operating point at slow blew up
+to NaN from the first iteration (func and wake; gmin stepping and source stepping then failed
+too), and in ``[spice]`` for every deck it failed the sweep's and the stability bench's operating
+points at typ (doc/failures.rst). The powerdown deck's operating point (the macro active) holds
+at every corner with KLU, and that deck, the dearest a time point, keeps it.
+
+**Evaluated devices.** PSP's evaluation is about half of a func time point (perf at 999 Hz on a
+3 ns slice, 21:49: 36.5 % in its eval, 3.5 % in its Jacobian load, about 10 % more in libm's pow,
+log and exp), and one instance about 0.13 %. No device is spare enough to move it: every level
+shifter's both outputs have loads (the core's and the DACs' switches take both polarities), the
+output stage's inverters of PDA_B and ENAB set the order of its cascode base against its ties
+(design review R16, R17), and the cuts tried in the shifters, the bench's buffers and the output
+stage are in the table. The dead VCB driver is gone.
+
+**func's dwell.** A code change settles to within 0.05 dB and 0.3 deg of the state's final value
+2.07 to 2.73 ns after its clock edge at typ, 2.19 to 2.78 at fast, 2.55 to 2.93 at slow (the
+macro starts to move about 0.5 ns after the edge, the phase jumps about 1 ns after it). The
+controller registers a word a clock of its specified 250 MHz (its flow is timed at 4 ns), which
+func already uses, so the dwell stays 4 ns, read over its last 1 ns (61 cycles) from 2.96 ns after
+the edge. The run gained nothing at its start (the first read must follow the wake's slow tail)
+and lost 3.5 ns at its end: after PD rises the output cascodes carry over 1 uA for 6.6 to 7.9 ns
+(pdentry, three corners), past the old run's 5.5 ns, so the run now ends 9 ns after PD, and the
+deck refuses to print vce_max_v while any HBT still carries over 1 uA above 0.1 V in its last
+0.5 ns. State 0 is read after word 31; word 0 is held unread through the wake.
+
+**p1db's steps.** A power step settles to 0.003 dB within 0.5 ns at typ; only the code change
+from state 0 to state 4 takes about 9 ns. Steps of 5 ns (9 after the code change), the -14 dBm
+steps dropped, the held -10 dBm step of state 4 kept at 25 ns; the post script fails on a step
+whose last 2 ns differ from the 2 ns before by over 0.05 dB.
+
+**The sweep.** Each state's operating point starts from nothing and falls to dynamic gmin
+stepping (33 of 33 in a run at typ); the operating point is about 1.1 s of a state's 1.2 s (a
+1-point ``sp`` costs the same as the 15-point one). ``noopiter`` saved 12 % on 4 states; not
+pursued, its accuracy not measured.
+
+**This machine's speed.** The func slice at 21:45 cost 4.15 CPU-s a simulated ns (6.8 ms a point)
+beside one other run, against 13.1 in ``make rates`` on the clean-clone CI run of 16:10 (one slice
+at a time beside one other run) and 11.4 for a whole func at typ then: the same deck and settings
+ran about three times as fast on this session's machine. Eight copies of one 3 ns func slice
+started together took 14.8 to 16.4 CPU-s each, against 12.7 s alone (+22 %). CPU-minutes
+measured on one day are not those of another; the budget is judged on the clean-clone CI run that
+the README names.
 
 Integration tolerance
 ---------------------

@@ -425,3 +425,53 @@ the bench and corner that showed them.
        150 ns after the edge at fast (VDDA, about 60 ns; 20 ns windows from 100, 120 and 140 ns
        read 14.7, 7.2 and 2.0 % over the 150 ns window's mean), so the window stays there and the
        figure reads the high side of a decaying current.
+   * - all benches (solver)
+     - With ``klu`` in the configuration's ``[spice]`` options the sweep and the stability bench
+       gave no value at typ ("Transient op failed, timestep too small"); with ``.option klu`` in
+       func and wake their operating point at slow blew up to NaN in the first iteration (1 ns
+       slices, 2026-12-21), while at typ and fast the same decks ran to the same record as Sparse.
+     - KLU's ordering and pivoting on these circuits' cold, high-impedance operating points (the
+       macro in power-down at -40 C; every state's operating point from nothing in the AC
+       benches); gmin and source stepping then fail too.
+     - Sparse everywhere but the powerdown deck, whose operating point (the macro active) holds at
+       every corner with KLU (doc/cpu.rst).
+   * - func bench (probe window)
+     - 5.5 ns after the power-down entry the output cascodes still carried 2 to 3 uA, past the
+       end of the run and of the HBT probe's window.
+     - Their emitters drift up to their base through the long pMOS ties: 6.6 to 7.9 ns over 1 uA
+       (pdentry, three corners).
+     - The run ends 9 ns after PD, and the deck refuses vce_max_v while any HBT carries over 1 uA
+       above 0.1 V V_CE in its last 0.5 ns.
+   * - func bench (state 0)
+     - State 0 read at 27 to 28 ns stood +0.045 dB and +0.21 deg off its value at 60 ns (typ),
+       and the error landed in the 31 -> 0 step.
+     - A slow tail of about 8 ns after the wake, under the wake figure's 0.5 dB and 3 deg.
+     - State 0 is read after word 31, word 0 held unread through the wake; the first states read
+       still carry the tail (0.37 deg in the 0 -> 1 step against the old run).
+   * - p1db bench
+     - Power steps of 9 ns (five time constants of the output stage's base feed), while a step
+       settles to 0.003 dB within 0.5 ns (typ).
+     - The only slow settling is the code change from state 0 to state 4, about 9 ns.
+     - 5 ns power steps, 9 ns after the code change; the post script fails on a step whose last
+       2 ns differ from the 2 ns before by over 0.05 dB.
+   * - datasheet tests
+     - With the p1db steps ending on whole ns, the test record's first step read 4.977 dB
+       instead of 5.0.
+     - A sample exactly at a step's end took the next step's value.
+     - The record's generator switches 10 ps after the nominal time, as the deck's 20 ps ramp.
+   * - bias (CPU cuts not kept)
+     - One boost switch shared by the lines: VQH 2.09 to 1.87 V and VB1, VBO about +0.1 V (bias
+       bench, slow). One pull-up switch shared: VBO +30 mV, VQH -22 mV at slow.
+     - Off, the shared node ties the lines together through their boost rppds; each line's value
+       depends on its own switch's drop.
+     - One switch a line, as before; only the two reference switches of VGQH and VGQL (one
+       supply, one gate) are merged (13 mV at 75 uA, VQH and VQL within 3.1 mV at every corner).
+   * - outstage, lshift, bench buffers (CPU cuts not kept)
+     - The output stage's weak power-down clamps removed: +0.03 dB and +0.26 deg in every state.
+       A common-gate shifter input: the latch never flipped at slow and drew 196 uA. The bench's
+       buffers as 200 ohm: edges 0.11 to 0.30 ns earlier, 1.77 dB and 33 deg per cycle at the code
+       steps, no CPU saved.
+     - The clamps' off capacitance on the CE bases counts at 61 GHz; the driving cell's nMOS
+       cannot take the cross-coupled pMOS's current; sg13g2_buf_1 is the controller's own output
+       cell, and Sparse ordered the smaller matrix with more fill.
+     - All three kept as they were (doc/cpu.rst).
