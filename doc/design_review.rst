@@ -156,11 +156,13 @@ corner given, unless a row says otherwise.
      - p1db read compression before the bias settled: 0.6 ns steps against a 0.8 ns base feed
        and about 5 ns of self-heating.
      - margin (op1db)
-     - Steps of 9 ns (five time constants of the 4 kohm, 0.45 pF base feed), only the
-       small-signal step and steps from -14 to -8 dBm, the step at -10 dBm in state 4 held 25 ns
-       (p1db_heat_db, its gain drift from 8 to 25 ns). The measurement fails unless two steps
-       bracket compression (rf::op1db and its tests). In the CI run the README names: OP1dB
-       -7.97 dBm (state 0; the stretch's -5 dBm is missed), drift +0.001 dB over the held step.
+     - Only the small-signal step and the steps that bracket compression (-12, -10, -8 dBm), the
+       step at -10 dBm in state 4 held 25 ns (p1db_heat_db, its gain drift from 8 to 25 ns). The
+       first cut's 9 ns steps (five time constants of the 4 kohm, 0.45 pF base feed) are 5 ns
+       since revision 3: a power step settles to 0.003 dB within 0.5 ns (typ), and the post script
+       fails on a step whose last 2 ns differ from the 2 ns before by over 0.05 dB; 9 ns after the
+       code change from state 0 to 4. The measurement fails unless two steps bracket compression
+       (rf::op1db and its tests). OP1dB -7.97 dBm (state 0; the stretch's -5 dBm is missed).
      - ``p1db`` (row op1db, stretch).
    * - R14
      - mu_min 1.047 at every corner, where it falls not said.
@@ -202,9 +204,9 @@ corner given, unless a row says otherwise.
    * - R18
      - The wake run was sized for the stretch: an 80 ns run accepts at most 26.7 ns.
      - margin (wake)
-     - The wake bench is the cold case alone; it runs 80 ns after the edge while the figure
-       stays under 26.7 ns (12.82 ns worst in the CI run the README names), and is lengthened
-       with the figure.
+     - The wake bench is the cold case alone, released at 8.5 ns (the first CLK-high after the
+       reset synchroniser); it runs 80 ns after the edge while the figure stays under 26.7 ns
+       (12.82 ns worst), and is lengthened with the figure.
      - ``wake`` (rf::wake_check refuses a run under 3 times the figure).
    * - R19
      - At the cold, highest-gain point the output cascode's DC VCE is 0.25 V + VBE = 1.25 V,
@@ -237,3 +239,23 @@ corner given, unless a row says otherwise.
        where the supply current still falls (about 60 ns at fast). pd_current 1.457 uA at fast,
        0.991 uA at typ; pd_vbe 0.0414 V at fast (``powerdown``, 2026-12-21).
      - rows pd_current, pd_vbe (``powerdown``).
+   * - R31
+     - CI had little room on a 2-core machine: 280 CPU-minutes on 8 cores, 104 minutes pinned to
+       2 cores, before the resistive core and the RF leads add to it.
+     - blocks landings on 2 cores
+     - The CPU a simulated ns cut where measurement allowed (R32) and the whole ``.ci/run``
+       budgeted at 200 CPU-minutes on 8 cores; the clean-clone CI run, its wall time and
+       CPU-minutes from ``/usr/bin/time``, quoted in the README.
+     - the clean-clone CI run the README names; signoff/pending, cpu_goal.
+   * - R32
+     - The budget sat under the benches' own floors at 13 CPU-s a simulated ns.
+     - blocks landings on 2 cores
+     - Each lever tried on a slice and kept only within 0.3 deg and 0.05 dB of the present
+       settings (doc/cpu.rst): T/8 (-17 % CPU, but -0.64 dB and -16 deg per cycle) and KLU on the
+       61 GHz transients (-15 %, same record, but no operating point at slow) not kept; KLU kept
+       for the powerdown deck (-22 %); the dead VCB driver removed (no measurable saving; no
+       other device spare); func at its floor of a word a clock (161.5 ns: its end now covers the
+       output cascodes' 6.6 to 7.9 ns over 1 uA after PD), p1db 106 to 64 ns, the wake 92.6 to
+       88.6 ns; powerdown 194.5 ns for R29. The same func slice ran at 4.15 CPU-s a simulated ns
+       on this session's machine against 13.1 recorded before.
+     - doc/cpu.rst; the clean-clone CI run the README names.
