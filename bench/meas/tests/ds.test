@@ -12,6 +12,8 @@ set gen [file join $here .. .. .. doc datasheet.tcl]
 set lim [file join $here .. .. .. signoff rovingbeam.limits.toml]
 
 proc near {a b tol} { expr {abs($a-$b) <= $tol} }
+# a folder left by an interrupted run would make file copies fail: start empty
+removeDirectory dstmp
 set tmp [makeDirectory dstmp]
 # runs doc/datasheet.tcl; returns {status output}
 proc gen {args} {
