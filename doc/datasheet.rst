@@ -156,8 +156,8 @@ Compression
 .. image:: ds_p1db.png
 
 Output power and gain against the available input power at 61 GHz, states 0 and 4, at typ
-(bench p1db, one transient with steps of 9 ns, each read over its last 2 ns; the CI run named
-under the table). Output 1 dB compression -7.97 dBm (state 0) and -7.90 dBm (state 4), input
+(bench p1db, one transient with steps of 5 ns, 9 ns after the change of state and 25 ns for the
+held step, each read over its last 2 ns; the CI run named under the table). Output 1 dB compression -7.97 dBm (state 0) and -7.90 dBm (state 4), input
 -9.85 and -10.43 dBm: the stretch row's -5 dBm is missed; the -20 dBm operating level is 10 dB
 under the input compression point. The step at -10 dBm held 25 ns moves the gain by +0.001 dB
 from 8 to 25 ns (self-heating, bounded at 0.3 dB by the plan). The transient runs at reltol
@@ -187,8 +187,10 @@ holds the internal clock high by one static gate (no register toggles while off)
 codes, the signs and the RF enable asynchronously, and drops BIAS_EN at once. At a wake, PD
 falls while CLK is high: BIAS_EN rises at once (the bias block's lines come up from 0 V with the
 wake boost), and the codes and the RF enable are released at the second rising edge of CLK after
-PD falls (4 to 8 ns). RST_N low holds BIAS_EN, the RF enable and every code low; its release is
-synchronised to CLK. The controller's self-checking bench and reset test (Icarus, on the RTL and
+PD falls (4 to 8 ns). RST_N low holds BIAS_EN, the RF enable and every code low, in power-down too; its release is
+synchronised to CLK. The reset clears the data registers and PD a release mask, one asynchronous
+control a flip-flop, and each output is its data register AND the mask, so either clear acts
+whatever the state of the other. The controller's self-checking bench and reset test (Icarus, on the RTL and
 on its gate netlist) and the stock OpenROAD flow at the kit's slow and fast corners with a 5 %
 derate are rows logic_bench, logic_reset and flow_* in the table above.
 
