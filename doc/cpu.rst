@@ -183,39 +183,43 @@ extracted capacitor unchanged. signoff/rovingbeam.toml gives that netlist as the
 The clean-clone CI run
 ----------------------
 
-``bash .ci/run`` on a clean clone of commit 7405fa1 ("wake_held: its run limit (outside CI)"),
-2026-12-21, started 16:10 UTC, 8 cores, nothing else running: 53.5 minutes of wall time, 280
-CPU-minutes (``/usr/bin/time``: 16,633 s user, 194 s system), both configurations SIGNOFF PASS.
-The spec group of ``signoff/rovingbeam.toml`` took 2,880 s and its faults 291 s; signoff/core.toml
-ran beside it on two cores (DRC 285 s, its spec 610 s) and ended long before it. Runs of the
-spec group (from their run folders' times, one thread each):
+``bash .ci/run`` on a clean clone of commit edf95a7 ("Datasheet tests: start from an empty scratch
+folder ..."), 2026-12-21, started 23:20 UTC, 8 cores, empty HOME, nothing else running: **17.1
+minutes of wall time and 107 CPU-minutes** (``/usr/bin/time``: 6,305 s user, 115 s system), both
+configurations SIGNOFF PASS. The spec group of ``signoff/rovingbeam.toml`` took 912 s and its
+faults 104 s; signoff/core.toml ran beside it on two cores (DRC 141 s, its spec 293 s). Against
+the budget of revision 3 (200 CPU-minutes, 40 minutes) and its goals (150, 30): all met, on this
+machine on that day. Runs of the spec group (from their run folders' times, one thread each):
 
 ==========================  =============================================
 bench                       minutes a run
 ==========================  =============================================
-func (162 ns), 3 corners    34.2 slow, 34.3 typ, 36.8 fast
-p1db (106 ns), typ          24.0
-wake (92.6 ns), 3 corners   20.0 slow, 20.5 typ, 21.7 fast
-powerdown, 3 corners        9.2 slow, 11.2 typ, 12.0 fast
-sweep, 13 runs              about 2 each (10 of them the mismatch samples)
-model, 3 corners            2.3 to 2.5
-logic                       4.2
+func (161.5 ns), 3 corners  12.5 typ, 12.8 slow, 13.0 fast
+wake (88.6 ns), 3 corners   7.4 each
+p1db (64 ns), typ           5.1
+powerdown (194.5 ns, KLU)   4.9 typ, 4.7 slow, 4.9 fast
+sweep, 13 runs              about 1 each
 ==========================  =============================================
 
-signoff starts the runs in the order of the locked rows (sweep, wake, powerdown, func, ...,
-p1db last), so the three func runs, started about 4 minutes in, set the spec group's wall time.
-The plan's budget (60 minutes, 300 CPU-minutes) is met; its goals (30 minutes, 200 CPU-minutes)
-are not (signoff/pending, cpu_goal): func alone is about 105 CPU-minutes, and a run of it cannot
-be shorter than the reset, the wake, 33 dwells of 4 ns and the power-down entry (148 ns against
-162). The profile above says where the rest would come from: the devices evaluated at every
-time point.
+``make rates`` on that run's folder (doc/rates.txt, 2026-12-21 23:40 UTC, one slice at a time,
+nothing else running): func 4.59 CPU-s a simulated ns, wake 4.44, p1db 2.75, powerdown 1.61; a
+whole func about 12.4 CPU-minutes. The earlier ``make rates`` on the clean-clone CI run of 16:10
+UTC (commit 7405fa1, the design before this revision, one slice at a time beside one other run)
+gave wake 13.78, func 13.11, p1db 11.73 and powerdown 5.78 CPU-s a simulated ns: about three
+times today's for the same decks and settings. The benches' ``minutes`` keys are sized from
+those slower rates, scaled to the new lengths, with half again (signoff/rovingbeam.toml), so that
+a machine of this kind running as slowly as it did then still finishes every run: func 55, wake
+31, p1db 22, powerdown 23 minutes, against 13, 7.4, 5.1 and 4.9 in the run above.
 
-``make rates`` on that run's folder (doc/rates.txt, 2026-12-21, one slice at a time beside one
-other run) predicts 21.3 CPU-minutes for a wake, 35.4 for func, 20.7 for p1db and 17.8 for
-powerdown (whose 2 to 4 ns are biased and clocked, dearer than its power-down stretch: the CI
-run's took 9 to 12); each bench's ``minutes`` key is half again over the larger of that and the
-CI run's time.
+Earlier clean-clone CI runs
+---------------------------
 
-The earlier clean-clone CI run (commit aa20090, wake and wake_held at reltol 1e-3, 11:13 UTC the
-same day) took 72.9 minutes and 374 CPU-minutes, the three cold wakes about 48 CPU-minutes each
-and its first 16 minutes shared with other runs.
+``bash .ci/run`` on a clean clone of commit 7405fa1 ("wake_held: its run limit (outside CI)"),
+2026-12-21, started 16:10 UTC, 8 cores, nothing else running: 53.5 minutes of wall time, 280
+CPU-minutes (``/usr/bin/time``: 16,633 s user, 194 s system), both configurations SIGNOFF PASS;
+func (162 ns) 34.2 to 36.8 minutes a corner, p1db (106 ns) 24.0, wake (92.6 ns) 20.0 to 21.7,
+powerdown (182.5 ns) 9.2 to 12.0, the sweeps about 2 each. The same CI pinned to 2 cores of that
+machine (taskset) took 104 minutes and 192 CPU-minutes. The clean-clone CI run of commit aa20090
+(wake and wake_held at reltol 1e-3, 11:13 UTC the same day) took 72.9 minutes and 374
+CPU-minutes, the three cold wakes about 48 CPU-minutes each and its first 16 minutes shared with
+other runs.

@@ -1,7 +1,7 @@
 .. GENERATED FILE: written by doc/datasheet.tcl (make datasheet-plots) from /tmp/ci/rovingbeam/build/signoff/rovingbeam/spec/values.csv and signoff/rovingbeam.limits.toml; do not edit.
 .. Every row of the locked limits with its values in one signoff run folder.
 
-.. list-table:: clean-clone CI run of 2026-12-21, started 16:10 UTC, commit 7405fa1 (signoff run folder /tmp/ci/rovingbeam/build/signoff/rovingbeam, 2026-12-21 16:59 UTC)
+.. list-table:: clean-clone CI run of 2026-12-21, started 23:20 UTC, commit edf95a7 (signoff run folder /tmp/ci/rovingbeam/build/signoff/rovingbeam, 2026-12-21 23:35 UTC)
    :header-rows: 1
 
    * - Row
@@ -21,12 +21,12 @@
      - 3.69 deg
      - schematic
    * - ``rms_phase_mismatch``
-     - RMS phase error under mismatch, fixed seeds, every sample (worst of 10 mismatch samples: typ sample 10)
+     - RMS phase error under mismatch, fixed seeds, every sample (worst of 10 mismatch samples: typ sample 8)
      - ≤ 6 deg
-     - 2.2 (typ sample 6)
+     - 2.19 (typ sample 4)
      - —
-     - 2.31 (typ sample 10)
-     - 3.69 deg
+     - 2.32 (typ sample 8)
+     - 3.68 deg
      - schematic
    * - ``rms_gain``
      - RMS gain error, 57 to 64 GHz, all 32 states (worst frequency point)
@@ -37,19 +37,19 @@
      - 1.11 dB
      - schematic
    * - ``rms_gain_mismatch``
-     - RMS gain error under mismatch, fixed seeds, every sample (worst of 10 mismatch samples: typ sample 3)
+     - RMS gain error under mismatch, fixed seeds, every sample (worst of 10 mismatch samples: typ sample 5)
      - ≤ 1.5 dB
-     - 0.364 (typ sample 8)
+     - 0.37 (typ sample 6)
      - —
-     - 0.393 (typ sample 3)
+     - 0.392 (typ sample 5)
      - 1.11 dB
      - schematic
    * - ``gain_avg``
      - gain averaged over the 32 states at 61 GHz, lumped passives included
      - ≥ -9 dB
-     - 3.71 (slow)
-     - 3.94
-     - 3.94 (typ)
+     - 3.72 (slow)
+     - 3.95
+     - 3.95 (typ)
      - 12.7 dB
      - schematic
    * - ``input_match``
@@ -72,17 +72,17 @@
      - power-down current, analog and logic supplies plus the reference input
      - ≤ 5 uA
      - —
-     - 1.41 (fast)
+     - 1.46 (fast)
      - —
-     - 3.59 uA
+     - 3.54 uA
      - schematic
    * - ``active_power``
      - active power, both supplies, worst of the 32 states, controller clocked
      - ≤ 48 mW
      - —
-     - 40.6
+     - 40.4
      - —
-     - 7.42 mW
+     - 7.6 mW
      - schematic
    * - ``hbt_vce``
      - largest collector-emitter voltage of any biased HBT, DC plus a -20 dBm 61 GHz input, every state
@@ -95,10 +95,10 @@
    * - ``pd_vbe``
      - in power-down every HBT base is switched to its emitter: largest base-emitter voltage
      - ≤ 0.1 V
-     - 0.0252 (slow)
-     - 0.0394
-     - 0.0414 (fast)
-     - 0.0586 V
+     - 0.0362 (slow)
+     - 0.041
+     - 0.0413 (fast)
+     - 0.0587 V
      - schematic
    * - ``function_typ``
      - controller steps all 32 phase words at 61 GHz; each step advances the output phase by 0 to 22.5 deg
@@ -127,7 +127,7 @@
    * - ``model_agreement``
      - Verilog-A model against transistors, RMS phase error at 61 GHz, parameters from block runs at the same corner
      - ≤ 1 deg
-     - 0.0642 (slow)
+     - 0.0643 (slow)
      - 0.0741
      - 0.0754 (fast)
      - 0.925 deg
@@ -160,9 +160,9 @@
      - worst setup slack of the routed controller
      - ≥ 0 ns
      - —
-     - 0.972
+     - 0.357
      - —
-     - 0.972 ns
+     - 0.357 ns
      - configured
    * - ``flow_hold``
      - worst hold slack of the routed controller
@@ -178,7 +178,7 @@
      - 12.6 (typ)
      - 12.6
      - 12.8 (slow)
-     - 2.18 ns
+     - 2.2 ns
      - schematic
    * - ``op1db`` (stretch)
      - output 1 dB compression at 61 GHz

@@ -475,3 +475,8 @@ the bench and corner that showed them.
        cannot take the cross-coupled pMOS's current; sg13g2_buf_1 is the controller's own output
        cell, and Sparse ordered the smaller matrix with more fill.
      - All three kept as they were (doc/cpu.rst).
+   * - measurement tests
+     - A clean-clone CI run, stopped by hand and started again in the same clone, failed one
+       datasheet test (wake-columns: "file already exists").
+     - The datasheet tests' scratch folder, left by the stopped run, was reused as it was.
+     - The tests remove their scratch folder before they start.

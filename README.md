@@ -6,7 +6,7 @@ baluns feed two npn13G2 Gilbert cells, built of binary slices at one current den
 are cascoded 3-bit current DACs of sg13_hv nMOS; two sign bits pick the quadrant. A bias block
 with a wake boost, level shifters, a degenerated cascode output stage matched to 50 ohm and a
 SystemVerilog controller complete it. The radar powers the macro down between chirp frames: it
-wakes in about 13 ns and draws about 1.4 uA while off, with every HBT base switched to its
+wakes in about 13 ns and draws about 1.5 uA while off, with every HBT base switched to its
 emitter. Its main figure is the RMS phase error over the band across all 32 states. The
 vector-modulator core (both Gilbert cells, both DACs, the sign and power-down switches) is drawn:
 layout/core.tcl, DRC clean and LVS matched, and every bench simulates its extraction. A
@@ -34,18 +34,20 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 From one `bash .ci/run` (`make test`: the measurement tests, the core's layout and extraction,
 then `signoff run` on `signoff/rovingbeam.toml` with `signoff/core.toml` beside it on two
-cores) on a clean clone of the commit 7405fa1 ("wake_held: its run limit (outside CI)"), with an
-empty HOME, run on 2026-12-21 on 8 cores, started 16:10 UTC, with nothing else running:
-`make test` ran the measurement tests (130 passed, 0 failed), built the controller, the model,
-the core's layout and extraction and the probes, and both configurations ended **SIGNOFF PASS**:
-`signoff/rovingbeam.toml` (spec 20 of 20 items in 2,880 s, faults 3 of 3 in 291 s) and
-`signoff/core.toml` (DRC zero errors, LVS matched, extraction, core_rms_phase, the layout fault
-caught). The whole `.ci/run` took **53.5 minutes of wall time and 280 CPU-minutes**
-(`/usr/bin/time`: 16,633 s user, 194 s system), inside the plan's budget of 60 minutes and 300
-CPU-minutes and over its goals of 30 minutes and 200 CPU-minutes (signoff/pending, cpu_goal):
-the three func runs took 34 to 37 minutes each on one thread, the three wakes 20 to 22, p1db 24
-(doc/cpu.rst, doc/rates.txt). Commits after it change comments, docs, the rates script
-(`make rates`, outside CI) and `make test`'s printing of signoff/pending at its end.
+cores) on a clean clone of the commit edf95a7 ("Datasheet tests: start from an empty scratch
+folder ..."), with an empty HOME, run on 2026-12-21 on 8 cores, started 23:20 UTC, with nothing
+else running: `make test` ran the measurement tests (130 passed, 0 failed), built the
+controller, the model, the core's layout and extraction and the probes, and both configurations
+ended **SIGNOFF PASS**: `signoff/rovingbeam.toml` (spec 20 of 20 items in 912 s, faults 3 of 3
+in 104 s) and `signoff/core.toml` (DRC zero errors, LVS matched, extraction, core_rms_phase, the
+layout fault caught). The whole `.ci/run` took **17.1 minutes of wall time and 107
+CPU-minutes** (`/usr/bin/time`: 6,305 s user, 115 s system), inside the plan's budget of 40
+minutes and 200 CPU-minutes and its goals of 30 minutes and 150: the three func runs took 12.5
+to 13.0 minutes each on one thread, the three wakes 7.4, p1db 5.1, the three powerdown runs 4.7
+to 4.9 (doc/cpu.rst). This machine ran the same decks about three times as fast that evening as
+the one of the CI run of 16:10 UTC the same day (280 CPU-minutes; doc/cpu.rst). Commits after
+it change comments, docs, `doc/rates.txt` (`make rates` on that run) and the datasheet's plots
+and table (`make datasheet-plots` on that run).
 
 Figures of `signoff/rovingbeam.toml` come from the **schematic with the core extracted**: every
 block as transistors with the lumped passives, the drawn core as signoff's extraction of its
@@ -60,56 +62,59 @@ fixed-seed samples at typ. The last column is signoff's verdict on the row in th
 | row | limit | worst | where | margin | verdict |
 |---|---|---|---|---|---|
 | rms_phase: RMS phase error, 57 to 64 GHz, 32 states | at most 6 deg | 2.31 deg | slow (2.21 typ, 2.07 fast) | 3.69 deg | met |
-| rms_phase_mismatch: the same, 10 mismatch samples | at most 6 deg | 2.31 deg | typ, sample 10 | 3.69 deg | met |
+| rms_phase_mismatch: the same, 10 mismatch samples | at most 6 deg | 2.32 deg | typ, sample 8 | 3.68 deg | met |
 | rms_gain: RMS gain error | at most 1.5 dB | 0.389 dB | slow | 1.11 dB | met |
-| rms_gain_mismatch | at most 1.5 dB | 0.393 dB | typ, sample 3 | 1.11 dB | met |
-| gain_avg: mean gain at 61 GHz | at least -9 dB | 3.71 dB | slow (3.94 typ, 3.91 fast) | 12.7 dB | met |
+| rms_gain_mismatch | at most 1.5 dB | 0.392 dB | typ, sample 5 | 1.11 dB | met |
+| gain_avg: mean gain at 61 GHz | at least -9 dB | 3.72 dB | slow (3.95 typ, 3.91 fast) | 12.7 dB | met |
 | input_match: S11 | at most -10 dB | -21.28 dB | typ | 11.3 dB | met |
 | stability: mu, 1 to 200 GHz | at least 1 | 1.0633 | every corner, at 1 GHz | 0.063 | met |
-| pd_current (powerdown, CLK running, 85 C) | at most 5 uA | 1.41 uA | fast | 3.59 uA | met |
+| pd_current (powerdown from the biased state, CLK running, 85 C) | at most 5 uA | 1.46 uA | fast | 3.54 uA | met |
 | pd_vbe (powerdown) | at most 0.1 V | 0.041 V | fast | 0.059 V | met |
 | function_typ: states in order (func) | 32 | 32 | typ | 0 | met |
 | function | 32 | 32 | typ, slow, fast | 0 | met |
-| active_power (func) | at most 48 mW | 40.6 mW | typ (36.0 slow, 44.8 fast) | 7.4 mW | met |
+| active_power (func) | at most 48 mW | 40.4 mW | typ (35.8 slow, 44.6 fast) | 7.6 mW | met |
 | hbt_vce: largest VCE of a biased HBT (func: cold wake, 32 states at -20 dBm, power-down entry) | at most 1.5 V | 1.402 V | fast, output CE pair (1.323 typ, 1.353 slow) | 0.098 V | met |
-| wake: cold wake (wake bench) | at most 50 ns | 12.82 ns | slow (12.56 typ, 12.74 fast) | 37.2 ns | met |
-| wake_stretch (stretch) | at most 15 ns | 12.82 ns | slow | 2.18 ns | met |
+| wake: cold wake (wake bench) | at most 50 ns | 12.81 ns | slow (12.56 typ, 12.74 fast) | 37.2 ns | met |
+| wake_stretch (stretch) | at most 15 ns | 12.81 ns | slow | 2.20 ns | met |
 | op1db: output 1 dB compression (stretch, p1db) | at least -5 dBm | -7.97 dBm | typ, state 0 (-7.90 state 4) | -2.97 dB | missed (gates nothing) |
 | model_agreement: model against transistors, RMS phase at 61 GHz | at most 1 deg | 0.075 deg | fast (0.074 typ, 0.064 slow) | 0.925 deg | met |
 | logic_bench: the controller's self-checking bench (RTL, gates, mixed run with the model) | 0 | 0 failures | | | met |
-| logic_reset: unknown outputs after reset (Icarus) | 0 | 0 | | | met |
-| flow_violations, flow_setup, flow_hold (stock OpenROAD flow, slow and fast, 5 % derate) | 0; at least 0 ns | 0; 0.972 ns; 0.068 ns | fast | 0.068 ns (hold) | met |
-| core_rms_phase: RMS phase error on the core's own extraction (core.toml) | at most 6 deg | 2.31 deg | slow (2.07 fast) | 3.69 deg | met (extracted) |
+| logic_reset: unknown outputs after reset, PD high from time zero included (Icarus, RTL and gates) | 0 | 0 | | | met |
+| flow_violations, flow_setup, flow_hold (stock OpenROAD flow, slow and fast, 5 % derate) | 0; at least 0 ns | 0; 0.357 ns; 0.068 ns | slow (setup), fast (hold) | 0.068 ns (hold) | met |
+| core_rms_phase: RMS phase error on the core's own extraction (core.toml) | at most 6 deg | 2.31 deg | slow (2.21 typ, 2.07 fast) | 3.69 deg | met (extracted) |
 | core DRC, LVS, extraction, layout fault (core.toml) | zero errors, match | 0 errors, matched, fault caught | | | met |
 
 Also printed (no row): s22_max_db, the output match, -13.24 dB worst (fast; -13.71 typ, -14.01
 slow) against the plan's -10 dB; the model's fitted I/Q gain ratio -0.41 to +0.08 dB, I/Q phase
--0.04 to +1.0 deg and bias time constant 1.39 to 1.49 ns.
+-0.04 to +1.0 deg and bias time constant 1.39 to 1.47 ns.
 
 Where the figures stand: the phase shifter does its job at every corner (32 of 32 states in
 order, RMS phase error 2.1 to 2.3 deg against 6 over the corners and the mismatch samples),
 every binding row is met, and every figure of the macro comes from its drawn core's extraction.
 The power-down rules hold in both transitions: every HBT base is switched to its emitter (the
 core's ties on TIE, the output stage's CE and cascode ties), and no conducting HBT passes
-1.41 V VCE over a cold wake, 32 states at -20 dBm and a power-down entry (func). The cold wake
-takes 12.6 to 12.8 ns and meets the 15 ns stretch at every corner: the bias block's VBN replica
-at 1.5 units pulls back the lift that the DAC units give VBN when the codes connect them
-(doc/failures.rst, bias). The wake runs at reltol 1e-2 like the other long transients, since
-the per-cycle demodulation now reads a sine exactly on any sampling (doc/failures.rst, wake).
-Outside CI the crossings (doc/crossings.rst, run again on this design) meet every row's figure
-at all eight cases; the bias lines' 5 ns from 0 V (6.0 to 8.7 ns there, 6.4 to 6.9 ns at the
+1.41 V VCE over a cold wake, 32 states at -20 dBm and a power-down entry (func, whose run now
+lasts until the output cascodes, the last HBTs to carry over 1 uA after PD, have fallen under
+it). The power-down current is read after an entry from the biased state, every tail on. The
+controller clears on a reset in every state of PD, in the RTL as in the gates. The cold wake
+takes 12.6 to 12.8 ns and meets the 15 ns stretch at every corner. CI fits a 2-core machine with
+room: func is at its floor of one word a clock, p1db and the wake are shorter, the powerdown
+deck solves with KLU; the maximum step T/8 and KLU on the 61 GHz transients were measured and
+not kept (the one moved every cycle by 0.6 dB and 16 deg, the other found no operating point at
+slow), and no device was spare enough to cut (doc/cpu.rst). Outside CI the crossings
+(doc/crossings.rst, run on the design before this revision's bias cut) meet every row's figure
+at all eight cases; the bias lines' 5 ns from 0 V (6.0 to 8.7 ns there, 6.4 to 6.8 ns at the
 three corners, VCN) and the output match at one end of the passives' spread (S22 -8.65 dB) are
 missed there and listed in signoff/pending. The held wake (`make wake-held`: 20 ns of
-power-down after a wake, then release) gave 12.56 ns at typ on this design, as the cold one
+power-down after a wake, then release) gave 12.56 ns at typ on the design before this revision
 (2026-12-21, outside CI).
 
-Plots: the datasheet's (`doc/ds_*.png`, from the run above by `doc/datasheet.tcl`; the wake
-plot's typ trace from a `signoff sim` run of the same netlists, since `make rates` overwrote that
-run's typ record before the plots were drawn, doc/failures.rst), `doc/frames.png` (the model,
-`make frames`, on this design's cards), `doc/core_layout.png` (the drawn core, `make
-layout-png`); `doc/phase_gain.png`, `doc/func_typ.png` and `doc/weights.png` are from earlier
-runs of the design before this revision, named in their titles. `doc/rates.txt` is `make
-rates` on the run above; `doc/cpu.rst` records the CPU measures and what they cost in accuracy.
+Plots: the datasheet's (`doc/ds_*.png`, from the run above by `doc/datasheet.tcl`),
+`doc/frames.png` (the model, `make frames`, on the cards of the design before this revision),
+`doc/core_layout.png` (the drawn core, `make layout-png`); `doc/phase_gain.png`,
+`doc/func_typ.png` and `doc/weights.png` are from earlier runs of the design, named in their
+titles. `doc/rates.txt` is `make rates` on the run above; `doc/cpu.rst` records the CPU measures
+and what they cost in accuracy.
 
 Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off; the table above is not one.
 Rows not yet met, and every part not built yet, stand in [signoff/pending](signoff/pending) with
@@ -126,7 +131,7 @@ findings and what covers each, in [doc/design_review.rst](doc/design_review.rst)
 | `make build` | the generated files the benches read: the controller as the kit's standard cells, the states of the code table, the core's layout, its extraction and the lean copy of it that the macro's benches simulate (`layout/lean.tcl`), the HBT probes, the model (OpenVAF) and its analog part |
 | `make layout` | the core's layout from `layout/core.tcl` (Magic, the kit's device generators and npn13G2 cells): `build/layout/core.gds`; `make layout-png` draws `doc/core_layout.png` |
 | `make weights` | the weights bench at typical; its weights file `bench/weights/typ.txt` and the code table `rtl/code_table.svh` made from it |
-| `make logic`, `make flow` | the controller's self-checking bench and reset test (Icarus, RTL and gates, and the mixed ngspice run with the model), and the controller through the kit's stock OpenROAD flow timed at its slow and fast corners |
+| `make logic`, `make flow` | the controller's self-checking bench and reset test (Icarus, RTL and gates, and the mixed ngspice run with the model; through `signoff sim`, which gives the mixed run its corner), and the controller through the kit's stock OpenROAD flow timed at its slow and fast corners |
 | `make model-params` | the model bench at typ, slow and fast, one at a time; the fitted cards `model/params/CORNER.inc` |
 | `make frames` | a train of chirp frames through the model at typ: `doc/frames.png` |
 | `make wake-held` | the held wake (20 ns of power-down, then release) at typical, outside CI |
