@@ -189,7 +189,10 @@ minutes of wall time and 107 CPU-minutes** (``/usr/bin/time``: 6,305 s user, 115
 configurations SIGNOFF PASS. The spec group of ``signoff/rovingbeam.toml`` took 912 s and its
 faults 104 s; signoff/core.toml ran beside it on two cores (DRC 141 s, its spec 293 s). Against
 the budget of revision 3 (200 CPU-minutes, 40 minutes) and its goals (150, 30): all met, on this
-machine on that day. Runs of the spec group (from their run folders' times, one thread each):
+machine on that day. The same commit's clean-clone CI pinned to 2 cores (``taskset -c 0,1 bash
+.ci/run``, started 23:45 UTC, the other cores idle but for light work) passed in 56.6 minutes and
+106 CPU-minutes (6,265 s user, 91 s system), both configurations SIGNOFF PASS, 63 minutes under
+CI's 120. Runs of the spec group (from their run folders' times, one thread each):
 
 ==========================  =============================================
 bench                       minutes a run

@@ -246,7 +246,8 @@ corner given, unless a row says otherwise.
      - The CPU a simulated ns cut where measurement allowed (R32) and the whole ``.ci/run``
        budgeted at 200 CPU-minutes on 8 cores; the clean-clone CI run, its wall time and
        CPU-minutes from ``/usr/bin/time``, quoted in the README.
-     - the clean-clone CI run the README names; signoff/pending, cpu_goal.
+     - the clean-clone CI run the README names (17.1 minutes, 107 CPU-minutes on 8 cores; 56.6
+       minutes and 106 CPU-minutes pinned to 2 cores); signoff/pending, cpu_goal.
    * - R32
      - The budget sat under the benches' own floors at 13 CPU-s a simulated ns.
      - blocks landings on 2 cores

@@ -44,7 +44,9 @@ layout fault caught). The whole `.ci/run` took **17.1 minutes of wall time and 1
 CPU-minutes** (`/usr/bin/time`: 6,305 s user, 115 s system), inside the plan's budget of 40
 minutes and 200 CPU-minutes and its goals of 30 minutes and 150: the three func runs took 12.5
 to 13.0 minutes each on one thread, the three wakes 7.4, p1db 5.1, the three powerdown runs 4.7
-to 4.9 (doc/cpu.rst). This machine ran the same decks about three times as fast that evening as
+to 4.9 (doc/cpu.rst). The same commit's clean-clone CI pinned to 2 cores of this machine
+(`taskset -c 0,1 bash .ci/run`, started 23:45 UTC) passed in **56.6 minutes and 106
+CPU-minutes** (6,265 s user, 91 s system), both configurations SIGNOFF PASS. This machine ran the same decks about three times as fast that evening as
 the one of the CI run of 16:10 UTC the same day (280 CPU-minutes; doc/cpu.rst). Commits after
 it change comments, docs, `doc/rates.txt` (`make rates` on that run) and the datasheet's plots
 and table (`make datasheet-plots` on that run).
