@@ -18,8 +18,8 @@
 //   Two clears, one asynchronous control a flip-flop (design review R27): reset clears the data
 //   registers and the reset-side count, pd clears the release mask and the wake-side count; each
 //   output is its data register AND the mask, so either clear reaches it in any state of the
-//   other. (One clear shared by reset and pd makes no edge when rst_n falls with pd high, so a
-//   register unknown since power-up stayed unknown in simulation though the gates clear.)
+//   other. Hazard: a clear shared by reset and pd stays low while pd is high, so a reset then
+//   makes no edge on it, and the RTL stays unknown where the gates clear.
 `timescale 1ns/1ps
 module ctrl #(
     parameter int WAKE_EDGES = 2  // at least 2: the data registers load 0 at an edge before release
