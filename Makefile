@@ -15,24 +15,25 @@
 #   make flow       the controller through the kit's stock OpenROAD flow, timed at slow and fast
 #   make frames     a train of chirp frames through the Verilog-A model at typ, doc/frames.png
 #   make model-params  the model bench at typ, slow, fast (one at a time), model/params/CORNER.inc
+#   make rc-check   the reduced resistive core against the full extraction at typ, doc/rc_check.rst
 #   make datasheet-plots [RUN=DIR] [CAPTION=TEXT]  the datasheet's plots (doc/ds_*.png) and its
 #                   electrical table (doc/ds_table.rst) from a signoff run folder, outside CI
 SHELL := /bin/bash
-# the netlists the macro's benches simulate: the core as its extracted layout with each MOS
-# transistor's fingers merged (build/extracted/core_lean.spice, layout/lean.tcl), whose device and
-# net names the HBT probes must use; every other block as its schematic
-CELLS := cells/top.spice cells/afe.spice build/extracted/core_lean.spice \
+# the netlists the macro's benches simulate: the core as its reduced resistive extraction
+# (build/extracted/core_red.spice, layout/reduce.tcl), whose device and net names the HBT probes
+# must use; every other block as its schematic
+CELLS := cells/top.spice cells/afe.spice build/extracted/core_red.spice \
          cells/bias.spice cells/lshift.spice cells/outstage.spice passives/hybrid.spice \
          passives/balun.spice passives/lload.spice
 SIM = signoff sim signoff/rovingbeam.toml
 
-.PHONY: all build test meas-test signoff weights plot rates layout layout-png wake-held crossings clean logic flow frames model-params datasheet-plots
+.PHONY: all build test meas-test signoff weights plot rates layout layout-png wake-held crossings clean logic flow frames model-params datasheet-plots rc-check
 all: build
 	$(SIM) sweep --corner typ | tee build/sweep_typ.log
 	tclsh doc/plot_states.tcl build/signoff/rovingbeam.sim.sweep/spec/sweep/typ/sweep.txt doc/phase_gain.png
 
 build: build/ctrl/ctrl.spice build/ctrl/ctrl_cosim.vvp build/bench/states.inc build/bench/hbt_top.inc \
-       build/bench/hbt_afe.inc build/core/core.spice build/extracted/core_lean.spice \
+       build/bench/hbt_afe.inc build/core/core.spice build/extracted/core_red.spice \
        build/model/rovingbeam.osdi build/model/afe_model.spice
 
 # The Verilog-A model (OpenVAF) and the macro's analog part around it (its passives from afe)
@@ -51,16 +52,17 @@ build/core/core.spice: cells/core.spice cells/gilbert.spice cells/dac.spice
 	{ echo "* GENERATED FILE: made by 'make build' (Makefile) from cells/core.spice, cells/gilbert.spice"; \
 	  echo "* and cells/dac.spice, concatenated; do not edit."; cat $^; } > $@
 
-# The drawn core as signoff extracts it (Magic, capacitance; seconds), and the same netlist with
-# each MOS transistor's fingers merged back into one device (layout/lean.tcl), which the macro's
-# benches simulate (signoff/rovingbeam.toml, the core's `extracted` key): the finger-by-finger
-# netlist cost 2.3 times as much a time point in the 61 GHz transients.
-build/extracted/core.spice: build/layout/core.gds build/core/core.spice signoff/core.toml
-	signoff extract signoff/core.toml core > build/extract.log 2>&1 || { cat build/extract.log; exit 1; }
+# The drawn core as signoff extracts it with resistance (Magic, `parasitics = "rc"`, through
+# signoff/core_rc.toml, whose core has no `extracted`; about 10 s), and the reduced netlist that
+# both configurations sign off and every bench simulates (layout/reduce.tcl: fingers merged, every
+# capacitor, the resistance of the VSS return and of the quads' emitter nodes; make rc-check
+# validates it against the full netlist).
+build/extracted/core.spice: build/layout/core.gds build/core/core.spice signoff/core_rc.toml
+	signoff extract signoff/core_rc.toml core > build/extract.log 2>&1 || { cat build/extract.log; exit 1; }
 	@test -s $@
 
-build/extracted/core_lean.spice: build/extracted/core.spice layout/lean.tcl
-	tclsh layout/lean.tcl $< $@
+build/extracted/core_red.spice: build/extracted/core.spice layout/reduce.tcl
+	tclsh layout/reduce.tcl $< $@
 
 build/ctrl/ctrl.v: rtl/ctrl.sv rtl/code_table.svh rtl/ctrl_spice.tcl
 	@mkdir -p build/ctrl
@@ -169,3 +171,31 @@ datasheet-plots:
 	$(DS) p1db $(RUN) doc/ds_p1db.png
 	$(DS) ctrl doc/ds_ctrl.png
 	$(DS) table $(RUN) doc/ds_table.rst $(if $(CAPTION),-caption "$(CAPTION)")
+
+# The reduced resistive netlist validated against signoff's full resistive extraction, outside CI
+# (architecture revision 3, "Layout and extraction"; run it again whenever the layout changes):
+# the sweep at typ on the full extraction (signoff/core_rc.toml, about 13 CPU-minutes, in the
+# background) against the reduced netlist (signoff/core.toml) and, for reference, the
+# capacitance-only extraction with its fingers merged (signoff/core_cap.toml), those two five
+# times each, one after the other in turn (CPU varies by tens of per cent from run to run on this
+# shared machine); bench/meas/rc_check.tcl writes doc/rc_check.rst and fails when
+# a state differs by over 0.1 dB or 0.5 deg at 61 GHz. A run's own verdict on core_rms_phase does
+# not stop it: the record reads every run's sweep.txt and post.log and fails on a missing one.
+RC := build/rc_check
+comma := ,
+RCSIM = /usr/bin/time -f "%U %S" -o $(RC)/$(1).time signoff sim $(2) sweep --corner typ --samples 0 --out $(RC)/$(1) > $(RC)/$(1).log 2>&1
+rc-check: build
+	rm -rf $(RC); mkdir -p $(RC)/cap
+	signoff extract signoff/core_cap.toml -D cap= core --to $(RC)/cap > $(RC)/extract_cap.log 2>&1 || { cat $(RC)/extract_cap.log; exit 1; }
+	tclsh layout/reduce.tcl $(RC)/cap/core.spice $(RC)/core_cap.spice
+	{ $(call RCSIM,full,signoff/core_rc.toml); } & full=$$!; \
+	for i in 1 2 3 4 5; do \
+	  if [ $$((i % 2)) = 1 ]; then { $(call RCSIM,red$$i,signoff/core.toml); }; { $(call RCSIM,cap$$i,signoff/core_cap.toml); }; \
+	  else { $(call RCSIM,cap$$i,signoff/core_cap.toml); }; { $(call RCSIM,red$$i,signoff/core.toml); }; fi; \
+	done; wait $$full; true
+	tclsh bench/meas/rc_check.tcl report doc/rc_check.rst \
+	  full=$(RC)/full/spec/sweep/typ full_time=$(RC)/full.time full_net=$(RC)/full/netlists/core.spice \
+	  red=$(RC)/red1/spec/sweep/typ red_time=$(subst $(eval) ,$(comma),$(foreach i,1 2 3 4 5,$(RC)/red$(i).time)) \
+	  red_net=build/extracted/core_red.spice \
+	  cap=$(RC)/cap1/spec/sweep/typ cap_time=$(subst $(eval) ,$(comma),$(foreach i,1 2 3 4 5,$(RC)/cap$(i).time)) \
+	  cap_net=$(RC)/core_cap.spice gds=build/layout/core.gds commit=$$(git describe --always --dirty)

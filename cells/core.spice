@@ -58,7 +58,7 @@ XPQP PQP PDA VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XTQN QQN TIE PQN VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPQN PQN PDA VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 
-* ---- wiring: the core is drawn (layout/core.tcl); every bench simulates its extraction (the
-* macro's benches: signoff's extraction with each transistor's fingers merged, layout/lean.tcl;
-* signoff/core.toml: signoff's own), so this schematic carries no wire estimates ----
+* ---- wiring: the core is drawn (layout/core.tcl); every bench simulates its extraction
+* (signoff's, with resistance, reduced by layout/reduce.tcl, in both configurations), so this
+* schematic carries no wire estimates ----
 .ends core

@@ -130,12 +130,13 @@ findings and what covers each, in [doc/design_review.rst](doc/design_review.rst)
 |---|---|
 | `make` | simulates the macro at typical (sweep, 32 states, 57 to 64 GHz) and writes `doc/phase_gain.png` |
 | `make test` | what CI runs: the measurement tests (tcltest), the core's layout and extraction, then `signoff run` whole on each configuration in `signoff/` (the core's beside the macro's), then prints `signoff/pending` |
-| `make build` | the generated files the benches read: the controller as the kit's standard cells, the states of the code table, the core's layout, its extraction and the lean copy of it that the macro's benches simulate (`layout/lean.tcl`), the HBT probes, the model (OpenVAF) and its analog part |
+| `make build` | the generated files the benches read: the controller as the kit's standard cells, the states of the code table, the core's layout, its resistive extraction and the reduced netlist of it that both configurations sign off and every bench simulates (`layout/reduce.tcl`), the HBT probes, the model (OpenVAF) and its analog part |
 | `make layout` | the core's layout from `layout/core.tcl` (Magic, the kit's device generators and npn13G2 cells): `build/layout/core.gds`; `make layout-png` draws `doc/core_layout.png` |
 | `make weights` | the weights bench at typical; its weights file `bench/weights/typ.txt` and the code table `rtl/code_table.svh` made from it |
 | `make logic`, `make flow` | the controller's self-checking bench and reset test (Icarus, RTL and gates, and the mixed ngspice run with the model; through `signoff sim`, which gives the mixed run its corner), and the controller through the kit's stock OpenROAD flow timed at its slow and fast corners |
 | `make model-params` | the model bench at typ, slow and fast, one at a time; the fitted cards `model/params/CORNER.inc` |
 | `make frames` | a train of chirp frames through the model at typ: `doc/frames.png` |
+| `make rc-check` | the reduced resistive core against signoff's full resistive extraction: the sweep at typ on both (and on the capacitance-only extraction for reference), every state within 0.1 dB and 0.5 deg at 61 GHz, with the CPU of each, outside CI; writes `doc/rc_check.rst` (run it again whenever the layout changes) |
 | `make wake-held` | the held wake (20 ns of power-down, then release) at typical, outside CI |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI: `doc/crossings.rst` |
 | `make rates [RUN=DIR]` | each transient bench's rate past its operating point and its whole run's CPU, from 2 and 4 ns slices of the decks in a signoff run folder (`doc/rates.txt`) |
@@ -159,11 +160,11 @@ includes `signoff/core.limits.toml`); only its last line, SIGNOFF PASS, is signe
 |---|---|
 | `cells/` | one block a file, hand-written SPICE: `gilbert`, `dac`, `core`, `bias`, `lshift`, `outstage`, and the levels `afe` (every analog block) and `top` (the macro) |
 | `passives/` | lumped models of the hybrid, baluns and load inductors, each with its stated Q at 61 GHz |
-| `layout/` | `core.tcl`, the Magic Tcl script that draws the core (common-centroid DAC rows with dummies, I and Q mirrored about the summing bus, slices in one row at one pitch); `lean.tcl`, which merges the extraction's transistor fingers for the long transients |
+| `layout/` | `core.tcl`, the Magic Tcl script that draws the core (common-centroid DAC rows with dummies, I and Q mirrored about the summing bus, slices in one row at one pitch); `reduce.tcl`, which reduces signoff's resistive extraction to the netlist every bench simulates (fingers merged, every capacitor, the resistance that moves a figure: its rule in its header) |
 | `rtl/` | the controller (`ctrl.sv`), the generated code table, the scripts that write it as the kit's standard cells |
 | `model/` | the Verilog-A model (`rovingbeam.va`), the script that writes its analog part from `afe`, and its fitted cards a corner |
 | `flow/` | the controller's OpenROAD-flow-scripts configuration, constraints and the one script that runs the flow and times it |
 | `bench/` | plain ngspice decks, one a figure group; `bench/meas/` the measurements in Tcl with their tests; `bench/logic/` the controller's Icarus benches; `bench/model.tcl` the model bench; `bench/codegen.tcl` the code-table generator; `bench/crossings.tcl` the crossings run |
-| `signoff/` | the two configurations, the copies of the locked limits, and `pending` |
+| `signoff/` | the two configurations (`rovingbeam.toml`, `core.toml`), the core's full resistive and capacitance-only configurations for `make build` and `make rc-check` (`core_rc.toml`, `core_cap.toml`), the copies of the locked limits, and `pending` |
 | `tests/faults/` | the planted faults, patches applied by signoff to a copy: a Q balun taken the wrong way round (caught by rms_phase), the Q balun's terminations mistyped (moves the model's I/Q fit; caught by rms_phase), a mistyped DAC bit pattern in the layout script (caught by LVS), quadrant 3 given quadrant 1's signs in the controller (caught by logic_bench) |
 | `doc/` | the datasheet and its plot generators, the model's description, design review table, design failures, the CPU record, the crossings, plots, the core's layout picture |
