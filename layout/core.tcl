@@ -2,18 +2,26 @@
 # Run by `make layout` in build/layout: writes core.gds. Devices come from the kit's Magic
 # generators (MOS, cap_cmim) and from sg13g2_pr.gds (npn13G2, read as it is); every wire is
 # drawn here. Units are um. Metal use: M1/M2 in the devices, M3 horizontal buses, M4 vertical
-# drops and straps, M5 the summing bus (OUTP, OUTN) and, with TopMetal1, the quad-line MIM
-# capacitors.
+# drops and straps, M5 the quad-line capacitors' bottom plates, TopMetal1 the summing bus (OUTP,
+# OUTN), the DAC rows' VSS return and the capacitors' top plates, TopMetal2 the VSS strap and pin.
 #
 # Floorplan (y up): one channel half, drawn once, is placed as I and again mirrored as Q about
 # the line between OUTP and OUTN, so I and Q are mirror images about the summing bus.
 #   half, bottom to top: DAC row (D B2 B1 B2 B0 B2 B1 B2 D, common centroid, dummies at both
-#   ends) with VBN/VSS buses under it and G0..G2 above; tail buses T0..T2; INP/INN; the lower
-#   pairs (with the power-down ties); the TIE, VB1, PDA and VSS buses; SP/SN; the quads. OUTP
-#   and OUTN lie between the halves, in the top cell.
+#   ends) with VBN/VSS buses under it, its TopMetal1 return over it and G0..G2 above; tail buses
+#   T0..T2; INP/INN; a substrate tie line; the lower pairs (with the power-down ties); the TIE,
+#   VB1, PDA and VSS buses; SP/SN and a second tie line; the quads. OUTP and OUTN and a third tie
+#   line lie between the halves, in the top cell.
 #   Gilbert units S2 S1 S2 S0 S2 S1 S2 (slice of each unit), one pitch, one orientation.
 #   Right of the rows: the DAC's cascode-gate switches, the sign switches and quad-line
 #   pull-downs (a TIE and a PDA gate in series on one diffusion), the two quad-line capacitors.
+#   Inputs enter on the left, OUTP and OUTN leave on the right, VSS is a TopMetal2 pin at the
+#   centre.
+#
+# Currents (DC, SG13G2 process specification, section 2.15, used to half its limits: Metal1
+# 0.5 mA/um, Metal2 to Metal5 1 mA/um, TopMetal1 7.5 mA/um, a contact 0.15 mA, a via 0.2 mA,
+# TopVia1 0.7 mA): a DAC unit and a Gilbert unit carry 0.6 mA, a quad 0.3 mA, a DAC or OUTP/OUTN
+# at most 4.2 mA. Each wire below names its current and width.
 
 set PDK $::env(PDK_ROOT)/ihp-sg13g2
 gds readonly true
@@ -33,6 +41,18 @@ proc V {a b x y} {
     }
     for {set m $a} {$m < $b} {incr m} {
         R via$m [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    }
+}
+# via array stack from metal a to metal b (a, b <= 5) at (x, y): nx by ny cuts of 0.19 um on the
+# kit's 0.41 um pitch, pads 0.1 um over the array
+proc VA {a b x y nx ny} {
+    set hx [expr {($nx * 0.41 - 0.2) / 2}]
+    set hy [expr {($ny * 0.41 - 0.2) / 2}]
+    for {set m $a} {$m <= $b} {incr m} {
+        R metal$m [expr {$x - $hx - 0.1}] [expr {$y - $hy - 0.1}] [expr {$x + $hx + 0.1}] [expr {$y + $hy + 0.1}]
+    }
+    for {set m $a} {$m < $b} {incr m} {
+        R via$m [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
     }
 }
 # via1 on a 0.26 um MOS strip: the M1 pad keeps the strip's width
@@ -56,6 +76,12 @@ proc D {x y yb {w 0.4}} {
     V 2 4 $x $y
     W 4 $x $y $yb $w
     V 3 4 $x $yb
+}
+# the same for a tail (0.6 mA): 2 x 2 via arrays (0.15 mA a cut), M4 1 um (0.6 mA/um)
+proc DA {x y yb} {
+    VA 2 4 $x $y 2 2
+    W 4 $x $y $yb 1.0
+    VA 3 4 $x $yb 2 2
 }
 
 # ---------------------------------------------------------------- devices
@@ -132,8 +158,17 @@ proc dac_unit_draw {dummy} {
     }
     H 2 [expr {$YC - 1.5}] -7.27 7.27 0.6
     H 2 [expr {$YC + 1.5}] -8.1 8.1 0.6
-    # sources to the VSS bus (M3, under the mirror)
-    foreach x {-3.5 -1.2 1.2 3.5} { V 2 3 $x -0.7 }
+    # VSS, 0.6 mA a unit: five source strips (0.12 mA, one via1 each: 0.3 of a cut's 0.4 mA), the
+    # M2 bar (at most 0.3 mA each way), a row of via2 along it to the M3 VSS bus and a plate over
+    # the mirror, then via3, via4 and TopVia1 arrays up to the row's TopMetal1 return. The stack is
+    # the same in every unit (about 0.5 mV at 0.6 mA) and moves no ratio.
+    R via2 -4.4 -0.9 4.4 -0.5
+    R metal3 -4.5 -1.1 4.5 5.6
+    R metal4 -4.5 -0.9 4.5 5.6
+    R metal5 -4.5 -0.9 4.5 5.6
+    R via3 -4.3 -0.7 4.3 5.4
+    R via4 -4.3 -0.7 4.3 5.4
+    R via5 -4.3 -0.7 4.3 5.4
     if {$dummy} {
         # dummy: every terminal on VSS (M2 over gate bars, M, T), so LVS drops it
         R metal2 -4.53 -2.865 4.53 1.2
@@ -153,6 +188,7 @@ edit dac_dummy
 dac_unit_draw 1
 
 # ================================================================ gilbert_unit
+
 # Six npn13G2 Nx=1 and the three power-down ties. Origin: lower-left of the unit;
 # lower row at y = 0, quads at y = YQ. Quads Q3 Q4 Q6 Q5 at x 3.6 10.8 18.0 25.2;
 # lower pair Q1 (under Q3), Q2 (under Q5). Unit pitch 28.8.
@@ -166,21 +202,24 @@ proc gilbert_unit_draw {} {
         R metal2 [expr {$x - 0.5}] -1.9 [expr {$x + 0.5}] -0.7
         R metal1 [expr {$x - 0.2}] -2.6 [expr {$x + 0.2}] -1.1
         V 1 2 $x -2.4
-        R metal1 [expr {$x - 0.2}] 1.1 [expr {$x + 0.2}] 2.5
+        R metal1 [expr {$x - 0.35}] 1.1 [expr {$x + 0.35}] 2.65
     }
+    # T bar (M2 0.4 um): 0.3 mA each way
     H 2 -1.7 3.6 25.2
-    # collectors: Q1 -> x 7.2, Q2 -> x 21.6 (M1), then up on M2 to the quad emitters
-    H 1 2.3 3.6 7.2
-    H 1 2.3 21.6 25.2
-    V 1 2 7.2 2.3
-    V 1 2 21.6 2.3
+    # collectors, 0.3 mA: Q1 -> x 7.2, Q2 -> x 21.6 (M1 0.7 um, two via1 cuts), then up on M2
+    # (0.4 um) to the quad emitters
+    H 1 2.3 3.6 7.2 0.7
+    H 1 2.3 21.6 25.2 0.7
+    VA 1 2 7.2 2.3 1 2
+    VA 1 2 21.6 2.3 1 2
     # quads: Q3 (C=OUTP, B=SP, E=X1) Q4 (OUTN, SN, X1) Q6 (OUTN, SP, X2) Q5 (OUTP, SN, X2)
+    # quad collectors, 0.3 mA: M1 0.7 um and two via1 cuts
     foreach x {3.6 10.8 18.0 25.2} {
         npn $x $YQ
         R metal1 [expr {$x - 0.2}] [expr {$YQ - 2.6}] [expr {$x + 0.2}] [expr {$YQ - 1.1}]
         V 1 2 $x [expr {$YQ - 2.4}]
-        R metal1 [expr {$x - 0.2}] [expr {$YQ + 1.1}] [expr {$x + 0.2}] [expr {$YQ + 2.6}]
-        V 1 2 $x [expr {$YQ + 2.4}]
+        R metal1 [expr {$x - 0.35}] [expr {$YQ + 1.1}] [expr {$x + 0.35}] [expr {$YQ + 2.75}]
+        VA 1 2 $x [expr {$YQ + 2.35}] 1 2
     }
     H 2 $YQ 3.6 10.8 0.6
     H 2 $YQ 18.0 25.2 0.6
@@ -212,7 +251,7 @@ set YL 31.0                    ;# lower pairs
 set YQA [expr {$YL + $YQ}]     ;# quads
 set YCC [expr {$YL - 19.5}]    ;# DAC cascodes
 set YM [expr {$YCC - $YC}]     ;# DAC mirrors
-set AXIS [expr {$YQA + 4.2}]   ;# Q is I mirrored about this line, between OUTP and OUTN
+set AXIS [expr {$YQA + 4.8}]   ;# Q is I mirrored about this line, between OUTP and OUTN
 
 set GX0 0.0      ;# Gilbert row: units at GX0 + 28.8 j
 set DP 19.4      ;# DAC pitch (cascode thick-oxide regions 0.94 um apart)
@@ -226,7 +265,7 @@ set BUS [dict create]
 proc bus {name y1 y2 x1 x2 {m 3}} {
     global BUS
     dict set BUS $name [list $y1 $y2 $x1 $x2]
-    R metal$m $x1 $y1 $x2 $y2
+    R [expr {[string is integer $m] ? "metal$m" : $m}] $x1 $y1 $x2 $y2
 }
 proc by {name} {
     global BUS
@@ -251,10 +290,15 @@ proc half_draw {} {
     # ---- buses of the main rows
     bus VBN [expr {$YM - 2.95}] [expr {$YM - 2.45}] [expr {$XS(VBN) - 0.3}] 187.6
     bus VSS [expr {$YM - 1.1}] [expr {$YM - 0.3}] [expr {$XS(VSS) - 0.3}] 248.0
+    # VSS return of the DAC row (4.2 mA at code 7): TopMetal1 16 um wide (18 mohm/sq, 1.1 mohm a um),
+    # fed at its centre by the TopMetal2 strap in the top cell; the end units sit about 0.1 mV
+    # above the centre ones
+    bus TVSS [expr {$YM - 3.0}] [expr {$YM + 13.0}] [expr {$DX0 - 9.0}] [expr {$DX0 + 8 * $DP + 9.0}] 6
     # cascode-gate lines 1 um apart: a bit's edge couples little into the others
     bus G2 [expr {$YL - 16.3}] [expr {$YL - 15.7}] 16.0 248.0
     bus G1 [expr {$YL - 14.7}] [expr {$YL - 14.1}] 16.0 248.0
     bus G0 [expr {$YL - 13.1}] [expr {$YL - 12.5}] 16.0 248.0
+    # tail buses, M3 1 um: DAC and slice drops alternate along each, at most 0.6 mA between them
     bus T2 [expr {$YL - 11.9}] [expr {$YL - 10.9}] 12.0 190.0
     bus T1 [expr {$YL - 10.5}] [expr {$YL - 9.5}] 12.0 190.0
     bus T0 [expr {$YL - 9.1}] [expr {$YL - 8.1}] 12.0 190.0
@@ -270,6 +314,10 @@ proc half_draw {} {
     bus GVSS [expr {$YL + 2.95}] [expr {$YL + 3.55}] [expr {$XS(VSS) - 0.3}] 268.2
     bus SP [expr {$YL + 4.0}] [expr {$YL + 4.6}] 1.0 250.8
     bus SN [expr {$YL + 5.2}] [expr {$YL + 5.8}] 1.0 248.9
+    # substrate ties (p+ contacted, M1) along the HBT rows: under the lower pairs and between the
+    # pairs and the quads; joined to VSS in the top cell (no DC current)
+    bus SUBL [expr {$YL - 4.07}] [expr {$YL - 3.73}] -0.5 202.1 psc
+    bus SUBM [expr {$YL + 4.83}] [expr {$YL + 5.17}] -0.5 202.1 psc
 
     # ---- DAC row: D B2 B1 B2 B0 B2 B1 B2 D
     for {set i 0} {$i < 9} {incr i} {
@@ -281,8 +329,8 @@ proc half_draw {} {
             continue
         }
         getcell dac_unit child 0 0 parent [u $x] [u $YM]
-        # T drop (cascode drains, 0.6 mA) and G drop (cascode gates)
-        D [expr {$x - 2}] [expr {$YCC + 1.5}] [by T$b] 0.6
+        # T drop (cascode drains, 0.6 mA: via arrays, M4 1 um) and G drop (cascode gates)
+        DA [expr {$x - 2}] [expr {$YCC + 1.5}] [by T$b]
         D [expr {$x + [gx 0.45 20 12]}] [expr {$YCC + [gy 5 t]}] [by G$b]
     }
 
@@ -292,8 +340,8 @@ proc half_draw {} {
         set b [lindex $SLICE $j]
         box 0 0 0 0
         getcell gilbert_unit child 0 0 parent [u $x] [u $YL]
-        # tail: T bar down to the tail bus
-        D [expr {$x + 14.4}] [expr {$YL - 1.7}] [by T$b] 0.6
+        # tail, 0.6 mA: T bar down to the tail bus (via arrays, M4 1 um)
+        DA [expr {$x + 14.4}] [expr {$YL - 1.7}] [by T$b]
         # lower bases to INP (Q1) and INN (Q2)
         W 2 [expr {$x + 3.6}] [expr {$YL - 2.4}] [by INP]
         V 2 3 [expr {$x + 3.6}] [by INP]
@@ -445,17 +493,59 @@ proc strap {x yi} {
     V 3 4 $x $yo
     W 4 $x $yi $yo
 }
-# summing bus (top cell, Metal5, the highest thin metal): one OUTP and one OUTN line between
-# the halves, 2.45 um apart (their coupling counts twice in the differential load). Each
-# collector column is one M2 line from an I quad to its mirror Q quad (same net), tapped once.
-bus OUTP [expr {$AXIS - 2.425}] [expr {$AXIS - 1.225}] $XL 202.0 5
-bus OUTN [expr {$AXIS + 1.225}] [expr {$AXIS + 2.425}] $XL 202.0 5
+# summing bus (top cell): OUTP over the I quads and OUTN over the Q quads on TopMetal1, 1.64 um
+# (its least width), 12 um apart (their coupling counts twice in the differential load); up to
+# 4.2 mA each at the right-hand end (2.6 mA/um). Fed from the right while the inputs come from
+# the left, so every slice sees the same input-plus-output length. Each collector column is one
+# M2 line (0.4 um, at most 0.3 mA each way) from an I quad to its mirror Q quad (same net),
+# tapped once (0.6 mA): 2 x 2 via2 to an M3 stub (0.8 um) over the quad, 2 x 2 via3 and via4
+# and one TopVia1 up to the line.
+bus OUTP [expr {$YQA - 2.02}] [expr {$YQA - 0.38}] 2.6 203.6 6
+bus OUTN [yq [expr {$YQA - 0.38}]] [yq [expr {$YQA - 2.02}]] 2.6 203.6 6
 for {set j 0} {$j < 7} {incr j} {
     foreach {dx n} {3.6 OUTP 10.8 OUTN 18.0 OUTN 25.2 OUTP} {
         set x [expr {$GX0 + 28.8 * $j + $dx}]
-        W 2 $x [expr {$YQA + 2.4}] [yq [expr {$YQA + 2.4}]]
-        V 2 5 $x [by $n]
+        set y [by $n]
+        set yt [expr {$n eq "OUTP" ? $AXIS - 1.2 : $AXIS + 1.2}]
+        W 2 $x [expr {$YQA + 2.35}] [yq [expr {$YQA + 2.35}]]
+        VA 2 3 $x $yt 2 2
+        W 3 $x $yt $y 0.8
+        VA 3 5 $x $y 2 2
+        R via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
     }
+}
+# substrate ties: a p+ line on the axis between the two quad rows, tied at its left end (the VSS
+# strap) and at its centre (a stack up to the TopMetal2 strap); M2 lines at every Gilbert unit's
+# edge join each half's two tie lines and its GVSS bus (none beside the collector columns)
+R psc -0.5 [expr {$AXIS - 0.17}] 202.1 [expr {$AXIS + 0.17}]
+R metal1 $XS(VSS) [expr {$AXIS - 0.17}] -0.5 [expr {$AXIS + 0.17}]
+V 1 4 $XS(VSS) $AXIS
+set xv [expr {$DX0 + 4 * $DP}]
+V 1 5 $xv $AXIS
+R metal5 [expr {$xv - 1.1}] [expr {$AXIS - 1.1}] [expr {$xv + 1.1}] [expr {$AXIS + 1.1}]
+R metal6 [expr {$xv - 1.1}] [expr {$AXIS - 1.1}] [expr {$xv + 1.1}] [expr {$AXIS + 1.1}]
+R via5 [expr {$xv - 0.31}] [expr {$AXIS - 0.31}] [expr {$xv + 0.31}] [expr {$AXIS + 0.31}]
+R via6 [expr {$xv - 0.95}] [expr {$AXIS - 0.95}] [expr {$xv + 0.95}] [expr {$AXIS + 0.95}]
+for {set j 0} {$j < 8} {incr j} {
+    set x [expr {$GX0 + 28.8 * $j}]
+    foreach f {0 1} {
+        set y1 [by SUBL]; set y2 [by SUBM]; set yg [by GVSS]
+        if {$f} { set y1 [yq $y1]; set y2 [yq $y2]; set yg [yq $yg] }
+        W 2 $x $y1 $y2
+        V 1 2 $x $y1
+        V 1 2 $x $y2
+        V 2 3 $x $yg
+    }
+}
+# VSS: each half's TopMetal1 return joined at its centre by a TopMetal2 strap (11 mohm/sq, 12 um:
+# 0.04 ohm from a row to the pin, 0.15 mV at 4.2 mA) through 30 TopVia2 cuts a half; the pin is
+# on the strap at the axis, so both halves return over the same path
+R metal7 [expr {$xv - 6.0}] [expr {$YM - 2.0}] [expr {$xv + 6.0}] [yq [expr {$YM - 2.0}]]
+foreach f {0 1} {
+    set y1 [expr {$YM - 1.5}]
+    set y2 [expr {$YM + 11.5}]
+    if {$f} { set t [yq $y1]; set y1 [yq $y2]; set y2 $t }
+    R via6 [expr {$xv - 5.0}] $y1 [expr {$xv + 5.0}] $y2
 }
 strap $XS(VBN) [by VBN]
 strap $XS(VSS) [by VSS]
@@ -488,8 +578,8 @@ pin INIP INP -6.6
 pin ININ INN -6.6
 pin INQP INP -6.6 1
 pin INQN INN -6.6 1
-pin OUTP OUTP -6.6 0 5
-pin OUTN OUTN -6.6 0 5
+pin OUTP OUTP 203.0 0 6
+pin OUTN OUTN 203.0 0 6
 pin SI SI 245.6
 pin SIB SIB 245.6
 pin SQ SI 245.6 1
@@ -508,7 +598,9 @@ pin PDA GPDA [expr {$XS(PDA) - 0.1}]
 pin TIE GTIE [expr {$XS(TIE) - 0.1}]
 pin VB1 VB1 [expr {$XS(VB1) - 0.1}]
 pin VDDA VDDA [expr {$XS(VDDA) + 0.1}]
-pin VSS VSS [expr {$XS(VSS) - 0.1}]
+box [u [expr {$xv - 1.0}]] [u [expr {$AXIS - 1.0}]] [u [expr {$xv + 1.0}]] [u [expr {$AXIS + 1.0}]]
+label VSS c metal7
+port make
 
 select top cell
 puts "core bbox (um): [box values]"
