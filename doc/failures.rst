@@ -480,3 +480,25 @@ the bench and corner that showed them.
        datasheet test (wake-columns: "file already exists").
      - The datasheet tests' scratch folder, left by the stopped run, was reused as it was.
      - The tests remove their scratch folder before they start.
+   * - core layout
+     - Contacting the kit's npn13G2 p+ ring as the substrate tie: 2,520 npnG2.e errors (a contact
+       0.27 um from TRANS), 5,712 Cnt.c (Activ around the contact), and the extraction shorted
+       INIP to ININ.
+     - The ring is 0.2 um from the device's TRANS region; the base via, moved up to clear the
+       ring's contacts, put its Metal2 pad on the emitter's, so each base met the shared tail.
+     - The ring is left as the kit draws it and the base via where it was; separate contacted p+
+       lines run under the lower pairs, between the pairs and the quads, and on the axis.
+   * - core layout
+     - A tie line on the axis between the I and Q quad rows: 56 pSD.b errors (pSD space 0.31 um).
+     - The two rows' cells were 0.84 um apart, less than the line's pSD and its two spaces.
+     - The halves 1.2 um further apart (the axis 4.8 um above the quads, was 4.2).
+   * - core layout
+     - OUTP and OUTN moved to TopMetal1 (1.64 um, 1.96 um apart) for their 4.2 mA: OUTP to OUTN
+       16.4 fF (6.3 fF on the old Metal5 lines), mean gain 3.94 to 1.65 dB (sweep, typ,
+       capacitance-only extraction).
+     - The 2 um thick lines couple along their sides, and that coupling counts twice in the
+       differential load.
+     - The lines 12 um apart, over the quad rows, each column tapped through an M3 stub: 1.1 fF
+       between them, mean gain 3.32 dB. Each line still has 48.6 fF against 31.9 on the old
+       Metal5 line (the stubs, the tie lines, the lines' own fringe); the output load is tuned
+       to it in the RF leads' work.
