@@ -2,7 +2,7 @@
 #   make            simulate the macro at typical (sweep) and plot the 32 states' phase and gain
 #   make test       what CI runs: the measurement tests, then signoff run on each configuration
 #                   (after make build and make layout)
-#   make build      the generated files the benches read (controller netlist, states, HBT probes,
+#   make build      the generated files the benches read (controller netlist, states, HBT and IR probes,
 #                   the core's one-file schematic)
 #   make weights    the weights bench at typ, the weights file and the code table from it
 #   make rates [RUN=DIR]  each transient bench's rate past its operating point (time points and
@@ -11,6 +11,8 @@
 #   make layout     the core's layout (layout/core.tcl in Magic): build/layout/core.gds
 #   make layout-png the picture of the drawn core, doc/core_layout.png (KLayout)
 #   make wake-held  the held wake (20 ns of power-down, then release) at typ, outside CI
+#   make ir [IR_CONFIG=FILE]  the IR design bench of the core's DACs at typ and slow, on the
+#                   core netlist of the configuration's `extracted` key, outside CI
 #   make logic      the controller's self-checking bench and reset test (Icarus, RTL and gates)
 #   make flow       the controller through the kit's stock OpenROAD flow, timed at slow and fast
 #   make frames     a train of chirp frames through the Verilog-A model at typ, doc/frames.png
@@ -26,14 +28,14 @@ CELLS := cells/top.spice cells/afe.spice build/extracted/core_lean.spice \
          passives/balun.spice passives/lload.spice
 SIM = signoff sim signoff/rovingbeam.toml
 
-.PHONY: all build test meas-test signoff weights plot rates layout layout-png wake-held crossings clean logic flow frames model-params datasheet-plots
+.PHONY: all build test meas-test signoff weights plot rates layout layout-png wake-held crossings clean logic flow frames model-params datasheet-plots ir build/bench/ir_probes.inc
 all: build
 	$(SIM) sweep --corner typ | tee build/sweep_typ.log
 	tclsh doc/plot_states.tcl build/signoff/rovingbeam.sim.sweep/spec/sweep/typ/sweep.txt doc/phase_gain.png
 
 build: build/ctrl/ctrl.spice build/ctrl/ctrl_cosim.vvp build/bench/states.inc build/bench/hbt_top.inc \
        build/bench/hbt_afe.inc build/core/core.spice build/extracted/core_lean.spice \
-       build/model/rovingbeam.osdi build/model/afe_model.spice
+       build/model/rovingbeam.osdi build/model/afe_model.spice build/bench/ir_probes.inc
 
 # The Verilog-A model (OpenVAF) and the macro's analog part around it (its passives from afe)
 build/model/rovingbeam.osdi: model/rovingbeam.va
@@ -82,6 +84,13 @@ build/bench/hbt_top.inc: $(CELLS) build/ctrl/ctrl.spice bench/meas/hbtprobe.tcl
 build/bench/hbt_afe.inc: $(CELLS) bench/meas/hbtprobe.tcl
 	tclsh bench/meas/hbtprobe.tcl afe xdut $@ $(CELLS)
 
+# The ir bench's probes of the DAC units, from the core netlist that IR_CONFIG's core cell names
+# as `extracted` (bench/meas/irprobe.tcl); made on every call (phony), since that key may name
+# any netlist
+IR_CONFIG ?= signoff/rovingbeam.toml
+build/bench/ir_probes.inc: $(CELLS)
+	tclsh bench/meas/irprobe.tcl $(IR_CONFIG) bench/ir.sp $@ cells/afe.spice cells/bias.spice
+
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout: build/layout/core.gds
 
@@ -122,6 +131,14 @@ rates: build
 
 wake-held: build
 	$(SIM) wake_held --corner typ | tee build/wake_held_typ.log
+
+# The IR design bench of the core's DACs (bench/ir.sp, bench/meas/ir_post.tcl) at typ and slow,
+# outside CI. IR_CONFIG=FILE runs it on that configuration's core netlist (a netlist with no
+# resistance on the DAC sources, such as a capacitance-only extraction, gives no figure and fails)
+ir: build
+	set -o pipefail; for c in typ slow; do \
+	  signoff sim $(IR_CONFIG) ir --corner $$c | tee build/ir_$$c.log || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -137,6 +137,7 @@ findings and what covers each, in [doc/design_review.rst](doc/design_review.rst)
 | `make model-params` | the model bench at typ, slow and fast, one at a time; the fitted cards `model/params/CORNER.inc` |
 | `make frames` | a train of chirp frames through the model at typ: `doc/frames.png` |
 | `make wake-held` | the held wake (20 ns of power-down, then release) at typical, outside CI |
+| `make ir [IR_CONFIG=FILE]` | the IR design bench of the core's two DACs (`bench/ir.sp`, operating points at code 7 in both DACs and the 32 states) at typical and slow, outside CI: the spread of the unit sources within a DAC, I mean minus Q mean, the shared lift at code 7 minus code 1 and the common lift against the bias replica, in mV, on the core netlist that the configuration's `extracted` key names; it fails on a netlist with no resistance on the DAC sources (the capacitance-only one committed today) |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI: `doc/crossings.rst` |
 | `make rates [RUN=DIR]` | each transient bench's rate past its operating point and its whole run's CPU, from 2 and 4 ns slices of the decks in a signoff run folder (`doc/rates.txt`) |
 | `make datasheet-plots RUN=DIR` | the datasheet's plots `doc/ds_*.png` and electrical table `doc/ds_table.rst` from a signoff run folder (default `build/signoff/rovingbeam`; `CAPTION=TEXT` heads the table), outside CI (`doc/datasheet.tcl`) |
