@@ -9,7 +9,8 @@
 #                   CPU a simulated ns) and its whole run's CPU, from 2 and 4 ns slices of the
 #                   decks in a signoff run folder (default build/signoff/rovingbeam)
 #   make layout     the core's layout (layout/core.tcl in Magic): build/layout/core.gds
-#   make layout-png the picture of the drawn core, doc/core_layout.png (KLayout)
+#   make layout-png the pictures of the drawn core, doc/core_layout.png and, at its centre with
+#                   the contacts and vias, doc/core_layout_detail.png (KLayout)
 #   make wake-held  the held wake (20 ns of power-down, then release) at typ, outside CI
 #   make ir [IR_CONFIG=FILE]  the IR design bench of the core's DACs at typ and slow, on the
 #                   core netlist of the configuration's `extracted` key, outside CI
@@ -101,6 +102,8 @@ build/layout/core.gds: layout/core.tcl
 
 layout-png: build/layout/core.gds layout/core_png.py
 	klayout -zz -r layout/core_png.py -rd gds=build/layout/core.gds -rd png=doc/core_layout.png
+	klayout -zz -r layout/core_png.py -rd gds=build/layout/core.gds -rd png=doc/core_layout_detail.png \
+	  -rd box=82,-3,120,52 -rd width=800 -rd aspect=1.4 -rd cuts=1
 
 meas-test:
 	tclsh bench/meas/tests/all.tcl
