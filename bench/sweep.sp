@@ -20,6 +20,9 @@
 .include bench/lib/supplies.inc
 .include bench/lib/logic_static.inc
 .include $ROOT/build/bench/states.inc
+* operating points: plain Newton from the cold start fails in every state (its 100 iterations
+* end at NaN), so each state goes straight to gmin stepping
+.option noopiter
 
 * RF ports: 50 ohm at RFIN (port 1) and RFOUT (port 2)
 Vp1 rfin  0 dc 0 ac 1 portnum 1 z0 50
@@ -31,10 +34,10 @@ set wr_singlescale
 set wr_vecnames
 set appendwrite
 shell rm -f sweep.txt
-op
 * loop vectors live in the const plot, which every later analysis still sees
 setplot const
-let vlv = op1.v(vl_ref)
+* VDDL from its bench source, without an operating point of its own
+let vlv = @vvl[dc]
 let k = 0
 while k < 32
   let x = st_si[k] * vlv

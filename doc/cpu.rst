@@ -90,9 +90,8 @@ steps dropped, the held -10 dBm step of state 4 kept at 25 ns; the post script f
 whose last 2 ns differ from the 2 ns before by over 0.05 dB.
 
 **The sweep.** Each state's operating point starts from nothing and falls to dynamic gmin
-stepping (33 of 33 in a run at typ); the operating point is about 1.1 s of a state's 1.2 s (a
-1-point ``sp`` costs the same as the 15-point one). ``noopiter`` saved 12 % on 4 states; not
-pursued, its accuracy not measured.
+stepping; the sweep and stability decks now skip the plain Newton that always fails first (the
+section "The AC benches' operating points").
 
 **This machine's speed.** The func slice at 21:45 cost 4.15 CPU-s a simulated ns (6.8 ms a point)
 beside one other run, against 13.1 in ``make rates`` on the clean-clone CI run of 16:10 (one slice
@@ -167,6 +166,72 @@ cells at transistor level, about 45 ms a point), sweep at typ with its ten misma
 powerdown saved 28 % of its CPU but read pd_current 3 % low at fast (1.362 against 1.406 uA),
 and was not kept. A profile of 20 ns of func at typ (perf): 37 % in the PSP model's evaluation
 (plus most of the 14 % in libm), 44 % in ngspice itself (the HBT model, the matrix, the loads).
+
+The AC benches' operating points
+--------------------------------
+
+sweep and stability set each of the 32 states with ``alter`` and run ``sp`` in it. ngspice solves
+every analysis's operating point from the cold junction start, whatever the state before left, and
+for these decks that start never converges by plain Newton: in every operating point of both decks
+at typ, slow and fast (33 of 33 a run) its 100 iterations (``itl1``, which ngspice holds at 100 or
+more; 300 and 1,000 failed too) end with every node but the sources' at NaN, and dynamic gmin
+stepping, which starts again from zero, then finds the point. At typ (sweep deck, ``rusage all``,
+2026-12-22): 538 Newton iterations an operating point, 101 of them the failed start and the rest
+gmin stepping, 1.04 CPU-s (1.9 ms an iteration), against 0.05 s for the state's 15-point ``sp``;
+parsing is 1.1 s a run.
+
+Why the plain start fails, from the blocks alone with plain Newton only (``optran 1 0 0 0 0 0``, no
+gmin or source stepping): one sg13_hv inverter (24u/12u, PSP) with its input at VDDA puts its
+output at 7.4 V, then 3.7 V, and never converges (input at 0 V: 6 iterations; the lv inverter: 10);
+nodes of the bias block's VCN and VBN loops reach 17 to 20 V and never converge; the output stage
+with ideal bias lines goes to NaN (without its MOS switches and inverters, the tail mirror kept, it
+converges in 9). Not the cause: self-heating (selft=0 in a copy of the kit's card: the same NaN,
+420 iterations an operating point against 457), rshunt 1e5 and 1e8, gshunt 1e-9 to 1e-3, gmin 1e-6,
+``nodedamping``; with 1 kohm on every node (rshunt 1e3, diagnosis only) it converges in 16.
+
+Kept, in both decks: ``.option noopiter`` (straight to gmin stepping) and VDDL read from its bench
+source (``@vvl[dc]``) in place of the deck's first ``op``, which served only that. The same gmin
+stepping then runs from the same zero start; the records move only by the failed start's traces in
+the devices. Runs of ``signoff sim ... --samples 0``, 2026-12-22, beside three to four other
+ngspice runs on the machine:
+
+=============================  ==========================  ============================
+bench, corner                  Newton iterations a run     CPU-s (``/usr/bin/time``)
+=============================  ==========================  ============================
+sweep typ                      17,768 to 14,001 (-21 %)    39.4 to 29.8
+sweep slow                     18,628 to 14,664 (-21 %)    40.1 to 34.6
+sweep fast                     18,790 to 15,080 (-20 %)    41.7 to 33.8
+stability typ, slow, fast      the same as sweep           38.4, 40.2, 44.7 to 31.1,
+                                                           33.9, 35.5
+core.toml sweep typ, slow,     (its own extraction)        113.7, 96.5, 131.5 to 95.6,
+fast (with the extraction)                                 69.3, 111.1
+=============================  ==========================  ============================
+
+CPU is the median of three runs each, base and new alternating (core.toml: one run each); the six
+runs of the macro's two benches took 244.5 CPU-s before and 198.7 after (-19 %). Records against
+the decks before: sweep, every state and point, within 4.3e-7 dB and 4.7e-6 deg (core.toml's sweep
+4.4e-7 dB, 5.2e-6 deg); stability's S11, S21 and S22 within 1.9e-6 dB and 1.3e-5 deg, its mu within
+2.6e-9 at every point; every figure the post scripts print identical at every corner (mu_min and
+the state where it falls too). Stability's S12 where it is under -237 dB (down to -371 dB at 1 GHz)
+moved by up to 1.7 dB and 24 deg, an absolute change of at most 1.3e-13: the solve's rounding on a
+matrix of 3,320 equations; every S12 point over -237 dB holds within 0.001 dB and 0.01 deg. On
+signoff's full resistive extraction of the redrawn core (main's build at 4f07e84, 8,409 resistors,
+fingers unmerged; the sweep deck at typ cut to 4 states, ngspice alone): 2,304 to 1,436 iterations,
+101.3 to 67.4 CPU-s, records within 1.1e-7 dB and 1.3e-6 deg. The mismatch samples were not rerun.
+
+Tried and not kept:
+
+- gmin stepping's own settings (``itl2``, ``gminfactor``; 8 states at typ and slow): from 224 to
+  457 iterations an operating point at typ and 317 to 653 at slow over ``itl2`` 15 to 50 and
+  ``gminfactor`` 10 to 100, with no setting best at both (``itl2=20``: 224 and 387; ``itl2=25``:
+  374 and 318; ``itl2=15``: 343 and 627; the default 457 and 439); ``itl2=6`` took 53,222
+  iterations for 4 states. A step in it moves the count by a factor of two either way, so no
+  setting is kept.
+- every node set to a solved operating point (``.nodeset``, the 467 values ``wrnodev`` writes after
+  an ``op``): the plain start failed even in the state they came from, its devices unconverged with
+  every node at its value, and gmin stepping then ran with the nodesets held: 40.3 CPU-s for 4
+  states against 7.1 (the deck before) and 5.2 (noopiter).
+- source stepping in place of gmin stepping: 177,760 iterations and 325 CPU-s for 4 states.
 
 The extracted core
 ------------------
