@@ -66,9 +66,12 @@ proc rcc::cpu {path} {
 proc rcc::cpu_least {paths} {
     if {[llength $paths] == 0} { error "rc_check: no time file" }
     set all [lmap p $paths { rcc::cpu $p }]
-    set s [lsort -real $all]; set n [llength $s]
-    set med [expr {$n % 2 ? [lindex $s [expr {$n/2}]] : ([lindex $s [expr {$n/2-1}]] + [lindex $s [expr {$n/2}]])/2.0}]
-    list [lindex $s 0] $med $all
+    list [tcl::mathfunc::min {*}$all] [rcc::median $all] $all
+}
+proc rcc::median {l} {
+    if {[llength $l] == 0} { error "rc_check: the median of nothing" }
+    set s [lsort -real $l]; set n [llength $s]
+    expr {$n % 2 ? double([lindex $s [expr {$n/2}]]) : ([lindex $s [expr {$n/2-1}]] + [lindex $s [expr {$n/2}]])/2.0}
 }
 
 # an RST simple table: a header row and rows of cells, each column as wide as its widest cell
@@ -141,8 +144,8 @@ proc rcc::compare {full red} {
 }
 
 # The record of make rc-check. Keys: full, red, cap (each a run folder holding sweep.txt and
-# post.log), full_time, red_time, cap_time (comma-separated /usr/bin/time files; the least is the
-# figure), full_net, red_net, cap_net (the core netlists the runs simulated), gds, commit.
+# post.log), full_time, red_time, cap_time (comma-separated /usr/bin/time files, red's and cap's
+# in pairs run one after the other: the median of the pairs' ratios is the figure), full_net, red_net, cap_net (the core netlists the runs simulated), gds, commit.
 proc rcc::report {out args} {
     variable max_db; variable max_deg
     set need {full full_time red red_time cap cap_time gds commit full_net red_net cap_net}
@@ -163,6 +166,9 @@ proc rcc::report {out args} {
         lassign [rcc::cpu_least [split [dict get $a ${r}_time] ,]] cpu($r) cpum($r) cpus($r)
         set net($r) [rcc::netcount [dict get $a ${r}_net]]
     }
+    if {[llength $cpus(red)] != [llength $cpus(cap)]} { error "rc_check: [llength $cpus(red)] reduced runs against [llength $cpus(cap)] capacitance-only ones" }
+    set ratios [lmap r $cpus(red) c $cpus(cap) { expr {$r/$c} }]
+    set rmed [rcc::median $ratios]
     set dr [rcc::diffs $s(full) $s(red)]
     set dc [rcc::diffs $s(full) $s(cap)]
     lassign [rcc::worst $dr 3] wdb sdb
@@ -194,17 +200,17 @@ proc rcc::report {out args} {
     puts $o "capacitance-only extraction with its fingers merged by the same script (the netlist the benches"
     puts $o "simulated before, for reference). Differences are the reduced or capacitance-only run minus"
     puts $o "the full one at 61 GHz; the limits are [format %.1f $max_db] dB and [format %.1f $max_deg] deg in every state."
-    puts $o "CPU is user plus system time of ``signoff sim`` (/usr/bin/time): the reduced and"
-    puts $o "capacitance-only runs one after the other in turn, repeated, the least of each the figure"
-    puts $o "(the same deck's CPU varies by tens of per cent on this shared machine); the full run once,"
-    puts $o "beside them."
+    puts $o "CPU is user plus system time of ``signoff sim`` (/usr/bin/time). The reduced and"
+    puts $o "capacitance-only runs go one after the other, in turn first, five times; the same deck's CPU"
+    puts $o "varies by tens of per cent from run to run on this shared machine, so the figure is the median"
+    puts $o "of the five ratios of runs made side by side in time. The full run goes once, beside them."
     puts $o ""
     puts $o "- Layout: ``$gds``, sha256 ``$sha``, commit ``[dict get $a commit]``."
     puts $o [format "- Verdict: **%s**. Worst gain difference %+.4f dB (state %d), worst phase difference %+.4f deg (state %d)." \
         [expr {$ok ? "within the limits" : "over a limit"}] $wdb $sdb $wdeg $sdeg]
     puts $o [format "- Capacitance only, for reference: %+.3f dB (state %d), %+.2f deg (state %d)." $cdb $csdb $cdeg $csdeg]
-    puts $o [format "- CPU of the 32-state sweep: full %.1f s, reduced %.1f s (median %.1f s), capacitance only %.1f s (median %.1f s); reduced over capacitance only %.3f (medians %.3f)." \
-        $cpu(full) $cpu(red) $cpum(red) $cpu(cap) $cpum(cap) [expr {$cpu(red)/$cpu(cap)}] [expr {$cpum(red)/$cpum(cap)}]]
+    puts $o [format "- CPU of the 32-state sweep: full %.1f s; reduced %.1f s least, %.1f s median; capacitance only %.1f s least, %.1f s median. Reduced over capacitance only, run beside run: %s; median **%.3f** (least over least %.3f)." \
+        $cpu(full) $cpu(red) $cpum(red) $cpu(cap) $cpum(cap) [join [lmap x $ratios { format %.3f $x }] ", "] $rmed [expr {$cpu(red)/$cpu(cap)}]]
     puts $o ""
     puts $o [rcc::table {core resistors capacitors nodes "rms_phase deg" "rms_gain dB" "gain_avg dB" "CPU s" "CPU s, each run"} $runs]
     puts $o ""

@@ -122,16 +122,17 @@ run $tmp/full $ones $ph0 700
 run $tmp/red1 $ones [lreplace $ph0 6 6 [expr {[lindex $ph0 6] + 0.3}]] 45
 run $tmp/red2 $ones $ph0 43
 run $tmp/cap1 [lreplace $ones 8 8 0.5] $ph0 44
+set f [open $tmp/cap2.time w]; puts $f "43 1"; close $f
 proc keys {red} {
     global tmp net gds
     list full=$tmp/full full_time=$tmp/full.time full_net=$net red=$tmp/$red red_time=$tmp/red1.time,$tmp/red2.time \
-        red_net=$net cap=$tmp/cap1 cap_time=$tmp/cap1.time cap_net=$net gds=$gds commit=abc1234
+        red_net=$net cap=$tmp/cap1 cap_time=$tmp/cap1.time,$tmp/cap2.time cap_net=$net gds=$gds commit=abc1234
 }
-test report-pass {within the limits: written, with the worst state, the layout's sha256 and the least CPU} -body {
+test report-pass {within the limits: written, with the worst state, the layout's sha256 and the CPU ratio of the pairs} -body {
     set ok [rcc::report $tmp/r.rst {*}[keys red1]]
     set f [open $tmp/r.rst]; set t [read $f]; close $f
     list $ok [string match "*GENERATED FILE*rc_check.tcl*" $t] [string match "*+0.3000 deg (state 6)*" $t] \
-        [string match "*[lindex [exec sha256sum $gds] 0]*abc1234*" $t] [string match "*reduced 44.0 s (median 45.0 s), capacitance only 45.0 s (median 45.0 s)*" $t] \
+        [string match "*[lindex [exec sha256sum $gds] 0]*abc1234*" $t] [string match "*reduced 44.0 s least, 45.0 s median; capacitance only 44.0 s least, 44.5 s median*run beside run: 1.022, 1.000; median \\*\\*1.011\\*\\**" $t] \
         [string match "*-6.021 dB (state 8)*" $t]
 } -result {1 1 1 1 1 1}
 test report-fail {over a limit: written, and 0} -body {
@@ -139,6 +140,12 @@ test report-fail {over a limit: written, and 0} -body {
     set ok [rcc::report $tmp/r3.rst {*}[keys red3]]
     list $ok [file exists $tmp/r3.rst]
 } -result {0 1}
+test report-unpaired {unpaired time files fail} -body {
+    rcc::report $tmp/r6.rst {*}[lreplace [keys red1] 7 7 cap_time=$tmp/cap1.time]
+} -returnCodes error -match glob -result {*2 reduced runs against 1*}
+test median-known {odd and even counts, in any order} -body {
+    list [rcc::median {3 1 2}] [rcc::median {4 1 3 2}] [rcc::median {5}]
+} -result {2.0 2.5 5.0}
 test report-missing-key {a missing key fails} -body {
     rcc::report $tmp/r4.rst {*}[lrange [keys red1] 0 end-1]
 } -returnCodes error -match glob -result {*needs commit=*}
