@@ -9,7 +9,9 @@
 # capacitance-only extraction comes out with its fingers merged and nothing else changed.
 # Node names are Magic's, NET__SUFFIX: the part before the last "__" is the net's name.
 # The rule, in this order. Each figure is the largest change of a state's S21 at 61 GHz in the
-# sweep at typ that the alternative made (make rc-check's comparison, 2026-12-22 layout).
+# sweep at typ that the alternative made, measured on the core as drawn before its redraw (its
+# thin VSS strap lifted the Q DAC's sources by about 170 mV, which made every error large);
+# doc/rc_check.rst holds the rule's check on the layout of today (make rc-check).
 # - Fingers: MOS devices (sg13_*) with the same model, gate, bulk, l and pair of source/drain nets
 #   (in either order) are one device, named as its first finger (w, ng, ad/as, pd/ps summed, each
 #   finger's drain side on the merged drain). Fingers that abut (a chain of shared source/drain
