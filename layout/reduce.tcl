@@ -40,7 +40,10 @@
 #   eliminated node's capacitors and pins without current go to its neighbour of the largest
 #   conductance (moving those pins to the port instead: 0.04 dB, 0.12 deg further from the full
 #   netlist).
-# - Capacitors: every one kept, one line each as extracted, each end moved with its node.
+# - Capacitors: every one kept, each end moved with its node; those that end on the same pair of
+#   nodes summed into one line (a third as many lines, each evaluated at every time point), and
+#   one whose ends land on one node (the coupling within a shorted net) left out, as it carries
+#   nothing.
 # A merged node takes the net's own name when it holds it (ports and the HBT pins, which signoff's
 # extraction gives no resistance), else the name of its first member met. Fails on any line or
 # parameter it does not read.
@@ -362,14 +365,25 @@ foreach e $links {
     dict set outnodes $a 1; dict set outnodes $b 1
 }
 set clines {}
+set cpair [dict create]
+set cself 0
 foreach c $caps {
     lassign $c name a b v
     set a [final $a]; set b [final $b]
+    if {$a eq $b} { incr cself; continue }
     dict set outnodes $a 1; dict set outnodes $b 1
-    lappend clines "$name $a $b $v"
+    set key [lsort [list $a $b]]
+    if {[dict exists $cpair $key]} {
+        dict with cpair $key { set sum [expr {$sum + [si $v]}] }
+    } else {
+        dict set cpair $key [dict create name $name a $a b $b sum [si $v]]
+    }
+}
+dict for {key e} $cpair {
+    lappend clines [format "%s %s %s %.6g" [dict get $e name] [dict get $e a] [dict get $e b] [dict get $e sum]]
 }
 foreach p $ports { if {[final $p] ne $p} { fail "port $p lost its name" } }
-set summary "$nfing MOS fingers -> [llength $gorder] devices, $ndummy shorted dummies left out; [llength $res] resistors -> [llength $rlines], $nnodes_in nodes -> [dict size $outnodes]; [llength $caps] capacitors kept"
+set summary "$nfing MOS fingers -> [llength $gorder] devices, $ndummy shorted dummies left out; [llength $res] resistors -> [llength $rlines], $nnodes_in nodes -> [dict size $outnodes]; [llength $caps] capacitors kept, as [llength $clines] (those on one pair of nodes summed; $cself with both ends on one node left out)"
 set o [open $out w]
 puts $o "* GENERATED FILE: made by layout/reduce.tcl (make build) from $in, signoff's extraction of"
 puts $o "* the drawn core, fingers merged and resistors reduced by the rule in the script; do not edit."
