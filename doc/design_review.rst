@@ -6,8 +6,8 @@ it and read only the requirements and the plan; a second review of the plan late
 The first cut, measured, was reviewed again (findings R10 to R15), and a reviewer who had no part
 in the plan worked cases through its revision (R16 to R19). The design with the drawn core was
 read again, with runs of the review's own, and a reviewer who had no part in the plan worked cases
-through that revision (R20 to R36); the rows below hold those findings whose fix is built (R27,
-R29, R31, R32), and signoff/pending lists the rest.
+through that revision (R20 to R36); the rows below hold those findings whose fix is built (R20
+to R24, R27, R29, R31, R32, R35), and signoff/pending lists the rest.
 Each row is a failing case the review showed, its severity, the fix, and the bench, run or row of
 this project that now covers it. Runs named here are `signoff sim` runs of the schematic at the
 corner given, unless a row says otherwise.
@@ -216,6 +216,65 @@ corner given, unless a row says otherwise.
        worst biased VCE at -20 dBm 1.15 V at ff -40 C, input compressed by 0.54 dB at -17 dBm
        there (headroom bench, schematic core).
      - ``headroom`` design bench; ``make crossings`` (the ranges' gain extremes).
+   * - R20
+     - The core was signed off on an extraction without resistance, and its VSS return was one
+       0.4 um Metal4 strap: on signoff's resistive extraction the sweep at typ gave 8.92 deg RMS
+       phase error, 1.48 dB RMS gain error and 0.93 dB mean gain (2.21 deg, 0.37 dB, 3.95 dB
+       capacitance-only); the IR bench on it, typ: Q units 0.31 to 0.35 mA against I's 0.47 to
+       0.55 mA, Q's sources 86 to 98 mV above VSS.
+     - blocks rms_phase on silicon (hidden from every row)
+     - Core redrawn (layout/core.tcl): each DAC row's VSS on TopMetal1 16 um wide, fed at its
+       centre by a TopMetal2 strap (12 um) that carries the VSS pin on the axis, so both halves
+       return over the same path; every unit's source stacked to it through via arrays. Both
+       configurations simulate one reduced resistive netlist (``layout/reduce.tcl``: fingers
+       merged, every capacitor, 322 of 8,409 resistors), validated against signoff's full
+       resistive extraction by ``make rc-check`` (doc/rc_check.rst). Full resistive extraction
+       of the redrawn core, sweep at typ: 2.215 deg, 0.370 dB, 3.19 dB (capacitance-only 2.210
+       deg, 0.371 dB, 3.32 dB); IR bench, as R35.
+     - row core_rms_phase on the reduced resistive netlist at typ, slow and fast (signoff/core.toml)
+       and every row of signoff/rovingbeam.toml on it; ``make rc-check``; ``make ir``.
+   * - R21
+     - Each DAC's source bus was fed from one end: unit currents 0.546 to 0.472 mA along the I
+       row at code 7 (IR bench on the old layout's resistive extraction, typ), a spread of 22.3
+       mV in the unit sources.
+     - margin (code weights)
+     - The TopMetal1 return is the source bus, fed at its centre (its ends about 0.1 mV above
+       its centre, est.). IR bench on signoff's full resistive extraction of the redrawn core:
+       spread within a DAC 0.059 mV typ, 0.056 mV slow.
+     - ``make ir`` (spread, at code 7 and every table state); row core_rms_phase.
+   * - R22
+     - Single via cuts and narrow wires on mA paths: one 0.19 um cut a level at each 0.6 mA
+       tail drop (150 % of a via's 0.4 mA), single cuts on the output column taps, OUTP and OUTN
+       1.2 um of Metal5 at up to 4.2 mA (3.5 mA/um against 2).
+     - reliability (electromigration)
+     - Every DC wire and via at no more than half the limits of the SG13G2 process specification,
+       section 2.15, the current and width beside each in layout/core.tcl: tails 2 x 2 via arrays
+       (0.15 mA a cut) on 1 um of Metal4; a unit's source through five via1 (0.12 mA each), a row
+       of via2 and arrays of via3, via4 and TopVia1 to the TopMetal1 return; quad and pair
+       collectors on 0.7 um of Metal1 with two via1 (0.15 mA each); each column tap 2 x 2 arrays
+       and one TopVia1 (0.6 mA against 0.7); OUTP and OUTN on TopMetal1 1.64 um (2.6 mA/um
+       against 7.5).
+     - the layout script's sizing; DRC 0, LVS match (signoff/core.toml).
+   * - R23
+     - No substrate ties at the HBTs: the npn13G2 ring uncontacted, the nearest VSS taps 13 to
+       23 um away, nothing between the I and Q rows.
+     - margin (coupling, latch-up)
+     - Contacted p+ lines on VSS under the lower pairs, between the pairs and the quads, and on
+       the axis between the I and Q quad rows (the halves 1.2 um further apart for it), joined
+       by Metal2 at every Gilbert unit's edge to the VSS bus over the pairs and at the axis to
+       the VSS straps. The kit's ring itself is left uncontacted: contacts on it broke the
+       deck's npnG2.e rule (doc/failures.rst).
+     - DRC 0, LVS match; doc/core_layout.png, doc/core_layout_detail.png.
+   * - R24
+     - RF buses fed from one end: the far slices see about 1 to 2 ps more (est.).
+     - margin (slice balance)
+     - The inputs enter on the left and OUTP, OUTN leave on the right, so every slice sees the
+       same input-plus-output length; each bit's units are also placed symmetrically about the
+       row's centre (S2 S1 S2 S0 S2 S1 S2), which takes out a delay linear in x. Signoff's
+       resistive extraction gives no resistance to the wires of nets that touch an npn13G2's
+       base or collector, so no netlist here holds the RF buses' resistance: listed in
+       signoff/pending (``rf_bus_resistance``).
+     - row core_rms_phase (capacitance of the buses; resistance not extracted).
    * - R27
      - The RTL was not cleared by a reset during power-down: with PD high from time zero, RST_N
        made no edge on the one clear (rst_ok AND NOT pd), and rf_en and the codes stayed unknown
@@ -260,3 +319,13 @@ corner given, unless a row says otherwise.
        88.6 ns; powerdown 194.5 ns for R29. The same func slice ran at 4.15 CPU-s a simulated ns
        on this session's machine against 13.1 recorded before.
      - doc/cpu.rst; the clean-clone CI run the README names.
+   * - R35
+     - The IR rule budgeted a term that moves no ratio (each unit's own via stack, equal in every
+       unit) and missed the differences that do.
+     - false fail; area spent on a harmless term
+     - The IR budget in differences: spread within a DAC at most 1.5 mV, I mean minus Q mean at
+       most 1 mV, the lift at code 7 minus code 1 at most 1.5 mV; the IR design bench prints them
+       and the common lift against the bias replica's source. On signoff's full resistive
+       extraction of the redrawn core: 0.059, 0.343, 0.307 mV and 2.03 mV common at typ; 0.056,
+       0.325, 0.291 and 1.93 mV at slow (``make ir``, 2026-12-22).
+     - ``make ir`` (bench/ir.sp), outside CI.

@@ -374,13 +374,18 @@ foreach c $caps {
     dict set outnodes $a 1; dict set outnodes $b 1
     set key [lsort [list $a $b]]
     if {[dict exists $cpair $key]} {
-        dict with cpair $key { set sum [expr {$sum + [si $v]}] }
+        set e [dict get $cpair $key]
+        dict set e sum [expr {[dict get $e sum] + [si $v]}]
+        dict incr e n
+        dict set cpair $key $e
     } else {
-        dict set cpair $key [dict create name $name a $a b $b sum [si $v]]
+        dict set cpair $key [dict create name $name a $a b $b v $v sum [si $v] n 1]
     }
 }
+# a capacitor alone on its pair keeps its value as extracted
 dict for {key e} $cpair {
-    lappend clines [format "%s %s %s %.6g" [dict get $e name] [dict get $e a] [dict get $e b] [dict get $e sum]]
+    set cv [expr {[dict get $e n] == 1 ? [dict get $e v] : [format %.6g [dict get $e sum]]}]
+    lappend clines "[dict get $e name] [dict get $e a] [dict get $e b] $cv"
 }
 foreach p $ports { if {[final $p] ne $p} { fail "port $p lost its name" } }
 set summary "$nfing MOS fingers -> [llength $gorder] devices, $ndummy shorted dummies left out; [llength $res] resistors -> [llength $rlines], $nnodes_in nodes -> [dict size $outnodes]; [llength $caps] capacitors kept, as [llength $clines] (those on one pair of nodes summed; $cself with both ends on one node left out)"

@@ -79,6 +79,11 @@ test reduce-summary {the counts in the header and the output} -body {
     list [string match "*3 MOS fingers -> 1 devices, 1 shorted dummies left out; 11 resistors -> 5,*2 capacitors kept*" $out] \
         [string match "*GENERATED FILE*" $net] [string match "*resistance kept on:*VSS*x1*" $net]
 } -result {1 1 1}
+test reduce-caps-summed {capacitors that land on one pair of nodes summed into one line} -body {
+    lassign [red [string map {"C1 VSS__b1 IN 1f" "C1 VSS__b1 IN 1f\nC9 VSS__b2 IN 3f"} $core]] st out net
+    list $st [line $net C1] [line $net C9]
+} -result {0 {C1 VSS IN 4e-15} {}}
+
 test reduce-cap-only {a netlist without resistors: fingers merged, nothing else changed} -body {
     set t [string map {VSS__s1 VSS VSS__s2 VSS VSS__b1 VSS VSS__b2 VSS t__d1 t VB__g2 VB x1__c x1 VSS__c2 VSS VSS__c VSS VSS__n1 VSS} $core]
     regsub -all -line {^R.*$} $t {} t
