@@ -242,8 +242,33 @@ devices), and the macro's transients cost 2.3 times as much a time point with it
 of func at typ: 203 s against 87 s). layout/lean.tcl merges the fingers back (same model, gate,
 bulk, length and source/drain pair; widths, junction areas and perimeters summed) and leaves out
 the 120 shorted dummies, as LVS does: 98 MOS devices, the 84 HBTs, 4 MIM capacitors and every
-extracted capacitor unchanged. signoff/rovingbeam.toml gives that netlist as the core's
-`extracted`; signoff/core.toml judges the drawn core on signoff's own extraction.
+extracted capacitor unchanged. signoff/rovingbeam.toml gave that netlist as the core's
+`extracted`; signoff/core.toml judged the drawn core on signoff's own extraction.
+
+Since 2026-12-22 both configurations simulate the core's resistive extraction reduced by
+layout/reduce.tcl, which merges the fingers the same way, keeps every capacitor (those on one
+pair of nodes summed into one line: 2,531 lines to 860) and 322 of the 8,409 resistors. The
+32-state sweep at typ costs on it 0.98 to 1.20 times what it costs on the capacitance-only
+netlist with merged fingers, median 1.08 over five pairs of runs side by side; signoff's full
+resistive extraction cost 609.5 CPU-s (doc/rc_check.rst). A 28 ns func slice at typ, the same
+17,122 time points and 49,700 Newton iterations on both, took 126 s on the capacitance-only
+netlist and 165 s on the reduced one before its capacitors were summed (matrix load 95 against
+117 s, factor 18 against 29 s; 2026-12-22, beside other runs), so the resistive core costs the
+long transients about a quarter more a simulated ns; not measured again after the summing.
+
+The clean-clone CI run on the resistive core
+--------------------------------------------
+
+``bash .ci/run`` on a clean clone of commit 26effa5 ("reduce.tcl: summed capacitors keep each
+one's value ..."), 2026-12-22, started 03:54 UTC, 8 cores, empty HOME, beside one ``make
+rc-check`` (one to two ngspice runs): **25.9 minutes of wall time and 123 CPU-minutes**
+(``/usr/bin/time``: 7,255 s user, 117 s system), both configurations SIGNOFF PASS. Inside the
+budget (200 CPU-minutes, 40 minutes) and its goals (150, 30). The spec group of ``signoff/rovingbeam.toml`` took 1,406 s, its faults
+120 s; signoff/core.toml's spec (core_rms_phase at three corners) 281 s. Runs, from their run
+folders' times (wall, one thread each, the machine loaded): func 18.5 typ, 19.0 slow, 18.7 fast
+minutes; wake 12.4, 12.7, 12.5; p1db 6.0; powerdown 8.0, 6.8, 8.2; sweep 2.1 to 2.5; stability
+0.8 to 1.1. Not split here: how much of the rise over the run below is the resistive core and
+how much the load beside it.
 
 The clean-clone CI run
 ----------------------

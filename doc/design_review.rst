@@ -231,8 +231,9 @@ corner given, unless a row says otherwise.
        resistive extraction by ``make rc-check`` (doc/rc_check.rst). Full resistive extraction
        of the redrawn core, sweep at typ: 2.215 deg, 0.370 dB, 3.19 dB (capacitance-only 2.210
        deg, 0.371 dB, 3.32 dB); IR bench, as R35.
-     - row core_rms_phase on the reduced resistive netlist at typ, slow and fast (signoff/core.toml)
-       and every row of signoff/rovingbeam.toml on it; ``make rc-check``; ``make ir``.
+     - row core_rms_phase on the reduced resistive netlist at typ, slow and fast (signoff/core.toml:
+       2.22, 2.32, 2.08 deg in the clean-clone CI run the README names) and every row of
+       signoff/rovingbeam.toml on it; ``make rc-check``; ``make ir``.
    * - R21
      - Each DAC's source bus was fed from one end: unit currents 0.546 to 0.472 mA along the I
        row at code 7 (IR bench on the old layout's resistive extraction, typ), a spread of 22.3
@@ -327,5 +328,7 @@ corner given, unless a row says otherwise.
        most 1 mV, the lift at code 7 minus code 1 at most 1.5 mV; the IR design bench prints them
        and the common lift against the bias replica's source. On signoff's full resistive
        extraction of the redrawn core: 0.059, 0.343, 0.307 mV and 2.03 mV common at typ; 0.056,
-       0.325, 0.291 and 1.93 mV at slow (``make ir``, 2026-12-22).
+       0.325, 0.291 and 1.93 mV at slow; on the reduced netlist that the configurations
+       simulate: 0.060, 0.344, 0.307 and 2.04 mV at typ, 0.057, 0.326, 0.291 and 1.94 mV at slow
+       (``make ir``, 2026-12-22).
      - ``make ir`` (bench/ir.sp), outside CI.

@@ -9,7 +9,8 @@ SystemVerilog controller complete it. The radar powers the macro down between ch
 wakes in about 13 ns and draws about 1.5 uA while off, with every HBT base switched to its
 emitter. Its main figure is the RMS phase error over the band across all 32 states. The
 vector-modulator core (both Gilbert cells, both DACs, the sign and power-down switches) is drawn:
-layout/core.tcl, DRC clean and LVS matched, and every bench simulates its extraction. A
+layout/core.tcl, DRC clean and LVS matched, and every bench simulates its extraction with
+resistance (reduced, and checked against the full extraction). A
 Verilog-A model (OpenVAF) stands for the active part in records too long for transistors; the
 controller has a self-checking bench, a reset test and a run of the kit's stock OpenROAD flow.
 The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
@@ -34,73 +35,89 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 From one `bash .ci/run` (`make test`: the measurement tests, the core's layout and extraction,
 then `signoff run` on `signoff/rovingbeam.toml` with `signoff/core.toml` beside it on two
-cores) on a clean clone of the commit edf95a7 ("Datasheet tests: start from an empty scratch
-folder ..."), with an empty HOME, run on 2026-12-21 on 8 cores, started 23:20 UTC, with nothing
-else running: `make test` ran the measurement tests (130 passed, 0 failed), built the
-controller, the model, the core's layout and extraction and the probes, and both configurations
-ended **SIGNOFF PASS**: `signoff/rovingbeam.toml` (spec 20 of 20 items in 912 s, faults 3 of 3
-in 104 s) and `signoff/core.toml` (DRC zero errors, LVS matched, extraction, core_rms_phase, the
-layout fault caught). The whole `.ci/run` took **17.1 minutes of wall time and 107
-CPU-minutes** (`/usr/bin/time`: 6,305 s user, 115 s system), inside the plan's budget of 40
-minutes and 200 CPU-minutes and its goals of 30 minutes and 150: the three func runs took 12.5
-to 13.0 minutes each on one thread, the three wakes 7.4, p1db 5.1, the three powerdown runs 4.7
-to 4.9 (doc/cpu.rst). The same commit's clean-clone CI pinned to 2 cores of this machine
-(`taskset -c 0,1 bash .ci/run`, started 23:45 UTC) passed in **56.6 minutes and 106
-CPU-minutes** (6,265 s user, 91 s system), both configurations SIGNOFF PASS. This machine ran the same decks about three times as fast that evening as
-the one of the CI run of 16:10 UTC the same day (280 CPU-minutes; doc/cpu.rst). Commits after
-it change comments, docs, `doc/rates.txt` (`make rates` on that run) and the datasheet's plots
-and table (`make datasheet-plots` on that run).
+cores) on a clean clone of the commit 26effa5 ("reduce.tcl: summed capacitors keep each one's
+value ..."), with an empty HOME, run on 2026-12-22 on 8 cores, started 03:54 UTC, beside one
+`make rc-check` (one to two ngspice runs): `make test` ran the measurement tests (192 passed, 0
+failed), built the controller, the model, the core's layout, its resistive extraction and the
+reduced netlist, and the probes, and both configurations ended **SIGNOFF PASS**:
+`signoff/rovingbeam.toml` (spec 20 of 20 items in 1,406 s, faults 3 of 3 in 120 s) and
+`signoff/core.toml` (DRC zero errors, LVS matched, extraction, core_rms_phase at three corners,
+the layout fault caught). The whole `.ci/run` took **25.9 minutes of wall time and 123
+CPU-minutes** (`/usr/bin/time`: 7,255 s user, 117 s system), inside the plan's budget of 40
+minutes and 200 CPU-minutes and its goals of 30 minutes and 150: the
+three func runs took 18.5 to 19.0 minutes each on one thread (12.5 to 13.0 in the run of
+2026-12-21 on the capacitance-only core, nothing beside it), the three wakes 12.4 to 12.7, p1db
+6.0, the three powerdown runs 6.8 to 8.2, the sweeps 2.1 to 2.5 (doc/cpu.rst). Commits after it
+change docs only: the README, the datasheet and its generated plots and table (`make
+datasheet-plots` on that run), doc/cpu.rst, doc/design_review.rst, doc/rc_check.rst (`make
+rc-check`, run beside it) and signoff/pending.
 
-Figures of `signoff/rovingbeam.toml` come from the **schematic with the core extracted**: every
-block as transistors with the lumped passives, the drawn core as signoff's extraction of its
-layout (Magic, capacitance) with each transistor's fingers merged (`layout/lean.tcl`;
-signoff's table calls these figures "on the schematic", since the other blocks are
-schematics); core_rms_phase is from the core's own extraction in `signoff/core.toml`; the
-model_agreement row compares the **model** with that netlist; the logic and flow rows are
-from Icarus and OpenROAD. Worst over the corners typ (tt, 2.5 V, 27 C), slow (ss, 2.375 V,
--40 C) and fast (ff, 2.625 V, 85 C) unless the row names fewer; mismatch rows over 10
-fixed-seed samples at typ. The last column is signoff's verdict on the row in that run.
+Figures of both configurations come from the **schematic with the core extracted with
+resistance**: every block as transistors with the lumped passives, the drawn core as signoff's
+extraction of its layout with resistance (Magic), reduced by `layout/reduce.tcl` (fingers
+merged, every capacitor, 322 of its 8,409 resistors: those of the nets that carry DC or RF
+current); `make rc-check` compares the 32-state sweep at typ on it with the sweep on the full
+extraction: every state within 0.03 dB and 0.12 deg at 61 GHz (doc/rc_check.rst). Signoff's
+extraction gives the RF buses (INIP, ININ, INQP, INQN, OUTP, OUTN) no resistance, so no
+netlist here holds it (signoff/pending, rf_bus_resistance). signoff's table calls the macro's
+figures "on the schematic", since the other blocks are schematics; core_rms_phase is the same
+netlist in `signoff/core.toml`; the model_agreement row compares the **model** with that
+netlist; the logic and flow rows are from Icarus and OpenROAD. Worst over the corners typ (tt,
+2.5 V, 27 C), slow (ss, 2.375 V, -40 C) and fast (ff, 2.625 V, 85 C) unless the row names fewer;
+mismatch rows over 10 fixed-seed samples at typ. The last column is signoff's verdict on the row
+in that run.
 
 | row | limit | worst | where | margin | verdict |
 |---|---|---|---|---|---|
-| rms_phase: RMS phase error, 57 to 64 GHz, 32 states | at most 6 deg | 2.31 deg | slow (2.21 typ, 2.07 fast) | 3.69 deg | met |
-| rms_phase_mismatch: the same, 10 mismatch samples | at most 6 deg | 2.32 deg | typ, sample 8 | 3.68 deg | met |
-| rms_gain: RMS gain error | at most 1.5 dB | 0.389 dB | slow | 1.11 dB | met |
-| rms_gain_mismatch | at most 1.5 dB | 0.392 dB | typ, sample 5 | 1.11 dB | met |
-| gain_avg: mean gain at 61 GHz | at least -9 dB | 3.72 dB | slow (3.95 typ, 3.91 fast) | 12.7 dB | met |
-| input_match: S11 | at most -10 dB | -21.28 dB | typ | 11.3 dB | met |
+| rms_phase: RMS phase error, 57 to 64 GHz, 32 states | at most 6 deg | 2.32 deg | slow (2.22 typ, 2.08 fast) | 3.68 deg | met |
+| rms_phase_mismatch: the same, 10 mismatch samples | at most 6 deg | 2.38 deg | typ, sample 2 | 3.62 deg | met |
+| rms_gain: RMS gain error | at most 1.5 dB | 0.379 dB | slow | 1.12 dB | met |
+| rms_gain_mismatch | at most 1.5 dB | 0.389 dB | typ, sample 9 | 1.11 dB | met |
+| gain_avg: mean gain at 61 GHz | at least -9 dB | 2.62 dB | slow (3.21 typ, 3.69 fast) | 11.6 dB | met |
+| input_match: S11 | at most -10 dB | -21.42 dB | typ | 11.4 dB | met |
 | stability: mu, 1 to 200 GHz | at least 1 | 1.0633 | every corner, at 1 GHz | 0.063 | met |
-| pd_current (powerdown from the biased state, CLK running, 85 C) | at most 5 uA | 1.46 uA | fast | 3.54 uA | met |
+| pd_current (powerdown from the biased state, CLK running, 85 C) | at most 5 uA | 1.45 uA | fast | 3.55 uA | met |
 | pd_vbe (powerdown) | at most 0.1 V | 0.041 V | fast | 0.059 V | met |
 | function_typ: states in order (func) | 32 | 32 | typ | 0 | met |
 | function | 32 | 32 | typ, slow, fast | 0 | met |
-| active_power (func) | at most 48 mW | 40.4 mW | typ (35.8 slow, 44.6 fast) | 7.6 mW | met |
-| hbt_vce: largest VCE of a biased HBT (func: cold wake, 32 states at -20 dBm, power-down entry) | at most 1.5 V | 1.402 V | fast, output CE pair (1.323 typ, 1.353 slow) | 0.098 V | met |
+| active_power (func) | at most 48 mW | 40.2 mW | typ (35.7 slow, 44.4 fast) | 7.8 mW | met |
+| hbt_vce: largest VCE of a biased HBT (func: cold wake, 32 states at -20 dBm, power-down entry) | at most 1.5 V | 1.402 V | fast, output CE pair (1.323 typ, 1.346 slow) | 0.098 V | met |
 | wake: cold wake (wake bench) | at most 50 ns | 12.81 ns | slow (12.56 typ, 12.74 fast) | 37.2 ns | met |
 | wake_stretch (stretch) | at most 15 ns | 12.81 ns | slow | 2.20 ns | met |
-| op1db: output 1 dB compression (stretch, p1db) | at least -5 dBm | -7.97 dBm | typ, state 0 (-7.90 state 4) | -2.97 dB | missed (gates nothing) |
-| model_agreement: model against transistors, RMS phase at 61 GHz | at most 1 deg | 0.075 deg | fast (0.074 typ, 0.064 slow) | 0.925 deg | met |
+| op1db: output 1 dB compression (stretch, p1db) | at least -5 dBm | -8.85 dBm | typ | -3.85 dB | missed (gates nothing) |
+| model_agreement: model against transistors, RMS phase at 61 GHz | at most 1 deg | 0.037 deg | fast (0.012 typ, 0.009 slow) | 0.963 deg | met |
 | logic_bench: the controller's self-checking bench (RTL, gates, mixed run with the model) | 0 | 0 failures | | | met |
 | logic_reset: unknown outputs after reset, PD high from time zero included (Icarus, RTL and gates) | 0 | 0 | | | met |
 | flow_violations, flow_setup, flow_hold (stock OpenROAD flow, slow and fast, 5 % derate) | 0; at least 0 ns | 0; 0.357 ns; 0.068 ns | slow (setup), fast (hold) | 0.068 ns (hold) | met |
-| core_rms_phase: RMS phase error on the core's own extraction (core.toml) | at most 6 deg | 2.31 deg | slow (2.21 typ, 2.07 fast) | 3.69 deg | met (extracted) |
+| core_rms_phase: RMS phase error on the core's reduced resistive netlist (core.toml) | at most 6 deg | 2.32 deg | slow (2.22 typ, 2.08 fast) | 3.68 deg | met (extracted) |
 | core DRC, LVS, extraction, layout fault (core.toml) | zero errors, match | 0 errors, matched, fault caught | | | met |
 
-Also printed (no row): s22_max_db, the output match, -13.24 dB worst (fast; -13.71 typ, -14.01
+Also printed (no row): s22_max_db, the output match, -13.27 dB worst (fast; -13.75 typ, -14.06
 slow) against the plan's -10 dB; the model's fitted I/Q gain ratio -0.41 to +0.08 dB, I/Q phase
--0.04 to +1.0 deg and bias time constant 1.39 to 1.47 ns.
++0.03 to +1.1 deg and bias time constant 1.39 to 1.47 ns. Outside CI, on the same netlist
+(`make ir`, 2026-12-22): the IR differences of the DACs' unit sources 0.06 mV (spread within a
+DAC), 0.34 mV (I mean minus Q mean) and 0.31 mV (lift from code 1 to code 7) at typ, against
+budgets of 1.5, 1 and 1.5 mV, and a common lift of 2.0 mV.
 
 Where the figures stand: the phase shifter does its job at every corner (32 of 32 states in
 order, RMS phase error 2.1 to 2.3 deg against 6 over the corners and the mismatch samples),
-every binding row is met, and every figure of the macro comes from its drawn core's extraction.
+every binding row is met, and every figure of the macro comes from its drawn core's extraction
+with resistance. The core was redrawn for its currents: each DAC row returns over TopMetal1 fed
+at its centre, both halves over the same path to a TopMetal2 pin, with via arrays and widths at
+half the process's current limits and contacted substrate lines at the HBTs; on it the RMS phase
+error stays 2.2 deg at typ with resistance where the old drawing gave 8.9. The new summing bus
+(TopMetal1, for its 4.2 mA), its taps and the tie lines add about 12 fF to each output in the
+differential load: the mean gain fell by 0.74 dB at typ (0.22 fast, 1.10 slow) and OP1dB to
+-8.85 dBm; the output load is retuned with the RF leads.
 The power-down rules hold in both transitions: every HBT base is switched to its emitter (the
 core's ties on TIE, the output stage's CE and cascode ties), and no conducting HBT passes
 1.41 V VCE over a cold wake, 32 states at -20 dBm and a power-down entry (func, whose run now
 lasts until the output cascodes, the last HBTs to carry over 1 uA after PD, have fallen under
 it). The power-down current is read after an entry from the biased state, every tail on. The
 controller clears on a reset in every state of PD, in the RTL as in the gates. The cold wake
-takes 12.6 to 12.8 ns and meets the 15 ns stretch at every corner. CI fits a 2-core machine with
-room: func is at its floor of one word a clock, p1db and the wake are shorter, the powerdown
+takes 12.6 to 12.8 ns and meets the 15 ns stretch at every corner. CI's 123 CPU-minutes are
+inside the budget (a 2-core run of this commit was not made; the previous one, 106 CPU-minutes,
+took 56.6 minutes pinned to 2 cores): func is at its floor of one word a clock, p1db and the wake are shorter, the powerdown
 deck solves with KLU; the maximum step T/8 and KLU on the 61 GHz transients were measured and
 not kept (the one moved every cycle by 0.6 dB and 16 deg, the other found no operating point at
 slow), and no device was spare enough to cut (doc/cpu.rst). Outside CI the crossings
@@ -113,9 +130,10 @@ power-down after a wake, then release) gave 12.56 ns at typ on the design before
 
 Plots: the datasheet's (`doc/ds_*.png`, from the run above by `doc/datasheet.tcl`),
 `doc/frames.png` (the model, `make frames`, on the cards of the design before this revision),
-`doc/core_layout.png` (the drawn core, `make layout-png`); `doc/phase_gain.png`,
+`doc/core_layout.png` and `doc/core_layout_detail.png` (the drawn core and its centre with the
+contacts and vias, `make layout-png`); `doc/phase_gain.png`,
 `doc/func_typ.png` and `doc/weights.png` are from earlier runs of the design, named in their
-titles. `doc/rates.txt` is `make rates` on the run above; `doc/cpu.rst` records the CPU measures
+titles. `doc/rates.txt` is `make rates` on the run of 2026-12-21 on the capacitance-only core; `doc/cpu.rst` records the CPU measures
 and what they cost in accuracy.
 
 Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off; the table above is not one.
