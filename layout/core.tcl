@@ -161,7 +161,8 @@ proc dac_unit_draw {dummy} {
     # VSS, 0.6 mA a unit: five source strips (0.12 mA, one via1 each: 0.3 of a cut's 0.4 mA), the
     # M2 bar (at most 0.3 mA each way), a row of via2 along it to the M3 VSS bus and a plate over
     # the mirror, then via3, via4 and TopVia1 arrays up to the row's TopMetal1 return. The stack is
-    # the same in every unit (about 0.5 mV at 0.6 mA) and moves no ratio.
+    # the same in every unit (about 1.5 mV at 0.6 mA, most of it in the five via1 cuts) and
+    # moves no ratio.
     R via2 -4.4 -0.9 4.4 -0.5
     R metal3 -4.5 -1.1 4.5 5.6
     R metal4 -4.5 -0.9 4.5 5.6

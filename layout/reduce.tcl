@@ -4,13 +4,14 @@
 # transistor's fingers merged back into one device, every capacitor kept, and the resistors cut to
 # those that move a figure.
 #   tclsh layout/reduce.tcl build/extracted/core.spice build/extracted/core_red.spice
-# Why: the full netlist's sweep cost about 20 times the capacitance-only one's, and a
+# Why: the full netlist's sweep cost 14 to 18 times the capacitance-only one's, and a
 # finger-by-finger netlist 2.3 times as much a time point in the 61 GHz transients. A
 # capacitance-only extraction comes out with its fingers merged and nothing else changed.
 # Node names are Magic's, NET__SUFFIX: the part before the last "__" is the net's name.
 # The rule, in this order. Each figure is the largest change of a state's S21 at 61 GHz in the
 # sweep at typ that the alternative made, measured on the core as drawn before its redraw (its
-# thin VSS strap lifted the Q DAC's sources by about 170 mV, which made every error large);
+# thin VSS strap lifted the Q DAC's sources by 86 to 98 mV at code 7, IR bench at typ, which
+# made every error large);
 # doc/rc_check.rst holds the rule's check on the layout of today (make rc-check).
 # - Fingers: MOS devices (sg13_*) with the same model, gate, bulk, l and pair of source/drain nets
 #   (in either order) are one device, named as its first finger (w, ng, ad/as, pd/ps summed, each
