@@ -502,3 +502,12 @@ the bench and corner that showed them.
        between them, mean gain 3.32 dB. Each line still has 48.6 fF against 31.9 on the old
        Metal5 line (the stubs, the tie lines, the lines' own fringe); the output load is tuned
        to it in the RF leads' work.
+   * - reduce.tcl
+     - With the capacitors on one pair of nodes summed, the netlist's capacitors came out wrong
+       (a hand-made case: 1 fF and 3 fF summed to 2 fF); a clean-clone CI run stopped first on
+       the unchanged tests, which read the values' text.
+     - Tcl's `dict with` on the stored entry set the loop's own variable for the value to the
+       first capacitor's, so each pair got its first value times its count.
+     - The sum taken from the entry without `dict with`, a capacitor alone on its pair keeps its
+       text as extracted, and a test sums two capacitors; the netlist's total (2,043.29 fF)
+       equals the extraction's.

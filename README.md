@@ -48,7 +48,8 @@ minutes and 200 CPU-minutes and its goals of 30 minutes and 150: the
 three func runs took 18.5 to 19.0 minutes each on one thread (12.5 to 13.0 in the run of
 2026-12-21 on the capacitance-only core, nothing beside it), the three wakes 12.4 to 12.7, p1db
 6.0, the three powerdown runs 6.8 to 8.2, the sweeps 2.1 to 2.5 (doc/cpu.rst). Commits after it
-change docs only: the README, the datasheet and its generated plots and table (`make
+change docs and comments only (comments in layout/core.tcl, layout/reduce.tcl and
+signoff/rovingbeam.toml): the README, the datasheet and its generated plots and table (`make
 datasheet-plots` on that run), doc/cpu.rst, doc/design_review.rst, doc/rc_check.rst (`make
 rc-check`, run beside it) and signoff/pending.
 
