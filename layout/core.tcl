@@ -150,7 +150,9 @@ proc dac_unit_draw {dummy} {
         R via1 [expr {$side * 5.03 - 0.1}] -0.8 [expr {$side * 5.03 + 0.1}] -0.6
     }
     H 2 -0.7 -4.93 4.93 0.6
-    # M: one M2 plate from the mirror drains to the cascode sources
+    # M: one M2 plate from the mirror drains (six strips, 0.1 mA and one via1 each) to the cascode
+    # sources (ten strips); the cascode's drains (eleven strips, 0.055 mA and one via1 each) on an
+    # M2 bar 0.6 um (at most 0.3 mA each way to the T drop)
     R metal2 -4.53 1.2 4.53 [expr {$YC - 1.2}]
     for {set k 0} {$k <= 20} {incr k} {
         set x [sx 0.45 20 $k]
@@ -222,6 +224,7 @@ proc gilbert_unit_draw {} {
         R metal1 [expr {$x - 0.35}] [expr {$YQ + 1.1}] [expr {$x + 0.35}] [expr {$YQ + 2.75}]
         VA 1 2 $x [expr {$YQ + 2.35}] 1 2
     }
+    # quad emitter bars (M2 0.6 um): 0.3 mA
     H 2 $YQ 3.6 10.8 0.6
     H 2 $YQ 18.0 25.2 0.6
     # power-down ties of X1, T, X2 (gates on the TIE bus; sources to SP, VB1, SN by the half's
