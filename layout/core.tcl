@@ -152,7 +152,7 @@ proc dac_unit_draw {dummy} {
     H 2 -0.7 -4.93 4.93 0.6
     # M: one M2 plate from the mirror drains (six strips, 0.1 mA and one via1 each) to the cascode
     # sources (ten strips); the cascode's drains (eleven strips, 0.055 mA and one via1 each) on an
-    # M2 bar 0.6 um (at most 0.3 mA each way to the T drop)
+    # M2 bar 0.6 um (at most 0.4 mA into the T drop from one side)
     R metal2 -4.53 1.2 4.53 [expr {$YC - 1.2}]
     for {set k 0} {$k <= 20} {incr k} {
         set x [sx 0.45 20 $k]
