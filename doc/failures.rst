@@ -511,3 +511,24 @@ the bench and corner that showed them.
      - The sum taken from the entry without `dict with`, a capacitor alone on its pair keeps its
        text as extracted, and a test sums two capacitors; the netlist's total (2,043.29 fF)
        equals the extraction's.
+   * - reduce.tcl
+     - Reduced netlist 0.66 dB and 1.9 deg from the full extraction (sweep, typ, the core before
+       its redraw).
+     - lean.tcl's merge by net joined the bulk taps of the TIE switches drawn in four slices,
+       which shorted the VSS return across the core.
+     - Only fingers that abut (a chain of shared source/drain nodes) are one device.
+   * - reduce.tcl
+     - A unit's bulk node joined to its source: 0.14 dB and 0.43 deg off.
+     - The bulk tap sits on the return's side of the unit's via stack; joining the nodes
+       bypassed the stack.
+     - The bulk pin moves onto the source pin; the two nodes stay apart.
+   * - reduce.tcl
+     - Pruning links under 0.1 % of a node's conductance: 0.40 dB and 1.4 deg off.
+     - After exact elimination the old thin VSS strap's conductance was spread over many small
+       links, and pruning cut them.
+     - Nothing is pruned; every other node is eliminated exactly.
+   * - reduce.tcl
+     - Resistance kept on the quad bases: 19 % more Newton iterations a sweep, S21 within
+       0.0004 dB.
+     - The extra nodes slowed each operating point's gmin stepping.
+     - The quad bases become one node each.
