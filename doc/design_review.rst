@@ -272,8 +272,8 @@ corner given, unless a row says otherwise.
      - The inputs enter on the left and OUTP, OUTN leave on the right, so every slice sees the
        same input-plus-output length; each bit's units are also placed symmetrically about the
        row's centre (S2 S1 S2 S0 S2 S1 S2), which takes out a delay linear in x. Signoff's
-       resistive extraction gives no resistance to the wires of nets that touch an npn13G2's
-       base or collector, so no netlist here holds the RF buses' resistance: listed in
+       resistive extraction gives the RF buses no resistance and puts every HBT pin of a net on
+       one node, so no netlist here holds a resistance between two HBTs of one net: listed in
        signoff/pending (``rf_bus_resistance``).
      - row core_rms_phase (capacitance of the buses; resistance not extracted).
    * - R27

@@ -59,8 +59,9 @@ extraction of its layout with resistance (Magic), reduced by `layout/reduce.tcl`
 merged, every capacitor, 322 of its 8,409 resistors: those of the nets that carry DC or RF
 current); `make rc-check` compares the 32-state sweep at typ on it with the sweep on the full
 extraction: every state within 0.03 dB and 0.12 deg at 61 GHz (doc/rc_check.rst). Signoff's
-extraction gives the RF buses (INIP, ININ, INQP, INQN, OUTP, OUTN) no resistance, so no
-netlist here holds it (signoff/pending, rf_bus_resistance). signoff's table calls the macro's
+extraction gives the RF buses (INIP, ININ, INQP, INQN, OUTP, OUTN) no resistance and puts
+every HBT pin of a net on one node, so no netlist here holds a resistance between two HBTs of
+one net (signoff/pending, rf_bus_resistance). signoff's table calls the macro's
 figures "on the schematic", since the other blocks are schematics; core_rms_phase is the same
 netlist in `signoff/core.toml`; the model_agreement row compares the **model** with that
 netlist; the logic and flow rows are from Icarus and OpenROAD. Worst over the corners typ (tt,
