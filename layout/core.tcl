@@ -160,7 +160,8 @@ proc dac_unit_draw {dummy} {
     }
     H 2 [expr {$YC - 1.5}] -7.27 7.27 0.6
     H 2 [expr {$YC + 1.5}] -8.1 8.1 0.6
-    # VSS, 0.6 mA a unit: five source strips (0.12 mA, one via1 each: 0.3 of a cut's 0.4 mA), the
+    # VSS, 0.6 mA a unit: five source strips (M1 0.26 um, 0.12 mA: 0.46 mA/um; one via1 each: 0.3
+    # of a cut's 0.4 mA), the
     # M2 bar (at most 0.3 mA each way), a row of via2 along it to the M3 VSS bus and a plate over
     # the mirror, then via3, via4 and TopVia1 arrays up to the row's TopMetal1 return. The stack is
     # the same in every unit (about 1.5 mV at 0.6 mA, most of it in the five via1 cuts) and
@@ -191,7 +192,6 @@ edit dac_dummy
 dac_unit_draw 1
 
 # ================================================================ gilbert_unit
-
 # Six npn13G2 Nx=1 and the three power-down ties. Origin: lower-left of the unit;
 # lower row at y = 0, quads at y = YQ. Quads Q3 Q4 Q6 Q5 at x 3.6 10.8 18.0 25.2;
 # lower pair Q1 (under Q3), Q2 (under Q5). Unit pitch 28.8.
