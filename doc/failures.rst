@@ -533,7 +533,7 @@ the bench and corner that showed them.
      - The extra nodes slowed each operating point's gmin stepping.
      - The quad bases become one node each.
    * - sweep, stability (operating points at fast, 85 C)
-     - CI of 26effa5's successor (2026-12-22, the project's CI machine): no operating point at
+     - CI of d99a86b (2026-12-22, the project's CI machine): no operating point at
        fast in sweep, stability and core.toml's sweep ("Transient op failed"); every run passed
        here. Reproduced here on 2026-12-22 with ngspice's default order (plain Newton, then gmin
        stepping) on the netlist of that day: 17 of 32 states without an operating point.
@@ -542,7 +542,8 @@ the bench and corner that showed them.
        step-backs, and whether it gets across depends on the netlist's order: signoff's
        extraction names nodes and places resistors differently on every run (16 runs here, same
        values after reduction). Source stepping with every thermal node's nodeset (reset each
-       state) failed on 16 of 16 re-extracted netlists.
+       state) passed on the netlist it was tried on first and failed on each of the 7
+       re-extracted netlists then tried.
      - Not fixed yet. Measured, op-only decks at fast, 32 states, 18 netlists (16
        re-extractions, the CI clone's and today's): ``noopiter itl2=100`` gave every operating
        point on all 18; ``itl2=100`` and ``itl2=200`` without noopiter failed 14 states on one.
