@@ -540,8 +540,8 @@ the bench and corner that showed them.
      - At 80 C and above one npn13G2 (kit card, self-heating on) gives NaN from a cold start in
        plain Newton, even when off; gmin stepping crosses a fold near gmin 2e-5 S with a NaN and
        step-backs, and whether it gets across depends on the netlist's order: signoff's
-       extraction names nodes and places resistors differently on every run (16 runs here, same
-       values after reduction). Source stepping with every thermal node's nodeset (reset each
+       extraction names nodes and places resistors differently on every run (16 runs here; the
+       four whose reduced values were compared hold the same values). Source stepping with every thermal node's nodeset (reset each
        state) passed on the netlist it was tried on first and failed on each of the 7
        re-extracted netlists then tried.
      - Not fixed yet. Measured, op-only decks at fast, 32 states, 18 netlists (16
