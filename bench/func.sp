@@ -20,6 +20,9 @@
 * run's last 0.5 ns (in power-down the Gilbert pairs carry the tone's displacement current at
 * V_CE near 0).
 * Maximum time step T/10 = 1.64 ps (trapezoidal, reltol 1e-2: see the control block).
+* operating point: straight to gmin stepping, 100 iterations a step (plain Newton ends at NaN
+* at 85 C; doc/failures.rst)
+.option noopiter itl2=100
 .include bench/lib/includes.inc
 .include bench/lib/supplies.inc
 .include bench/lib/clocking.inc

@@ -16,6 +16,9 @@
 * bench/meas/p1db_post.tcl takes each step's gain over its last 2 ns against the incident wave,
 * op1db_dbm (the lower of the two states) and p1db_heat_db (the gain's drift from 8 to 25 ns of
 * the held step: self-heating, which the plan bounds at 0.3 dB).
+* operating point: straight to gmin stepping, 100 iterations a step (plain Newton ends at NaN
+* at 85 C; doc/failures.rst)
+.option noopiter itl2=100
 .include bench/lib/includes.inc
 .include bench/lib/supplies.inc
 .include $ROOT/build/bench/states.inc

@@ -10,6 +10,9 @@
 * KLU: 22 % less CPU than Sparse at fast, pd_current within 0.02 % (doc/cpu.rst); the long 61 GHz
 * transients and the AC benches keep Sparse, whose cold operating points KLU fails at slow
 .option klu
+* operating point: straight to gmin stepping, 100 iterations a step (plain Newton ends at NaN
+* at 85 C; doc/failures.rst)
+.option noopiter itl2=100
 .include bench/lib/includes.inc
 .include bench/lib/supplies.inc
 .include bench/lib/clocking.inc

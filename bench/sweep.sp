@@ -20,9 +20,10 @@
 .include bench/lib/supplies.inc
 .include bench/lib/logic_static.inc
 .include $ROOT/build/bench/states.inc
-* operating points: plain Newton from the cold start fails in every state (its 100 iterations
-* end at NaN), so each state goes straight to gmin stepping
-.option noopiter
+* operating points: plain Newton from the cold start ends at NaN in every state (at 85 C even an
+* off npn13G2 does), so each state goes straight to gmin stepping; its steps get 100 iterations,
+* as one fold of the fast corner needs on some extractions (doc/failures.rst)
+.option noopiter itl2=100
 
 * RF ports: 50 ohm at RFIN (port 1) and RFOUT (port 2)
 Vp1 rfin  0 dc 0 ac 1 portnum 1 z0 50

@@ -12,6 +12,9 @@
 * than 0.05 dB or 0.3 deg. The held case (power-down for 20 ns, then release) is
 * bench/wake_held.sp, outside CI (make wake-held).
 * Maximum time step T/10 = 1.64 ps (trapezoidal, reltol 1e-2: see the control block).
+* operating point: straight to gmin stepping, 100 iterations a step (plain Newton ends at NaN
+* at 85 C; doc/failures.rst)
+.option noopiter itl2=100
 .include bench/lib/includes.inc
 .include bench/lib/supplies.inc
 .include bench/lib/clocking.inc

@@ -6,6 +6,9 @@
 * state m = 4 (codes 5, 5). bench/meas/weights_post.tcl reads weights.txt and zload.txt, prints
 * the errors of the weights and writes weights_data.txt for bench/codegen.tcl.
 * The controller holds still in AC: its outputs are bench sources (bench/lib/logic_static.inc).
+* operating point: straight to gmin stepping, 100 iterations a step (plain Newton ends at NaN
+* at 85 C; doc/failures.rst)
+.option noopiter itl2=100
 .include cells/afe.spice
 .include cells/core.spice
 .include cells/gilbert.spice

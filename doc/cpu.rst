@@ -219,6 +219,15 @@ signoff's full resistive extraction of the redrawn core (main's build at 4f07e84
 fingers unmerged; the sweep deck at typ cut to 4 states, ngspice alone): 2,304 to 1,436 iterations,
 101.3 to 67.4 CPU-s, records within 1.1e-7 dB and 1.3e-6 deg. The mismatch samples were not rerun.
 
+Since 2026-12-22 every deck that CI runs on the macro sets ``.option noopiter itl2=100``: gmin
+stepping's steps get 100 iterations, which one fold at fast needs on some extractions
+(doc/failures.rst, operating points at fast). Its cost, measured the same day: op-only copies of the sweep deck at
+fast (32 states, eight runs at a time) took 68.4 CPU-s on average over 12 re-extracted netlists
+against 76.4 with ``noopiter`` alone; the whole sweep deck at typ, slow and fast 64.6, 57.0 and
+65.9 CPU-s against 64.5, 63.0 and 76.5 (one run each, six at a time), its records within
+4.8e-6 dB and 6.5e-5 deg. The transient decks' single operating point took 3.0 to 6.1 CPU-s
+against 3.3 to 9.5 in ngspice's default order (means over 13 netlists).
+
 Tried and not kept:
 
 - gmin stepping's own settings (``itl2``, ``gminfactor``; 8 states at typ and slow): from 224 to
@@ -226,7 +235,7 @@ Tried and not kept:
   ``gminfactor`` 10 to 100, with no setting best at both (``itl2=20``: 224 and 387; ``itl2=25``:
   374 and 318; ``itl2=15``: 343 and 627; the default 457 and 439); ``itl2=6`` took 53,222
   iterations for 4 states. A step in it moves the count by a factor of two either way, so no
-  setting is kept.
+  setting is kept for speed (``itl2=100`` is kept for convergence, above).
 - every node set to a solved operating point (``.nodeset``, the 467 values ``wrnodev`` writes after
   an ``op``): the plain start failed even in the state they came from, its devices unconverged with
   every node at its value, and gmin stepping then ran with the nodesets held: 40.3 CPU-s for 4

@@ -532,7 +532,7 @@ the bench and corner that showed them.
        0.0004 dB.
      - The extra nodes slowed each operating point's gmin stepping.
      - The quad bases become one node each.
-   * - sweep, stability (operating points at fast, 85 C)
+   * - benches (operating points at fast, 85 C)
      - CI of d99a86b (2026-12-22, the project's CI machine): no operating point at
        fast in sweep, stability and core.toml's sweep ("Transient op failed"); every run passed
        here. Reproduced here on 2026-12-22 with ngspice's default order (plain Newton, then gmin
@@ -541,10 +541,21 @@ the bench and corner that showed them.
        plain Newton, even when off; gmin stepping crosses a fold near gmin 2e-5 S with a NaN and
        step-backs, and whether it gets across depends on the netlist's order: signoff's
        extraction names nodes and places resistors differently on every run (16 runs here; the
-       four whose reduced values were compared hold the same values). Source stepping with every thermal node's nodeset (reset each
-       state) passed on the netlist it was tried on first and failed on each of the 7
-       re-extracted netlists then tried.
-     - Not fixed yet. Measured, op-only decks at fast, 32 states, 18 netlists (16
-       re-extractions, the CI clone's and today's): ``noopiter itl2=100`` gave every operating
-       point on all 18; ``itl2=100`` and ``itl2=200`` without noopiter failed 14 states on one.
-       Next: noopiter with itl2=100 in both decks, then a clean-clone CI.
+       four whose reduced values were compared hold the same values). Source stepping with
+       every thermal node's nodeset (reset each state) passed on the netlist it was tried on
+       first and failed on each of the 7 re-extracted netlists then tried.
+     - ``.option noopiter itl2=100`` (straight to gmin stepping, 100 iterations a step) in
+       every deck that CI runs on the macro (sweep, stability, func, wake, powerdown, p1db, the
+       model bench's AC runs) and in weights. Before: op-only decks at fast, 32 states, 18
+       netlists (16 re-extractions, the CI clone's and that day's): ``noopiter itl2=100`` gave
+       every operating point on all 18; ``itl2=100`` and ``itl2=200`` without noopiter failed 14
+       states on one. Then, 2026-12-22 from 14:40 UTC, op-only copies of each deck at fast on 13
+       netlists (12 re-extractions and main's build): every operating point with the option;
+       noopiter alone (``itl2`` at its 50) failed on one sweep deck (re-extraction 2: 10 of the
+       first 25 states, where the run was stopped, after dynamic gmin, true gmin and source
+       stepping); the default order failed on none of these 13. The transient decks' operating
+       points with the option equal the default's within 2.6 uV; the sweep's records within
+       4.8e-6 dB and 6.5e-5 deg of noopiter alone at typ, slow and fast; the model bench at fast
+       prints the same figures but model_weights_err_pct (4.3e-7 against 2.3e-7 %) on main's
+       build. The design benches outside CI (wake_held, headroom, outseq, pdentry) keep ngspice's
+       default order.

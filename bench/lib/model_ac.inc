@@ -5,6 +5,9 @@
 *   blocks 1 to 15: the weights run at 61 GHz (as bench/weights.sp): cell I at code n = 0..7
 *     with cell Q at 0, then cell Q at n = 1..7 with cell I at 0, both signs positive;
 *   blocks 16 to 47: the 32 phase words k = 0..31 as the controller maps them (as bench/sweep.sp).
+* operating point: straight to gmin stepping, 100 iterations a step (plain Newton ends at NaN
+* at 85 C; doc/failures.rst)
+.option noopiter itl2=100
 * RF ports: 50 ohm at RFIN (port 1) and RFOUT (port 2)
 Vp1 rfin  0 dc 0 ac 1 portnum 1 z0 50
 Vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50
