@@ -1,6 +1,8 @@
 * rovingbeam stability: Edwards-Sinsky mu of the macro as a two-port, 1 to 200 GHz, 32 states
 * Figure: mu_min, the smallest over states and points (bench/meas/stability_post.tcl reads
-* stability.txt). 20 points a decade from 1 to 200 GHz.
+* stability.txt), and mu_min_10_200, the smallest from 10 to 200 GHz, each with its state and
+* frequency (at 1 GHz mu is 1/|S22| of the output balun's loss resistor, design review R26).
+* 20 points a decade from 1 to 200 GHz.
 * The analog blocks are transistors with the lumped passives. The controller holds still in an
 * AC analysis, so its outputs are bench sources per state (bench/lib/logic_static.inc), set from
 * the code table through build/bench/states.inc (made by 'make build' from rtl/code_table.svh).

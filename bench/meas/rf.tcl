@@ -119,6 +119,40 @@ proc rf::mu {s11 s12 s21 s22} {
     expr {(1.0 - $m11*$m11) / $den}
 }
 
+# blocks: one list of rows {f re11 im11 re12 im12 re21 im21 re22 im22} a state (rf::read_blocks).
+# Returns {mu state f}: the smallest mu over the states' points from fmin to fmax (inclusive,
+# to 1 ppm), with the state (its block's index) and frequency where it falls. Every state must
+# start at or under fmin and end at fmax or within its last step under it (a log sweep's last
+# point: 199.5 GHz at 20 a decade); fails otherwise, or on a state with no point in the band.
+proc rf::mu_min_band {blocks fmin fmax} {
+    set fmin [rf::num $fmin "the band's lower end"]; set fmax [rf::num $fmax "the band's upper end"]
+    if {$fmax <= $fmin} { error "rf: mu_min_band: empty band $fmin to $fmax" }
+    if {[llength $blocks] == 0} { error "rf: mu_min_band: no states" }
+    set lo [expr {$fmin * (1.0 - 1e-6)}]; set hi [expr {$fmax * (1.0 + 1e-6)}]
+    set where ""
+    set k 0
+    foreach b $blocks {
+        set n 0
+        if {[llength $b] < 2} { error "rf: mu_min_band: state $k has [llength $b] points" }
+        set fe [lindex $b end 0]; set fp [lindex $b end-1 0]
+        if {[lindex $b 0 0] > $fmin * (1.0 + 1e-6) || ($fe < $fmax && ($fp <= 0.0 || $fe * $fe / $fp <= $fmax))} {
+            error "rf: mu_min_band: state $k does not span [expr {$fmin/1e9}] to [expr {$fmax/1e9}] GHz"
+        }
+        foreach row $b {
+            if {[llength $row] != 9} { error "rf: mu_min_band: state $k has a row of [llength $row] columns" }
+            set f [lindex $row 0]
+            if {$f < $lo || $f > $hi} continue
+            lassign $row f a b2 c d e g h i
+            set mu [rf::mu [list $a $b2] [list $c $d] [list $e $g] [list $h $i]]
+            if {$where eq "" || $mu < [lindex $where 0]} { set where [list $mu $k $f] }
+            incr n
+        }
+        if {$n == 0} { error "rf: mu_min_band: state $k has no point from [expr {$fmin/1e9}] to [expr {$fmax/1e9}] GHz" }
+        incr k
+    }
+    return $where
+}
+
 # ---- per-cycle demodulation -------------------------------------------------------------------
 
 # t, v: sample lists (any spacing, t increasing). For each whole period [t0 + iT, t0 + (i+1)T]

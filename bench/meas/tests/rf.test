@@ -60,6 +60,39 @@ test mu-undefined {a zero denominator fails} -body {
     rf::mu {0.5 0} {0 0} {2 0} {0 0}
 } -returnCodes error -match glob -result {*undefined*}
 
+# ---- mu over a band: S11 = S12 = 0, so mu = 1/|S22| at each point
+proc mu_block {pts} {
+    set b {}
+    foreach {f g} $pts { lappend b [list $f 0 0 0 0 2 0 0 $g] }
+    return $b
+}
+test mu-band-known {the smallest in 10 to 200 GHz, not the one at 1 GHz, with its state and frequency} -body {
+    set b0 [mu_block {1e9 0.94 9.99999e9 0.5 50e9 0.2 199.5e9 0.1}]
+    set b1 [mu_block {1e9 0.90 10e9 0.3 50e9 0.8 199.5e9 0.4}]
+    lassign [rf::mu_min_band [list $b0 $b1] 10e9 200e9] mu k f
+    list [near $mu [expr {1/0.8}] 1e-9] $k [near $f 50e9 1]
+} -result {1 1 1}
+test mu-band-order {the same states in the other order} -body {
+    set b0 [mu_block {1e9 0.94 10e9 0.5 50e9 0.2 199.5e9 0.1}]
+    set b1 [mu_block {1e9 0.90 10e9 0.3 50e9 0.8 199.5e9 0.4}]
+    lassign [rf::mu_min_band [list $b1 $b0] 10e9 200e9] mu k f
+    list [near $mu 1.25 1e-9] $k
+} -result {1 0}
+test mu-band-edges {a point at the lower end counts, one under it does not} -body {
+    set b0 [mu_block {9.9e9 0.95 9.99999e9 0.9 50e9 0.2 199.5e9 0.1}]
+    lassign [rf::mu_min_band [list $b0] 10e9 200e9] mu k f
+    list [near $mu [expr {1/0.9}] 1e-9] [near $f 9.99999e9 1]
+} -result {1 1}
+test mu-band-short {a state that stops short of the upper end fails} -body {
+    rf::mu_min_band [list [mu_block {1e9 0.9 10e9 0.5 150e9 0.2 160e9 0.1}]] 10e9 200e9
+} -returnCodes error -match glob -result {*does not span*}
+test mu-band-late {a state that starts over the lower end fails} -body {
+    rf::mu_min_band [list [mu_block {12e9 0.9 50e9 0.5 199.5e9 0.2}]] 10e9 200e9
+} -returnCodes error -match glob -result {*does not span*}
+test mu-band-empty {an empty band fails} -body {
+    rf::mu_min_band [list [mu_block {1e9 0.9 10e9 0.5 199.5e9 0.2}]] 200e9 10e9
+} -returnCodes error -match glob -result {*empty band*}
+
 # ---- demod
 proc sine {A phi T n tstop {jitter 0}} {
     set t {}; set v {}
