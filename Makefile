@@ -19,6 +19,8 @@
 #   make frames     a train of chirp frames through the Verilog-A model at typ, doc/frames.png
 #   make model-params  the model bench at typ, slow, fast (one at a time), model/params/CORNER.inc
 #   make rc-check   the reduced resistive core against the full extraction at typ, doc/rc_check.rst
+#   make kick       the kick bench at typ and fast (one after the other), outside CI: the ring-down's
+#                   decay per cycle at each resonance of the common-mode nodes (bench/kick.sp)
 #   make datasheet-plots [RUN=DIR] [CAPTION=TEXT]  the datasheet's plots (doc/ds_*.png) and its
 #                   electrical table (doc/ds_table.rst) from a signoff run folder, outside CI
 SHELL := /bin/bash
@@ -30,7 +32,7 @@ CELLS := cells/top.spice cells/afe.spice build/extracted/core_red.spice \
          passives/balun.spice passives/lload.spice
 SIM = signoff sim signoff/rovingbeam.toml
 
-.PHONY: all build test meas-test signoff weights plot rates layout layout-png wake-held crossings clean logic flow frames model-params datasheet-plots ir build/bench/ir_probes.inc rc-check
+.PHONY: all build test meas-test signoff weights plot rates layout layout-png wake-held crossings clean logic flow frames model-params datasheet-plots ir build/bench/ir_probes.inc rc-check kick
 all: build
 	$(SIM) sweep --corner typ | tee build/sweep_typ.log
 	tclsh doc/plot_states.tcl build/signoff/rovingbeam.sim.sweep/spec/sweep/typ/sweep.txt doc/phase_gain.png
@@ -147,6 +149,14 @@ ir: build
 
 clean:
 	rm -rf build
+
+# The kick design bench (bench/kick.sp, bench/meas/kick_post.tcl) at typ and fast, outside CI
+# (architecture revision 3, "RF leads and stability"): the output cascode base, the output tail
+# and the summing node kicked in turn, in states 0 and 8; six transients of 1 ns a corner
+kick: build
+	set -o pipefail; for c in typ fast; do \
+	  $(SIM) kick --corner $$c | tee build/kick_$$c.log || exit 1; \
+	done
 
 # The crossings of the specification's ranges, outside CI (bench/crossings.tcl): each block's
 # shortest bench at each case, two runs at a time; writes doc/crossings.rst
