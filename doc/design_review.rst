@@ -7,7 +7,7 @@ The first cut, measured, was reviewed again (findings R10 to R15), and a reviewe
 in the plan worked cases through its revision (R16 to R19). The design with the drawn core was
 read again, with runs of the review's own, and a reviewer who had no part in the plan worked cases
 through that revision (R20 to R36); the rows below hold those findings whose fix is built (R20
-to R24, R27, R29, R31, R32, R35), and signoff/pending lists the rest.
+to R24, R26, R27, R29, R31, R32, R35), and signoff/pending lists the rest.
 Each row is a failing case the review showed, its severity, the fix, and the bench, run or row of
 this project that now covers it. Runs named here are `signoff sim` runs of the schematic at the
 corner given, unless a row says otherwise.
@@ -276,6 +276,28 @@ corner given, unless a row says otherwise.
        one node, so no netlist here holds a resistance between two HBTs of one net: listed in
        signoff/pending (``rf_bus_resistance``).
      - row core_rms_phase (capacitance of the buses; resistance not extracted).
+   * - R26
+     - The stability row read the output balun's loss resistor: at 1 GHz S21 S12 is about 0 and
+       mu = 1/abs(S22) = 1.0633 at every corner; the amplifier's margin and its common-mode loops
+       (the shared cascode base) were never shown.
+     - margin (stability unshown)
+     - The stability bench also prints mu_min_10_200 with its state and frequency: 1.0675 at typ
+       and 1.0679 at fast, both in state 8 at 10.0 GHz (``stability``, 2026-12-22). It still falls
+       at the band's low end on the output's passive reflection (abs(S22) 0.937; S12 under 5e-6
+       at every point), so mu shows no inner loop. The kick design bench (``make kick``) kicks the
+       output cascode base, the output tail and the summing node in common mode, each in its own
+       run (1 mA for 2 ps; states 0 and 8; RF input quiet), fits the ring-down of those nodes and
+       of the output collectors by the matrix pencil and reads each resonance where it rings
+       largest. Largest decay per cycle 0.497 at typ (118.4 GHz) and 0.481 at fast (119.1 GHz):
+       the output balun's common-mode resonance (the secondary's leakage inductance against cs
+       and the collectors, de-Q'd by the 147 ohm shunts; cs 65 to 72 fF moves it to 113.5 GHz).
+       The summing node's common-mode tank (L_load) 0.442 at 61.6 GHz and 0.449 at 63.5 GHz; the
+       bench's supply (100 pH against VDDA's decoupling) 0.485 at 6.0 GHz and 0.465 at 6.3 GHz.
+       Each ring is its passive tank's, none raised by a loop (by hand the output balun's common
+       mode gives 0.51: 25 pH of leakage, Q 4.7 from the shunts and the winding's loss); the
+       output's is 0.003 under the bound at typ.
+     - ``stability`` (mu_min_10_200); the ``kick`` bench at typ and fast (kick_decay_max), outside
+       CI (2026-12-22).
    * - R27
      - The RTL was not cleared by a reset during power-down: with PD high from time zero, RST_N
        made no edge on the one clear (rst_ok AND NOT pd), and rf_en and the codes stayed unknown

@@ -559,3 +559,21 @@ the bench and corner that showed them.
        prints the same figures but model_weights_err_pct (4.3e-7 against 2.3e-7 %) on main's
        build. The design benches outside CI (wake_held, headroom, outseq, pdentry) keep ngspice's
        default order.
+   * - kick bench
+     - First cut of bench/kick.sp (2026-12-22, typ): of three transients in one ngspice session,
+       the second found no operating point (dynamic and true gmin stepping and source stepping
+       failed, "Transient op failed, timestep too small" on a core HBT) and wrote no record.
+     - A transient after another in the same session starts its operating point from the first
+       one's end (the pulse sources changed with ``alter``), as p1db met with two transients.
+     - Each run from its own cold operating point: the state and the kick set with
+       ``alterparam``, then ``reset``; six runs a corner, every operating point found at typ and
+       fast.
+   * - kick measurement
+     - The sum kick's record at the cascode base, state 8, typ, read a resonance at 117.6 GHz with
+       a decay per cycle of 0.521, over the plan's 0.5 (kick, 2026-12-22 15:44).
+     - The fit split the output balun's common-mode ring (118.4 GHz), 2.6 % of that record's
+       peak, into two close poles, 0.521 and 0.495; the records that hold the ring at 10 % of
+       their peak or more all read 0.494 to 0.497.
+     - Each resonance read in the record where it rings largest against the record's peak
+       (kick::group: readings within 2 % are one resonance; the range of the others printed):
+       0.497 at typ, 0.481 at fast, read at the output collectors at 185 and 174 % of the peak.

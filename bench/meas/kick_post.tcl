@@ -7,9 +7,9 @@
 # the cascode base's own record where those that hold it at 1 to 200 % read 0.497: kick, typ,
 # 2026-12-22) and whose decay per cycle is at least 0.01. Each resonance is then read in the record
 # where it rings largest against the record's peak (kick::group: readings within 2 % in frequency
-# are one resonance), and kick_decay_max is the largest decay per cycle of those, with its kick,
-# node, state and frequency, and kick_decay_NODE the largest after each kick. The plan's bound:
-# at most 0.5 at every resonance (architecture revision 3).
+# are one resonance), over all records and over each kick's: kick_decay_NODE is the largest
+# decay per cycle after that kick, and kick_decay_max the largest of those, with its kick, node,
+# state and frequency. The plan's bound: at most 0.5 at every resonance (architecture revision 3).
 source [file join [file dirname [info script]] kick.tcl]
 set dir [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : "."}]
 set tk 10e-12; set t1 13e-12; set dt 2e-12; set amin 0.01
@@ -59,19 +59,17 @@ proc say {label c} {
         $label [expr {$f/1e9}] $d $kd $sn $st [expr {$rel*100}] $count $dlo $dhi]
 }
 if {[llength $all] == 0} { error "kick: no resonance from 1 to 200 GHz in any record" }
+foreach c [kick::group $all 0.02] { say all $c }
 set worst ""
-foreach c [kick::group $all 0.02] {
-    say all $c
-    if {$worst eq "" || [lindex $c 1] > [lindex $worst 1]} { set worst $c }
-}
-lassign $worst f d rel where
-lassign $where kd sn st
-puts [format "kick: largest decay per cycle %.3f at %.1f GHz, read after the %s kick at %s, state %s (bound 0.5)" $d [expr {$f/1e9}] $kd $sn $st]
-puts "kick_decay_max = [format %.4f $d]"
 foreach kd $kicks {
     if {![info exists byk($kd)]} { puts "kick: no resonance after the $kd kick"; continue }
     set w ""
     foreach c [kick::group $byk($kd) 0.02] { if {$w eq "" || [lindex $c 1] > [lindex $w 1]} { set w $c } }
     say "$kd kick, largest" $w
     puts "kick_decay_$kd = [format %.4f [lindex $w 1]]"
+    if {$worst eq "" || [lindex $w 1] > [lindex $worst 1]} { set worst $w }
 }
+lassign $worst f d rel where
+lassign $where kd sn st
+puts [format "kick: largest decay per cycle %.3f at %.1f GHz, read after the %s kick at %s, state %s (bound 0.5)" $d [expr {$f/1e9}] $kd $sn $st]
+puts "kick_decay_max = [format %.4f $d]"

@@ -159,7 +159,7 @@ findings and what covers each, in [doc/design_review.rst](doc/design_review.rst)
 | `make rc-check` | the reduced resistive core against signoff's full resistive extraction: the sweep at typ on both (and on the capacitance-only extraction for reference), every state within 0.1 dB and 0.5 deg at 61 GHz, with the CPU of each, outside CI; writes `doc/rc_check.rst` (run it again whenever the layout changes) |
 | `make wake-held` | the held wake (20 ns of power-down, then release) at typical, outside CI |
 | `make ir [IR_CONFIG=FILE]` | the IR design bench of the core's two DACs (`bench/ir.sp`, operating points at code 7 in both DACs and the 32 states) at typical and slow, outside CI: the spread of the unit sources within a DAC, I mean minus Q mean, the shared lift at code 7 minus code 1 and the common lift against the bias replica, in mV, on the core netlist that the configuration's `extracted` key names; it fails on a netlist with no resistance on the DAC sources (such as the capacitance-only one of `signoff/core_cap.toml`) |
-| `make kick` | the kick design bench at typical and fast, outside CI (`bench/kick.sp`, about 15 minutes a corner): the output cascode base, the output tail and the summing node in common mode, each kicked in its own run by a 1 mA, 2 ps current pulse in states 0 and 8, RF input quiet; the ring-down of those nodes and of the output collectors in common mode fitted by the matrix pencil (`bench/meas/kick.tcl`), and each resonance's decay per cycle, the ratio of successive peaks (the plan's bound: 0.5) |
+| `make kick` | the kick design bench at typical and fast, outside CI (`bench/kick.sp`, about 12 minutes a corner on one thread): the output cascode base, the output tail and the summing node in common mode, each kicked in its own run by a 1 mA, 2 ps current pulse in states 0 and 8, RF input quiet; the ring-down of those nodes and of the output collectors in common mode fitted by the matrix pencil (`bench/meas/kick.tcl`), and each resonance's decay per cycle, the ratio of successive peaks (the plan's bound: 0.5) |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI: `doc/crossings.rst` |
 | `make rates [RUN=DIR]` | each transient bench's rate past its operating point and its whole run's CPU, from 2 and 4 ns slices of the decks in a signoff run folder (`doc/rates.txt`) |
 | `make datasheet-plots RUN=DIR` | the datasheet's plots `doc/ds_*.png` and electrical table `doc/ds_table.rst` from a signoff run folder (default `build/signoff/rovingbeam`; `CAPTION=TEXT` heads the table), outside CI (`doc/datasheet.tcl`) |
