@@ -295,7 +295,9 @@ corner given, unless a row says otherwise.
        bench's supply (100 pH against VDDA's decoupling) 0.485 at 6.0 GHz and 0.465 at 6.3 GHz.
        Each ring is its passive tank's, none raised by a loop (by hand the output balun's common
        mode gives 0.51: 25 pH of leakage, Q 4.7 from the shunts and the winding's loss); the
-       output's is 0.003 under the bound at typ.
+       output's is 0.003 under the bound at typ, and over it at slow (0.509, the supply's 0.510;
+       state 0 only): doc/failures.rst, with the fix proposed (about 2 ohm in the output balun's
+       centre-tap feed: 0.253 at typ in a scratch copy), not made here.
      - ``stability`` (mu_min_10_200); the ``kick`` bench at typ and fast (kick_decay_max), outside
        CI (2026-12-22).
    * - R27

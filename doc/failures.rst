@@ -577,3 +577,24 @@ the bench and corner that showed them.
      - Each resonance read in the record where it rings largest against the record's peak
        (kick::group: readings within 2 % are one resonance; the range of the others printed):
        0.497 at typ, 0.481 at fast, read at the output collectors at 185 and 174 % of the peak.
+   * - output balun (cells/afe), VDDA decoupling
+     - Kick at slow (ss, -40 C), state 0, run as a check beside typ and fast (kick, slow,
+       2026-12-22 16:10; the run was paused by the machine after 4 of its 6 transients, so state
+       8 is missing): the output collectors' common-mode ring at 117.9 GHz decays 0.509 a cycle
+       and the supply's at 5.8 GHz 0.510, over the plan's 0.5 (typ 0.497 and 0.485, fast 0.481
+       and 0.465).
+     - Both are passive tanks, no loop in them (the decays follow the tanks' own Q; the same in
+       every record of every kick). The output balun's secondary in common mode: its leakage
+       inductance, lh (1 - kc) = 25 pH a side, against cs and the collectors (about 72 fF),
+       damped only by the 147 ohm shunts and the winding's loss (by hand Q 4.7, 0.51 a cycle);
+       the supply: the bench's 100 pH package stand-in against VDDA's nearly lossless cap_cmim
+       (5.4 pF) and the blocks. At cold the rppd shunts rise and damp less. Each found by moving
+       one element (AC, typ): cs 65 to 72 fF moved 118.0 to 113.5 GHz, the 100 pH to 50 pH moved
+       6.0 to 8.5 GHz, L_load 50 to 55 pH moved only the summing node's tank (62.0 to 59.5 GHz).
+     - Proposed, not made (cells/afe is another part's): about 2 ohm in the output balun's
+       centre-tap feed, which only the common mode crosses (14 mV of DC drop at 7.2 mA): 0.497
+       to 0.253 at typ in a scratch copy of the kick deck (tail kick, state 0), the other rings
+       unchanged; and a damped decoupling, 4 ohm in series with two of the four cap_cmim (not
+       run yet: the scratch run at slow with both was paused by the machine). Both then to be
+       checked against the sweep's S22 and gain, and the supply's ring against the package's
+       real inductance.
