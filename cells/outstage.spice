@@ -3,7 +3,8 @@
 * OUTP/OUTN: cascode collectors into the output balun's secondary (centre tap at VDDA).
 * VBO 1.5 V CE base bias; the cascode base cb is made inside from VDDA (see below); VBN/VCN
 * tail mirror/cascode gates.
-* ENA high: tail on; PDA high: power-down (every HBT base at its emitter, nothing conducts).
+* ENA high: tail on; PDA high: power-down (each HBT's base switched to its own emitter, nothing
+* conducts).
 * Current: 7.2 mA tail (12 DAC units of 0.6 mA), 3.6 mA per side.
 *
 * Gain, headroom, match (architecture revision 2, "Gain at 61 GHz"; design review R10, R19):
@@ -19,9 +20,10 @@
 * while a device across it sits above 1.4 V VCE. Signals: enb = not ENA (fast), xs = not ENA
 * with a slow rise (about 1.5 ns), xsb = not xs, pdab = not PDA.
 * - power-down: cb at VDDA (Rcu), the cascode emitters xp/xn tied to cb by long pMOS (Mwp/Mwn,
-*   every cascode base at its own emitter), the CE bases at VSS through their clamps (Mp1/Mp2;
-*   their pMOS ties Mbp/Mbn pass nothing at 0 V) and the tail node on VBO = VSS through Mv2 and
-*   Mp5; nothing conducts, no supply current flows;
+*   every cascode base at its own emitter), each CE base switched to its own emitter (Mpp/Mpn,
+*   gate PDA: the pMOS ties Mbp/Mbn pass nothing at 0 V), the bases at VSS through their clamps
+*   (Mp1/Mp2) and the tail node on VBO = VSS through Mv2 and Mp5; nothing conducts, no supply
+*   current flows;
 * - wake, PDA low and ENA still low: Rcd (through Mcd1/Mcd2) pulls cb down to a pre-level of
 *   about 0.56 VDDA (about 1.5 ns) and the pMOS ties (Mtp1-3, Mtn1-3) hold xp/xn on it: the
 *   cascodes see VBE = 0; the CE pair's tail node and bases follow VBO, so the CE pair sees
@@ -143,4 +145,11 @@ XMv2 tail enb VBO VSS sg13_hv_nmos w=4u l=0.45u
 XMbp bp ENA ep VDDA sg13_hv_pmos w=2u l=0.45u
 XMbn bn ENA en VDDA sg13_hv_pmos w=2u l=0.45u
 XMp5 tail PDA VSS VSS sg13_hv_nmos w=0.45u l=8u
+* ---- CE pair: each base switched to its own emitter in power-down (PDA high) ---------------
+* nMOS, gate PDA: on at 0 V, where Mbp/Mbn cannot pass. Minimum hv width: under 1 fF of
+* junction on the RF base and emitter, off while biased (gate 0 V, both ends over 0.6 V); it
+* opens with PDA at a wake (the wake order above is unchanged) and closes with PDA at an entry,
+* beside Mbp/Mbn
+XMpp bp PDA ep VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
+XMpn bn PDA en VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
 .ends outstage
