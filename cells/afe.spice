@@ -11,6 +11,9 @@
 * ---- level shifters (VDDL logic -> VDDA lines) -----------------------------------------------
 * PD line: Y = BEN shifted = PDA_B (high when active), YB = PDA; largest buffer (PDA about 0.6 pF)
 XLbe  BEN  PDA_B PDA  VDDL VDDA VSS lshift nbuf=4
+* RF enable: nbuf=1 under its 0.19 pF (the output stage's gates, 0.16 pF, and the wire) on
+* purpose: ENA's rise (1.1 ns) is part of the output stage's wake order; a faster one lifts the
+* CE pair's VCE as it turns on (doc/failures.rst)
 XLrf  RFEN ENA   ENAB VDDL VDDA VSS lshift nbuf=1
 XLsi  SI   SIA   SIAB VDDL VDDA VSS lshift nbuf=1
 XLsq  SQ   SQA   SQAB VDDL VDDA VSS lshift nbuf=1

@@ -559,3 +559,14 @@ the bench and corner that showed them.
        prints the same figures but model_weights_err_pct (4.3e-7 against 2.3e-7 %) on main's
        build. The design benches outside CI (wake_held, headroom, outseq, pdentry) keep ngspice's
        default order.
+   * - afe / outstage (ENA's buffer, design review R30)
+     - With XLrf at nbuf=2 (sized for 0.3 pF; ENA carries about 0.19 pF: the output stage's
+       gates, 0.16 pF by the charge of a 2.5 V edge at typ, and 30 fF of wire), the output CE
+       pair reached 1.518 V VCE at 73 uA in the cold wake (outseq, fast, 2026-12-22, pdties
+       branch; 1.447 V with nbuf=1).
+     - ENA rose in 0.6 ns instead of 1.1 ns (10 to 90 %, small deck of XLrf on the stage, typ), so
+       enb lifted cb to VDDA before the tail's cascode had pulled the tail node down from VBO:
+       the cascode emitters xp, off, rode up with cb to 2.28 V, and the CE pair turned on with
+       its tail node at 0.76 V.
+     - XLrf kept at nbuf=1, under its load on purpose: ENA's rise is part of the output stage's
+       wake order (a comment at XLrf says so).
