@@ -10,6 +10,8 @@
 * off and the ties are closed, not while the sign switches still hold it up and a slice's tail
 * still conducts; at a wake it is released with PDA and the emitters rise with it, tied, until
 * the RF enable turns the tails on. The DAC's cascode gates go to VSS on PDA (cells/dac.spice).
+* The quads on SP are not switched to their emitters: SP and SN (their emitters' line) fall to
+* VSS through separate stacks, so those quads' VBE is the difference of two lines at VSS.
 * Regular on purpose: the level laid out later (common-centroid DAC units, slices in rows).
 .subckt core INIP ININ INQP INQN OUTP OUTN SI SIB SQ SQB
 + CI0 CI1 CI2 CI0B CI1B CI2B CQ0 CQ1 CQ2 CQ0B CQ1B CQ2B

@@ -14,7 +14,8 @@
 * 3 ns after the RF enable falls (bias block), when every tail is off, so no emitter is pulled
 * below a base that is still up; at wake it stays closed until the RF enable rises, so every
 * emitter rises with its base and none is charged through a quad from VDDA (architecture,
-* "Wake and sleep", revision 2; design review R17).
+* "Wake and sleep", revision 2; design review R17). The quads on SP (Q3, Q6) are not tied to
+* their emitters: SP falls to VSS by its own stack (cells/core.spice), beside SN.
 
 * One unit: lower pair + quad, 6 x npn13G2 Nx=1, 0.3 mA a device when on (0.6 mA tail).
 .subckt gilbert_unit INP INN SP SN OUTP OUTN T VB1 TIE VSS

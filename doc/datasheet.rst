@@ -169,11 +169,17 @@ Power-down
 ----------
 
 In power-down (PD high, CLK running) the controller's clock is held inside, every bias line and
-every HBT base is at VSS with each base switched to its emitter, and IREF is pulled to VDDA so
-the reference gives only leakage. Bench powerdown, entered from the biased state (every tail on, VDDA 16.9 mA at
+every HBT base is at VSS but the output cascodes' (at VDDA, their emitters tied to it), and IREF
+is pulled to VDDA so the reference gives only leakage. 60 of the 88 HBTs have their base
+switched to their emitter: the core's lower pairs (bases and tails on VB1), its quads on the SN
+lines (emitters tied to SN), the output stage's CE pair and cascodes. The other 28, the core's
+quads on the SP lines, are not: their base line and their emitters (on SN) are each pulled to
+VSS by a switch stack of its own, so their |VBE| is the difference of two lines held at VSS (at
+most 48 nV at fast, 150 to 170 ns after PD: the powerdown bench with each device printed,
+2026-12-22). Bench powerdown, entered from the biased state (every tail on, VDDA 16.9 mA at
 fast) and read 150 to 170 ns after PD: 1.45 uA from both supplies and the reference at fast
 (85 C; 1.28 uA of it on VDDL, the controller's leakage), against 5 uA, still falling slowly
-there; largest |VBE| 0.041 V (every base at its emitter). The power-down entry: the RF enable falls first, the output stage's tail is cut in
+there; largest |VBE| 0.041 V (the output cascodes, whose long ties are still settling). The power-down entry: the RF enable falls first, the output stage's tail is cut in
 about 0.3 ns and its CE bases tied to their emitters, the core's emitters are tied to their base
 lines (TIE) 1.9 to 2.8 ns later, and only then do the base lines fall; no conducting HBT passes
 1.22 V VCE at an entry (design bench pdentry, typ to fast).

@@ -195,8 +195,8 @@ corner given, unless a row says otherwise.
      - blocks hbt_vce
      - Output stage: tail gate cut first (48u pull-down), cascode base held at VDDA, CE bases
        tied to their emitters, long ties putting each cascode base at its emitter. Bias block:
-       every line held 3 ns after PDA (PDD). Core: every base switched to its own emitter
-       (both quad emitters of a unit to its SN line, each tail to VB1, on TIE = the RF enable's
+       every line held 3 ns after PDA (PDD). Core: the emitters tied to base lines (both quad
+       emitters of a unit to its SN line, each tail to VB1, on TIE = the RF enable's
        complement AND its delayed copy, closing 1.9 to 2.8 ns after the RF enable falls), and
        each quad-line pull-down stacked with a TIE switch, drawn in layout/core.tcl. Worst
        conducting HBT at an entry 1.12 V typ, 1.19 V slow, 1.22 V fast (pdentry).

@@ -320,7 +320,8 @@ the bench and corner that showed them.
      - The Gilbert units' power-down switches pulled every quad-emitter and tail node to VSS on
        PDA while the quad base lines were still up (entry), and released those nodes at VSS to be
        charged through the quads from VDDA as the bases rose (wake).
-     - Each base switched to its own emitter, in the schematic and the drawn core: tie switches
+     - The emitters tied to base lines, in the schematic and the drawn core (the quads on SP are
+       not tied: README, "Power-down"): tie switches
        on TIE (both quad emitters X1, X2 to SN, T to VB1), each quad-line pull-down stacked with a
        TIE switch, TIE = ENAB and ENAB delayed (bias block), closing 1.9 to 2.8 ns after the RF
        enable falls and opening within 0.5 ns when it rises. Worst core VCE at an entry 1.117 V

@@ -6,8 +6,9 @@ baluns feed two npn13G2 Gilbert cells, built of binary slices at one current den
 are cascoded 3-bit current DACs of sg13_hv nMOS; two sign bits pick the quadrant. A bias block
 with a wake boost, level shifters, a degenerated cascode output stage matched to 50 ohm and a
 SystemVerilog controller complete it. The radar powers the macro down between chirp frames: it
-wakes in about 13 ns and draws about 1.5 uA while off, with every HBT base switched to its
-emitter. Its main figure is the RMS phase error over the band across all 32 states. The
+wakes in about 13 ns and draws about 1.5 uA while off, with 60 of its 88 HBTs' bases switched
+to their emitters and the other 28 (the quads on the SP base lines) off with base and emitter
+each held at VSS by switches of its own (see "Power-down" below). Its main figure is the RMS phase error over the band across all 32 states. The
 vector-modulator core (both Gilbert cells, both DACs, the sign and power-down switches) is drawn:
 layout/core.tcl, DRC clean and LVS matched, and every bench simulates its extraction with
 resistance (reduced, and checked against the full extraction). A
@@ -111,8 +112,8 @@ error stays 2.2 deg at typ with resistance where the old drawing gave 8.9. The n
 (TopMetal1, for its 4.2 mA), its taps and the tie lines add about 12 fF to each output in the
 differential load: the mean gain fell by 0.74 dB at typ (0.22 fast, 1.10 slow) and OP1dB to
 -8.85 dBm; the output load is retuned with the RF leads.
-The power-down rules hold in both transitions: every HBT base is switched to its emitter (the
-core's ties on TIE, the output stage's CE and cascode ties), and no conducting HBT passes
+The power-down rules hold in both transitions, but for one word of the specification's (below,
+"Power-down"), and no conducting HBT passes
 1.41 V VCE over a cold wake, 32 states at -20 dBm and a power-down entry (func, whose run now
 lasts until the output cascodes, the last HBTs to carry over 1 uA after PD, have fallen under
 it). The power-down current is read after an entry from the biased state, every tail on. The
@@ -143,6 +144,28 @@ Rows not yet met, and every part not built yet, stand in [signoff/pending](signo
 their reasons; `make test` prints that list at its end. Design failures met on the way, each
 with its cause and fix, are in [doc/failures.rst](doc/failures.rst); the design review's
 findings and what covers each, in [doc/design_review.rst](doc/design_review.rst).
+
+### Power-down
+
+What holds in power-down (PD high), by device (88 npn13G2: cells/outstage.spice,
+cells/gilbert.spice, cells/core.spice). Figures: the powerdown bench at fast (2026-12-22, branch
+pdties), 150 to 170 ns after PD, with each HBT's |VBE| printed by the same deck (outside CI).
+
+- The core's 28 lower-pair HBTs: bases on VB1 through the input baluns' secondaries and their
+  terminations, each tail tied to VB1 (TIE), VB1 at VSS: base at its emitter (|VBE| at most
+  0.12 uV).
+- The 28 quads on the SN base lines: both quad emitters of each unit tied to SN (TIE): base at
+  its emitter (at most 50 nV).
+- The 28 quads on the SP base lines: **not switched to their emitters**. Their base line SP and
+  their emitters (tied to SN) fall to VSS each through a stack of its own (two 2u nMOS, TIE and
+  PDA); held at VSS apart, |VBE| at most 48 nV, the bases within 0.3 uV of VSS. For these the
+  specification's "every HBT base is switched to its emitter" holds only by both ends resting on
+  VSS; a switch from SP to SN in the drawn core would make it hold by wording (not built: the
+  core is not redrawn for it).
+- The output stage's CE pair: each base switched to its own emitter (Mpp/Mpn, nMOS on PDA) and
+  held at VSS by its clamp (6.3 uV).
+- The output cascodes: base cb at VDDA, each emitter tied to it by a long pMOS (0.041 V at 150 ns,
+  still falling: the row pd_vbe's largest, at most 0.1 V).
 
 ## Using it
 
