@@ -31,7 +31,7 @@
 * - ENA rises: the ties open at once (gate ENA), Rcd is cut (enb) and Mcu lifts cb to VDDA
 *   (0.4 ns), before the tail's gate reaches its threshold (about 0.7 ns): the cascodes take
 *   their current with xp near the pre-level, VCE = VDDA - xp, and the CE pair with its emitters
-*   coming down from VBO; outseq: 1.43 V at fast, 1.42 V at slow (at most 1.5 V);
+*   coming down from VBO; outseq: 1.45 V at fast, 1.43 V at slow (at most 1.5 V; 2026-12-22);
 * - power-down entry (ENA falls with PDA rising): the tail gate is cut in about 0.3 ns (Ms2,
 *   48u) as the CE ties close; cb stays at VDDA; the CE bases and the tail node fall with VBO,
 *   so the CE pair stays off while xp drifts up to cb through the long ties.
