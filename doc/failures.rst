@@ -320,7 +320,8 @@ the bench and corner that showed them.
      - The Gilbert units' power-down switches pulled every quad-emitter and tail node to VSS on
        PDA while the quad base lines were still up (entry), and released those nodes at VSS to be
        charged through the quads from VDDA as the bases rose (wake).
-     - Each base switched to its own emitter, in the schematic and the drawn core: tie switches
+     - The emitters tied to base lines, in the schematic and the drawn core (the quads on SP are
+       not tied: README, "Power-down"): tie switches
        on TIE (both quad emitters X1, X2 to SN, T to VB1), each quad-line pull-down stacked with a
        TIE switch, TIE = ENAB and ENAB delayed (bias block), closing 1.9 to 2.8 ns after the RF
        enable falls and opening within 0.5 ns when it rises. Worst core VCE at an entry 1.117 V
@@ -598,3 +599,14 @@ the bench and corner that showed them.
        run yet: the scratch run at slow with both was paused by the machine). Both then to be
        checked against the sweep's S22 and gain, and the supply's ring against the package's
        real inductance.
+   * - afe / outstage (ENA's buffer, design review R30)
+     - With XLrf at nbuf=2 (sized for 0.3 pF; ENA carries about 0.19 pF: the output stage's
+       gates, 0.16 pF by the charge of a 2.5 V edge at typ, and 30 fF of wire), the output CE
+       pair reached 1.518 V VCE at 73 uA in the cold wake (outseq, fast, 2026-12-22; 1.447 V
+       with nbuf=1).
+     - ENA rose in 0.6 ns instead of 1.1 ns (10 to 90 %, small deck of XLrf on the stage, typ), so
+       enb lifted cb to VDDA before the tail's cascode had pulled the tail node down from VBO:
+       the cascode emitters xp, off, rode up with cb to 2.28 V, and the CE pair turned on with
+       its tail node at 0.76 V.
+     - XLrf kept at nbuf=1, under its load on purpose: ENA's rise is part of the output stage's
+       wake order (a comment at XLrf says so).
