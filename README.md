@@ -148,8 +148,8 @@ findings and what covers each, in [doc/design_review.rst](doc/design_review.rst)
 ### Power-down
 
 What holds in power-down (PD high), by device (88 npn13G2: cells/outstage.spice,
-cells/gilbert.spice, cells/core.spice). Figures: the powerdown bench at fast (2026-12-22, branch
-pdties), 150 to 170 ns after PD, with each HBT's |VBE| printed by the same deck (outside CI).
+cells/gilbert.spice, cells/core.spice). Figures: the powerdown bench at fast (2026-12-22, on these
+cells), 150 to 170 ns after PD, with each HBT's |VBE| printed by the same deck (outside CI).
 
 - The core's 28 lower-pair HBTs: bases on VB1 through the input baluns' secondaries and their
   terminations, each tail tied to VB1 (TIE), VB1 at VSS: base at its emitter (|VBE| at most
