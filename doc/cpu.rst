@@ -101,6 +101,25 @@ started together took 14.8 to 16.4 CPU-s each, against 12.7 s alone (+22 %). CPU
 measured on one day are not those of another; the budget is judged on the clean-clone CI run that
 the README names.
 
+**The CI runs of 2026-12-22 afternoon (commit ede5700, the operating-point option).** The
+clean-clone run started 15:17 UTC beside three design helpers' runs (up to 14 runs on 8 cores)
+failed: func took about 50 minutes a corner on 26.8 CPU-minutes (about half a core each) and the
+three wakes did not finish inside their 31 minutes. The same commit alone, started 16:20 UTC with
+every other run stopped: both configurations SIGNOFF PASS in 35.3 minutes of wall time and 222
+CPU-minutes (``/usr/bin/time``: 13,204 s user, 138 s system), over the budget's 200; func 27.4
+to 28.1 minutes a corner, the wakes 16.7 to 17.6, powerdown 9.6 to 10.8, p1db 10.5, the sweeps
+1.4 to 2.1, against 18.5 to 19.0, 12.4 to 12.7, 6.8 to 8.2, 6.0 and 2.1 to 2.5 in the run of
+26effa5 at 03:54 (run folders' file times). Not the option: the p1db deck of that run cut to
+6 ns (typ, 17:00, the two runs side by side and alone) took 11,378 transient iterations at
+3,675 points with and without it, 49.4 and 49.0 CPU-s. ``bench/rates.tcl`` on that run's folder,
+alone: the wake at typ 8.73 CPU-s a simulated ns (2 to 4 ns). Whether the machine's speed or
+the netlist (each build's extraction orders the core's nodes anew, which may change the solver's
+fill) made the transients slower was not measured. The clean-clone run of b824d73 (the same
+decks, with the output stage's power-down ties, the kick bench and the new figures), started
+17:02 UTC, nothing else running: 38.0 minutes and 231 CPU-minutes (13,693 s user, 142 s
+system); func 28.4 to 29.9 minutes a corner, the wakes 16.0 to 16.8, p1db 11.6, powerdown 9.9
+to 10.9.
+
 Integration tolerance
 ---------------------
 

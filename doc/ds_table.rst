@@ -1,7 +1,7 @@
-.. GENERATED FILE: written by doc/datasheet.tcl (make datasheet-plots) from /tmp/ci/rovingbeam/build/signoff/rovingbeam/spec/values.csv and signoff/rovingbeam.limits.toml; do not edit.
+.. GENERATED FILE: written by doc/datasheet.tcl (make datasheet-plots) from /tmp/ci_m/rovingbeam/build/signoff/rovingbeam/spec/values.csv and signoff/rovingbeam.limits.toml; do not edit.
 .. Every row of the locked limits with its values in one signoff run folder.
 
-.. list-table:: clean-clone CI run of 2026-12-22, started 03:54 UTC, commit 26effa5 (signoff run folder /tmp/ci/rovingbeam/build/signoff/rovingbeam, 2026-12-22 04:17 UTC)
+.. list-table:: the clean-clone CI run of b824d73, 2026-12-22, started 17:02 UTC (signoff run folder /tmp/ci_m/rovingbeam/build/signoff/rovingbeam, 2026-12-22 17:36 UTC)
    :header-rows: 1
 
    * - Row
@@ -47,9 +47,9 @@
    * - ``gain_avg``
      - gain averaged over the 32 states at 61 GHz, lumped passives included
      - ≥ -9 dB
-     - 2.62 (slow)
-     - 3.21
-     - 3.69 (fast)
+     - 2.6 (slow)
+     - 3.19
+     - 3.68 (fast)
      - 11.6 dB
      - schematic
    * - ``input_match``
@@ -72,9 +72,9 @@
      - power-down current, analog and logic supplies plus the reference input
      - ≤ 5 uA
      - —
-     - 1.45 (fast)
+     - 1.46 (fast)
      - —
-     - 3.55 uA
+     - 3.54 uA
      - schematic
    * - ``active_power``
      - active power, both supplies, worst of the 32 states, controller clocked
@@ -95,10 +95,10 @@
    * - ``pd_vbe``
      - in power-down every HBT base is switched to its emitter: largest base-emitter voltage
      - ≤ 0.1 V
-     - 0.0363 (slow)
-     - 0.041
-     - 0.0414 (fast)
-     - 0.0586 V
+     - 0.0361 (slow)
+     - 0.0409
+     - 0.0413 (fast)
+     - 0.0587 V
      - schematic
    * - ``function_typ``
      - controller steps all 32 phase words at 61 GHz; each step advances the output phase by 0 to 22.5 deg
@@ -127,10 +127,10 @@
    * - ``model_agreement``
      - Verilog-A model against transistors, RMS phase error at 61 GHz, parameters from block runs at the same corner
      - ≤ 1 deg
-     - 0.0093 (slow)
-     - 0.0117
-     - 0.0371 (fast)
-     - 0.963 deg
+     - 0.0102 (slow)
+     - 0.0109
+     - 0.0365 (fast)
+     - 0.964 deg
      - schematic
    * - ``logic_bench``
      - failures of the controller's self-checking bench
@@ -184,7 +184,7 @@
      - output 1 dB compression at 61 GHz
      - ≥ -5 dBm
      - —
-     - -8.85
+     - -8.87
      - —
-     - -3.85 dBm (not met)
+     - -3.87 dBm (not met)
      - schematic

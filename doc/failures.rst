@@ -610,3 +610,28 @@ the bench and corner that showed them.
        its tail node at 0.76 V.
      - XLrf kept at nbuf=1, under its load on purpose: ENA's rise is part of the output stage's
        wake order (a comment at XLrf says so).
+   * - afe (RF leads, design review R25; a first cut, not kept)
+     - With a floorplan's leads in (0.5 pH and 0.1 fF a um: 80 um from the core's outputs to
+       L_load, 40 um on the input secondaries, the output collectors and to the output stage's
+       coupling caps) and the load as it is (L_load 50 pH, Rdq 164 ohm): mean gain -5.43 dB at
+       61 GHz and falling from 57 GHz up (-3.00 dB at 57, -7.22 at 64), against 3.37 dB without
+       the leads (sweep deck on 4 of the 32 states, typ, 2026-12-22).
+     - The core's summing bus ends 72 um inside its edge: 80 um of lead, 40 pH a side, in series
+       with L_load. At resonance the lead's far end carries about half of the pin's voltage,
+       and a resistor there damps the pin's tank about four times less than at the pin.
+     - Retuned in that cut: L_load 11 pH, Rdq 83 ohm at the lead's far end, balun_o lp 85 pH and
+       cs 70 fF, the collector shunts 114 ohm. Every row met at nine cases (sweep, 2026-12-22:
+       RMS phase at most 3.08 deg, gain_avg -5.57 dB at ss 85 C, S22 at most -12.72 dB at the
+       passives' cases), but the mean gain peaked from about 59 GHz (slow) to 63 GHz (fast) with
+       the band edges up to 10 dB under 61 GHz (typ: -4.73 dB at 57, 3.11 at 61, -2.45 at 64).
+       Not kept: the core's output pins move to its edge, or the output stage and L_load sit at
+       them, before the leads go in (signoff/pending, review_r25_r26).
+   * - afe (operating point at fast, the same cut)
+     - With Rdq as rppd 4u x 1u (82 ohm), state 14 of the sweep at fast found no operating
+       point: dynamic gmin, true gmin and source stepping failed (sweep, fast, 2026-12-22).
+       Rppd 4u x 0.5u and 3u x 0.7u passed that state, and 3u x 0.7u all 32 states.
+     - The fold of gmin stepping at 80 C and above (the row on the benches' operating points at
+       fast, above): a resistor between two nodes at one DC voltage (Rdq across L_load) still
+       moves the stepping's path.
+     - Rdq 3u x 0.7u in that cut. No cure: any change of the netlist may meet the same fold, so a
+       sweep at fast follows each change of the RF nets.

@@ -36,23 +36,22 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 From one `bash .ci/run` (`make test`: the measurement tests, the core's layout and extraction,
 then `signoff run` on `signoff/rovingbeam.toml` with `signoff/core.toml` beside it on two
-cores) on a clean clone of the commit 26effa5 ("reduce.tcl: summed capacitors keep each one's
-value ..."), with an empty HOME, run on 2026-12-22 on 8 cores, started 03:54 UTC, beside one
-`make rc-check` (one to two ngspice runs): `make test` ran the measurement tests (192 passed, 0
-failed), built the controller, the model, the core's layout, its resistive extraction and the
-reduced netlist, and the probes, and both configurations ended **SIGNOFF PASS**:
-`signoff/rovingbeam.toml` (spec 20 of 20 items in 1,406 s, faults 3 of 3 in 120 s) and
-`signoff/core.toml` (DRC zero errors, LVS matched, extraction, core_rms_phase at three corners,
-the layout fault caught). The whole `.ci/run` took **25.9 minutes of wall time and 123
-CPU-minutes** (`/usr/bin/time`: 7,255 s user, 117 s system), inside the plan's budget of 40
-minutes and 200 CPU-minutes and its goals of 30 minutes and 150: the
-three func runs took 18.5 to 19.0 minutes each on one thread (12.5 to 13.0 in the run of
-2026-12-21 on the capacitance-only core, nothing beside it), the three wakes 12.4 to 12.7, p1db
-6.0, the three powerdown runs 6.8 to 8.2, the sweeps 2.1 to 2.5 (doc/cpu.rst). Commits after it
-change docs and comments only (comments in layout/core.tcl, layout/reduce.tcl and
-signoff/rovingbeam.toml): the README, the datasheet and its generated plots and table (`make
-datasheet-plots` on that run), doc/cpu.rst, doc/design_review.rst, doc/rc_check.rst (`make
-rc-check`, run beside it) and signoff/pending.
+cores) on a clean clone of the commit b824d73 ("README: the power-down figures' run named by its
+cells"), with an empty HOME, run on 2026-12-22 on 8 cores, started 17:02 UTC, nothing else
+running: `make test` ran the measurement tests (226 passed, 0 failed), built the controller, the
+model, the core's layout, its resistive extraction and the reduced netlist, and the probes, and
+both configurations ended **SIGNOFF PASS**: `signoff/rovingbeam.toml` (spec 20 of 20 items in
+2,023 s, faults 3 of 3 in 201 s) and `signoff/core.toml` (DRC zero errors, LVS matched,
+extraction, core_rms_phase at three corners, the layout fault caught). The whole `.ci/run` took
+**38.0 minutes of wall time and 231 CPU-minutes** (`/usr/bin/time`: 13,693 s user, 142 s
+system): inside the plan's 40 minutes, **over its 200 CPU-minutes** (signoff/pending,
+cpu_goal). The three func runs took 28.4 to 29.9 minutes each on one thread, the three wakes
+16.0 to 16.8, p1db 11.6, the three powerdown runs 9.9 to 10.9, the sweeps 1.4 to 1.9; the same
+decks took 18.5 to 19.0, 12.4 to 12.7, 6.0, 6.8 to 8.2 and 2.1 to 2.5 in the run of 26effa5 at
+03:54 UTC the same day, and a slice of p1db takes the same iterations and CPU with and without
+this revision's operating-point option (doc/cpu.rst). Commits after it change docs only: the
+README, the datasheet and its generated plots and table (`make datasheet-plots` on that run),
+doc/cpu.rst, doc/failures.rst and signoff/pending.
 
 Figures of both configurations come from the **schematic with the core extracted with
 resistance**: every block as transistors with the lumped passives, the drawn core as signoff's
@@ -76,10 +75,10 @@ in that run.
 | rms_phase_mismatch: the same, 10 mismatch samples | at most 6 deg | 2.38 deg | typ, sample 2 | 3.62 deg | met |
 | rms_gain: RMS gain error | at most 1.5 dB | 0.379 dB | slow | 1.12 dB | met |
 | rms_gain_mismatch | at most 1.5 dB | 0.389 dB | typ, sample 9 | 1.11 dB | met |
-| gain_avg: mean gain at 61 GHz | at least -9 dB | 2.62 dB | slow (3.21 typ, 3.69 fast) | 11.6 dB | met |
+| gain_avg: mean gain at 61 GHz | at least -9 dB | 2.60 dB | slow (3.19 typ, 3.68 fast) | 11.6 dB | met |
 | input_match: S11 | at most -10 dB | -21.42 dB | typ | 11.4 dB | met |
 | stability: mu, 1 to 200 GHz | at least 1 | 1.0633 | every corner, at 1 GHz | 0.063 | met |
-| pd_current (powerdown from the biased state, CLK running, 85 C) | at most 5 uA | 1.45 uA | fast | 3.55 uA | met |
+| pd_current (powerdown from the biased state, CLK running, 85 C) | at most 5 uA | 1.46 uA | fast | 3.54 uA | met |
 | pd_vbe (powerdown) | at most 0.1 V | 0.041 V | fast | 0.059 V | met |
 | function_typ: states in order (func) | 32 | 32 | typ | 0 | met |
 | function | 32 | 32 | typ, slow, fast | 0 | met |
@@ -87,8 +86,8 @@ in that run.
 | hbt_vce: largest VCE of a biased HBT (func: cold wake, 32 states at -20 dBm, power-down entry) | at most 1.5 V | 1.402 V | fast, output CE pair (1.323 typ, 1.346 slow) | 0.098 V | met |
 | wake: cold wake (wake bench) | at most 50 ns | 12.81 ns | slow (12.56 typ, 12.74 fast) | 37.2 ns | met |
 | wake_stretch (stretch) | at most 15 ns | 12.81 ns | slow | 2.20 ns | met |
-| op1db: output 1 dB compression (stretch, p1db) | at least -5 dBm | -8.85 dBm | typ | -3.85 dB | missed (gates nothing) |
-| model_agreement: model against transistors, RMS phase at 61 GHz | at most 1 deg | 0.037 deg | fast (0.012 typ, 0.009 slow) | 0.963 deg | met |
+| op1db: output 1 dB compression (stretch, p1db) | at least -5 dBm | -8.87 dBm | typ | -3.87 dB | missed (gates nothing) |
+| model_agreement: model against transistors, RMS phase at 61 GHz | at most 1 deg | 0.037 deg | fast (0.011 typ, 0.010 slow) | 0.963 deg | met |
 | logic_bench: the controller's self-checking bench (RTL, gates, mixed run with the model) | 0 | 0 failures | | | met |
 | logic_reset: unknown outputs after reset, PD high from time zero included (Icarus, RTL and gates) | 0 | 0 | | | met |
 | flow_violations, flow_setup, flow_hold (stock OpenROAD flow, slow and fast, 5 % derate) | 0; at least 0 ns | 0; 0.357 ns; 0.068 ns | slow (setup), fast (hold) | 0.068 ns (hold) | met |
@@ -96,8 +95,12 @@ in that run.
 | core DRC, LVS, extraction, layout fault (core.toml) | zero errors, match | 0 errors, matched, fault caught | | | met |
 
 Also printed (no row): s22_max_db, the output match, -13.27 dB worst (fast; -13.75 typ, -14.06
-slow) against the plan's -10 dB; the model's fitted I/Q gain ratio -0.41 to +0.08 dB, I/Q phase
-+0.03 to +1.1 deg and bias time constant 1.39 to 1.47 ns. Outside CI, on the same netlist
+slow) against the plan's -10 dB; the mean gain at 57, 61 and 64 GHz, 3.74, 3.19 and 1.40 dB at
+typ (3.94, 2.60, 0.50 slow; 3.32, 3.68, 2.40 fast); stability's mu_min_10_200, 1.0671 to 1.0679
+(state 8 at 10 GHz, the output's passive reflection); the model's fitted I/Q gain ratio -0.41
+to +0.08 dB, I/Q phase +0.03 to +1.1 deg and bias time constant 2.41 to 3.32 ns (1.39 to 1.47 ns in the run
+of 26effa5: the rebuilt bias bench's settle_ns now holds the disturbance of the word's arrival;
+the model's cards in model/params are not refitted). Outside CI, on the same netlist
 (`make ir`, 2026-12-22): the IR differences of the DACs' unit sources 0.06 mV (spread within a
 DAC), 0.34 mV (I mean minus Q mean) and 0.31 mV (lift from code 1 to code 7) at typ, against
 budgets of 1.5, 1 and 1.5 mV, and a common lift of 2.0 mV.
@@ -111,16 +114,22 @@ half the process's current limits and contacted substrate lines at the HBTs; on 
 error stays 2.2 deg at typ with resistance where the old drawing gave 8.9. The new summing bus
 (TopMetal1, for its 4.2 mA), its taps and the tie lines add about 12 fF to each output in the
 differential load: the mean gain fell by 0.74 dB at typ (0.22 fast, 1.10 slow) and OP1dB to
--8.85 dBm; the output load is retuned with the RF leads.
+-8.9 dBm. The output load is to be retuned with the RF leads (design review R25): a first cut
+with leads from a floorplan sketch met every row but narrowed the band, since the core's
+output pins sit 72 um inside its edge, and was not kept (doc/failures.rst, signoff/pending).
+Every operating point at fast (85 C) now goes straight to gmin stepping with 100 iterations a
+step, which held on every extraction tried (doc/failures.rst).
 The power-down rules hold in both transitions, but for one word of the specification's (below,
 "Power-down"), and no conducting HBT passes
 1.41 V VCE over a cold wake, 32 states at -20 dBm and a power-down entry (func, whose run now
 lasts until the output cascodes, the last HBTs to carry over 1 uA after PD, have fallen under
 it). The power-down current is read after an entry from the biased state, every tail on. The
 controller clears on a reset in every state of PD, in the RTL as in the gates. The cold wake
-takes 12.6 to 12.8 ns and meets the 15 ns stretch at every corner. CI's 123 CPU-minutes are
-inside the budget (a 2-core run of this commit was not made; the previous one, 106 CPU-minutes,
-took 56.6 minutes pinned to 2 cores): func is at its floor of one word a clock, p1db and the wake are shorter, the powerdown
+takes 12.6 to 12.8 ns and meets the 15 ns stretch at every corner. CI's 231 CPU-minutes are
+over the budget's 200 (123 in the run of 26effa5 the same morning, on decks that differ only by
+the operating-point option, which costs nothing measurable in a transient slice; whether the
+machine's speed or the new extraction's node order made the rest is not measured; no 2-core
+run of this commit was made): func is at its floor of one word a clock, p1db and the wake are shorter, the powerdown
 deck solves with KLU; the maximum step T/8 and KLU on the 61 GHz transients were measured and
 not kept (the one moved every cycle by 0.6 dB and 16 deg, the other found no operating point at
 slow), and no device was spare enough to cut (doc/cpu.rst). Outside CI the crossings
