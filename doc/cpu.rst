@@ -112,9 +112,12 @@ to 28.1 minutes a corner, the wakes 16.7 to 17.6, powerdown 9.6 to 10.8, p1db 10
 26effa5 at 03:54 (run folders' file times). Not the option: the p1db deck of that run cut to
 6 ns (typ, 17:00, the two runs side by side and alone) took 11,378 transient iterations at
 3,675 points with and without it, 49.4 and 49.0 CPU-s. ``bench/rates.tcl`` on that run's folder,
-alone: the wake at typ 8.73 CPU-s a simulated ns (2 to 4 ns). Whether the machine's speed or
-the netlist (each build's extraction orders the core's nodes anew, which may change the solver's
-fill) made the transients slower was not measured. The clean-clone run of b824d73 (the same
+alone: the wake at typ 8.73 CPU-s a simulated ns (2 to 4 ns). Not the netlist's order either
+(each build's extraction orders the core's nodes anew): the same 6 ns p1db slice on that run's
+netlist and on six other re-extractions, seven runs side by side at 18:00, took the same 11,378
+transient iterations and 53.5 to 63.9 CPU-s (that run's netlist 58.8). What is left is the
+machine's speed: the whole p1db of the morning's run took 6.0 minutes for 64 ns (about 5.6 CPU-s
+a ns beside the rest of CI), the slice above about 7.3 a ns with one other run. The clean-clone run of b824d73 (the same
 decks, with the output stage's power-down ties, the kick bench and the new figures), started
 17:02 UTC, nothing else running: 38.0 minutes and 231 CPU-minutes (13,693 s user, 142 s
 system); func 28.4 to 29.9 minutes a corner, the wakes 16.0 to 16.8, p1db 11.6, powerdown 9.9
