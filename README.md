@@ -126,11 +126,11 @@ lasts until the output cascodes, the last HBTs to carry over 1 uA after PD, have
 it). The power-down current is read after an entry from the biased state, every tail on. The
 controller clears on a reset in every state of PD, in the RTL as in the gates. The cold wake
 takes 12.6 to 12.8 ns and meets the 15 ns stretch at every corner. CI's 231 CPU-minutes are
-over the budget's 200 (123 in the run of 26effa5 the same morning, on decks that differ only by
-the operating-point option, which costs nothing measurable in a transient slice; nor is
-the extraction's node order (seven re-extractions: the same iterations); the machine ran slower
-that afternoon; no 2-core
-run of this commit was made): func is at its floor of one word a clock, p1db and the wake are shorter, the powerdown
+over the budget's 200 (123 in the run of 26effa5 the same morning, on decks that differ by the
+operating-point option and the output stage's two power-down ties: the option costs nothing
+measurable in a transient slice, nor does the extraction's node order, seven re-extractions
+giving the same iterations; the machine ran slower that afternoon; no 2-core run of this commit
+was made): func is at its floor of one word a clock, p1db and the wake are shorter, the powerdown
 deck solves with KLU; the maximum step T/8 and KLU on the 61 GHz transients were measured and
 not kept (the one moved every cycle by 0.6 dB and 16 deg, the other found no operating point at
 slow), and no device was spare enough to cut (doc/cpu.rst). Outside CI the crossings
