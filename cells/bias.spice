@@ -1,8 +1,8 @@
 * rovingbeam: bias block. IREF (50 uA in) -> every bias line of the core and output stage.
 *
-* Reference: IREF -> nMOS diode (NREF) -> 4x nMOS mirror -> pMOS diode (PREF); pMOS mirrors
+* Reference: IREF -> nMOS diode (NREF) -> 8x nMOS mirror -> pMOS diode (PREF); pMOS mirrors
 * source the reference branches, nMOS mirrors sink the VDDA-referred ones.
-*   VBN  replica of a DAC unit (mirror + cascode, 1.5 units) fed 900 uA: one unit = 0.6 mA.
+*   VBN  replica of a DAC unit (mirror + cascode, 3 units) fed 1.8 mA: one unit = 0.6 mA.
 *        Passed to the line by an nMOS switch that opens in power-down (review R5: held).
 *   VCN  hv nMOS source follower over a replica of the unit cascode (VGS at unit density,
 *        source at 0.4 V of rppd drop): the mirror keeps 0.4 V of VDS (cells/dac). MOS, not an
@@ -19,17 +19,11 @@
 * (BST high, BSTB low). Meanwhile each pull-up line gets a second, lower rppd from VDDA (its
 * shunt clamps it), VBN gets 1.2 mA into its replica with a switched 2-unit copy of the replica
 * mirror, and BCN an nMOS lift. Off in power-down (PDA_B low) and in steady state (DLY low).
-* Settling from 0 V to 1 % of the final value, bias bench, slow: VBN 5.6 ns, VCN 6.4, VB1 4.5,
-* VQH 3.6, VQL 3.6, VBO 3.9 (typ: 3.3 to 6.8 ns, fast: 2.8 to 6.4 ns); 15 to 17 ns
-* before the boost. The DAC unit's current is within 1.6 % (typ), 5.5 % (slow) and 0.6 % (fast)
-* of its final value from 5 ns after release (vbn_dev_pct, iunit_dev_pct). Over 5 ns: VCN at every
-* corner (6.4 to 6.8 ns: ECN, on which the VBN replica's cascode gate now hangs, three times the
-* gate it was, is charged by the 120 uA stack), VBN at slow (5.6), VB1 at typ and
-* fast (5.1, 5.3: VG15, lifted by the shunts' gate-to-well capacitance, lets VB1 clamp a few %
-* high in the boost, and the 20u shunt pulls it back with C/gm of ~1.4 ns). The VBN replica at
-* 1.5 units (below) traded these for the wake of the macro: 12.6 ns typ, 12.8 slow, 12.7 fast
-* (wake bench) against 15.1, 14.9 and 15.5 with the half-unit replica, whose slowest line took
-* 5.3 to 5.7 ns but whose VBN recovered from the codes' connection with about 3 ns.
+* Settling from 0 V to 1 % of the final value before the codes are released (bias bench, tp_):
+* typ 4.1 (VQH) to 6.2 ns (VCN), slow 4.6 to 7.0 ns (VBO), fast 3.2 to 6.3 ns (VCN); over the
+* plan's 5 ns at every corner (VCN: ECN, which carries the VBN replica's cascode gate, is charged
+* by the 240 uA stack). From the codes' release the DAC unit's current is within 0.4 % (typ),
+* 0.9 % (slow) and 0.4 % (fast) of its final value after 5 ns (iunit_dev_pct).
 * Power-down (PDA = VDDA, PDA_B = 0; the lines follow PDD, PDA delayed by ~3 ns at entry only):
 * IREF pulled to VDDA and cut from NREF, NREF -> VSS,
 * PREF -> VDDA (every mirror off), pull-up paths opened, lines VB1 VQH VQL VBO VCN and every
@@ -52,38 +46,27 @@ XSIR  IREF PDDB NREF VSS sg13_hv_nmos w=4u l=0.45u ng=1
 XMN0  NREF NREF VSS VSS sg13_hv_nmos w=5u l=0.5u ng=2
 * NREF to VSS in power-down (every nMOS mirror off); 1u, discharge only
 XPNR  NREF PDD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-* 4x mirror feeding the pMOS diode: 200 uA so PREF settles in under 2 ns with the 90u VBN replica
-* feed on it (100 uA and 10u in the first cut: with that feed VBO took 5.7 to 7.0 ns, bias bench)
-XMN1  PREF NREF VSS VSS sg13_hv_nmos w=19.2u l=0.5u ng=8
-* PREF diode: 200 uA in 20u/0.5u; pMOS mirrors below scale as 10 uA per um. L=0.5u keeps
-* PREF's gate load small (it must fall 1.2 V within ~2 ns at wake on 200 uA)
-XMP0  PREF PREF VDDA VDDA sg13_hv_pmos w=20u l=0.5u ng=4
+* 8x mirror feeding the pMOS diode: 400 uA, so that PREF settles in about 2 ns under the 228u of
+* pMOS mirror gates on it (the VBN replica's 180u feed, the VCN stack's 48u)
+XMN1  PREF NREF VSS VSS sg13_hv_nmos w=38.4u l=0.5u ng=16
+* PREF diode: 400 uA in 40u/0.5u; pMOS mirrors below scale as 10 uA per um. L=0.5u keeps
+* PREF's gate load small (it must fall 1.2 V within ~2 ns at wake)
+XMP0  PREF PREF VDDA VDDA sg13_hv_pmos w=40u l=0.5u ng=8
 * PREF to VDDA in power-down (every pMOS mirror off)
 XPPR  PREF PDDB VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1
 
 * ===================== VBN: DAC mirror gate =====================
-* 900 uA into the replica: 90u at 10 uA/um. The replica's 1/gm sets how fast VBN recovers when
-* the codes connect the units at a wake: their mirror drains step from 0 to 0.35 V and the gate
-* charge that they give up lifts VBN (about 6 pF with the line). At 300 uA (half a unit) VBN rose
-* 42 mV and fell back with about 3 ns, the tails 20 % high (VDDA current 19.4 against 16.2 mA)
-* and the gain 2.2 dB over its final value 1.3 ns after the RF came on: wake 15.1 ns typ, 15.5
-* fast. Three times the current (1.5 units) gives three times the gm: 1.3 dB and about 1.4 ns,
-* wake 12.56 ns typ, 12.82 slow, 12.74 fast (wake bench, with the PREF diode at 200 uA), for
-* about 1.8 mW (active power 40.6 against 38.8 mW at typ, func).
-* A one-shot from the RF enable that switched the boost copy below in for 2.4 ns held VBN within
-* 1 % meanwhile, but its end lifted VBN 32 mV (the copy's switch opens before the current
-* stops) and the wake stayed at 15.4 ns at fast: not kept
-XMPB  NBA PREF VDDA VDDA sg13_hv_pmos w=90u l=0.5u ng=18
-* replica cascode: 1.5 dac_unit cascodes (150u/0.45u, 30 fingers), gate on ECN (VCN's replica
-* node, equal to VCN at DC), not on VCN: the code and ENA release at 7.5 ns dips VCN by about 30 %,
-* which starved this cascode and lifted VBN 7.8 % (VDDA current +35 %, decaying over ~8 ns:
-* the gain creep after release); on ECN, with the line switch and boost below, VBN rises 4.8 %
-* (+20 %, +5.5 % 6.5 ns after release, +12.9 % before); the rest is the units' mirror drains
-* stepping up as their cascodes connect (afe run without RF, typ: with an ideal fixed gate here
-* VBN still rose 4.4 %)
-XMCR  NBA ECN NBM VSS sg13_hv_nmos w=150u l=0.45u ng=30
-* replica mirror: 1.5 dac_unit mirrors (75u/0.5u, 15 fingers of 5u) at 900 uA: unit = 0.6 mA
-XMBR  NBM NBA VSS VSS sg13_hv_nmos w=75u l=0.5u ng=15
+* 1.8 mA into the replica: 180u at 10 uA/um. The replica's 1/gm sets how fast VBN (about 6 pF
+* with the line) recovers when the codes connect the units at a wake: their mirror drains step
+* from 0 to 0.35 V and the gate charge that they give up lifts VBN, and the tails run high until
+* it has settled (the gain's overshoot after the release, which sets the wake)
+XMPB  NBA PREF VDDA VDDA sg13_hv_pmos w=180u l=0.5u ng=36
+* replica cascode: 3 dac_unit cascodes (300u/0.45u, 60 fingers), gate on ECN (VCN's replica
+* node, equal to VCN at DC), not on VCN, which dips by about 30 % at the release and would
+* starve it
+XMCR  NBA ECN NBM VSS sg13_hv_nmos w=300u l=0.45u ng=60
+* replica mirror: 3 dac_unit mirrors (150u/0.5u, 30 fingers of 5u) at 1.8 mA: unit = 0.6 mA
+XMBR  NBM NBA VSS VSS sg13_hv_nmos w=150u l=0.5u ng=30
 * line switch: on at VGS ~1.5 V (~50 ohm), opens in power-down so VBN is held (review R5). 30u,
 * not 10u: VBN's ~6 pF charges from NBA through it, and at 150 ohm the line lagged NBA by 0.2 V
 * in the boost and settled with C x (R + 1/gm) of about 3.5 ns after it (bias bench, slow)
@@ -94,7 +77,7 @@ XSBN  NBA PDDB VBN VSS sg13_hv_nmos w=30u l=0.45u ng=6
 * the unit's current was still 4 to 9 % low 5 ns after release (bias bench, three corners); 4x
 * leaves it within 1.2 % there, +1.2 % at typ (3.6x: +2.3 %, 4.4x: -2.4 % at slow; ratios to the
 * first cut's half-unit replica: the copy and the boost current are sized to the unit, so the
-* 1.5-unit replica leaves them as they were). The copy's
+* replica's size leaves them as they are). The copy's
 * switch opens with BST, before the boost current stops: opened after it (BSTD), the copy drew
 * VBN 4 % low
 XBNP  BNP BSTB VDDA VDDA sg13_hv_pmos w=20u l=0.45u ng=4
@@ -103,16 +86,17 @@ XBNS  NBA BST NBD VSS sg13_hv_nmos w=20u l=0.45u ng=4
 XMBB  NBD NBA VSS VSS sg13_hv_nmos w=100u l=0.5u ng=20
 
 * ===================== VCN: cascode gate =====================
-* 120 uA into the VCN replica stack (charges the follower's gate, 0.3 pF, in about 5 ns)
-XMPC  BCN PREF VDDA VDDA sg13_hv_pmos w=12u l=0.5u ng=2
-* nMOS diode, the follower's replica: 120u/0.45u at 120 uA (1 uA/um, near weak inversion, so
+* 240 uA into the VCN replica stack: it charges the follower's gate and ECN, which carries the
+* VBN replica's 300u cascode gate, from 0 V at wake
+XMPC  BCN PREF VDDA VDDA sg13_hv_pmos w=24u l=0.5u ng=4
+* nMOS diode, the follower's replica: 240u/0.45u at 240 uA (1 uA/um, near weak inversion, so
 * its VGS is low and BCN keeps the pMOS source in saturation at slow); source at ECN = VCN, so
 * its body effect equals the follower's
-XMCR2 BCN BCN ECN VSS sg13_hv_nmos w=120u l=0.45u ng=24
-* replica of the unit cascode fingers (20u/0.45u at 120 uA = unit density 6 uA/um)
-XMCC  ECN ECN SCN VSS sg13_hv_nmos w=20u l=0.45u ng=4
-* 0.4 V of mirror VDS at 120 uA: 3.33 kohm (w=1u)
-XRCN  SCN VSS VSS rppd w=1u l=12.3u b=0
+XMCR2 BCN BCN ECN VSS sg13_hv_nmos w=240u l=0.45u ng=48
+* replica of the unit cascode fingers (40u/0.45u at 240 uA = unit density 6 uA/um)
+XMCC  ECN ECN SCN VSS sg13_hv_nmos w=40u l=0.45u ng=8
+* 0.4 V of mirror VDS at 240 uA: 1.67 kohm (w=2u)
+XRCN  SCN VSS VSS rppd w=2u l=12.3u b=0
 * source follower onto VCN (cascode gates and the reservoir, no DC): 240u/0.45u at 240 uA, the
 * density of XMCR2, so VCN = ECN. 240 uA (not 40) for its gm (about 6 mS): the reservoir's 5 pF
 * then recovers from the dip of a code change or ENA in about 1 ns, not 5 (the creep after
@@ -127,32 +111,30 @@ XCVC  VCN VSS cap_cmim w=45u l=45u
 * NREF: 48u of mirror gate would slow NREF at wake)
 XRNC  VCN VSS VSS rppd w=1u l=19.6u b=0
 * wake lift: an nMOS follower from VDDA lifts BCN to about VDDA - 1 V while BST is high (it
-* stops there by itself, below BCN's final 1.9 to 2.2 V), so the 120 uA finishes only the last
+* stops there by itself, below BCN's final 1.9 to 2.2 V), so the 240 uA finishes only the last
 * 0.8 V; off (gate at 0) after the boost and in power-down. 16u (4u in the first cut): BCN is
 * there within ~1 ns of PDA's fall (bias bench, slow)
 XLBC  VDDA BST BCN VSS sg13_hv_nmos w=16u l=0.45u ng=4
-* wake boost of the stack: while BSTB is low a second 120 uA (XMPC's copy) into BCN, and a
-* second rppd beside XRCN (2.6 kohm, switched by BSTD so it opens after that current stops):
+* wake boost of the stack: while BSTB is low a second 240 uA (XMPC's copy) into BCN, and a
+* second rppd beside XRCN (1.3 kohm, switched by BSTD so it opens after that current stops):
 * the stack runs at twice the current with about the same BCN (SCN ~45 mV lower makes up for
 * the two diodes' larger VGS), so BCN finishes its last 0.8 V about twice as fast and ECN, the
-* VBN replica cascode's gate, is up when the boost ends: VCN to 1 % in 5.3 ns at slow, 5.6
-* without; opened with BST the rppd let the boost current lift BCN 50 mV after the boost (VCN
-* 7.5 ns at fast)
+* VBN replica cascode's gate, is up when the boost ends; opened with BST, the rppd would let the
+* boost current lift BCN after the boost
 XBCP  BCB BSTB VDDA VDDA sg13_hv_pmos w=4u l=0.45u ng=1
-XMPCB BCN PREF BCB VDDA sg13_hv_pmos w=12u l=0.5u ng=2
-XRCNB SCN BCS VSS rppd w=1u l=9.8u b=0
+XMPCB BCN PREF BCB VDDA sg13_hv_pmos w=24u l=0.5u ng=4
+XRCNB SCN BCS VSS rppd w=2u l=9.8u b=0
 XBCS  BCS BSTD VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
 * power-down: follower gate and line to VSS
 XPBC  BCN PDD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XPCN  VCN PDD VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 
 * ===================== shunt references =====================
-* VG15: gate of the VB1/VBO shunts, 1.5 V - |VGS(shunt)|: 50 uA into rppd of half the first
-* cut's 15 kohm (same VG15). The shunts' gate-to-well capacitance couples each line's rise into
-* VG15 (0.24 V high at 3 ns, decaying in ~2 ns, at 25 uA), and VB1 and VBO followed it: at half
-* the impedance the kick and its decay are halved (bias bench, slow)
-XMPG  VG15 PREF VDDA VDDA sg13_hv_pmos w=5u l=0.5u ng=2
-XRG   VG15 VSS VSS rppd w=2u l=51u b=0
+* VG15: gate of the VB1/VBO shunts, 1.5 V - |VGS(shunt)|: 100 uA into about 3.5 kohm of rppd.
+* Low impedance, because the shunts' gate-to-well capacitance couples each line's rise into VG15
+* and VB1 and VBO follow it; 52.7u long: VB1 and VBO within 3 mV of their values at 50 uA
+XMPG  VG15 PREF VDDA VDDA sg13_hv_pmos w=10u l=0.5u ng=2
+XRG   VG15 VSS VSS rppd w=4u l=52.7u b=0
 * VGQH: gate of the VQH shunt. 25 uA through 10 kohm from VDDA makes XQH = VDDA - 0.25 V;
 * a replica of the shunt (4.5u: the shunts' 5.5 uA/um; well on VDDA like theirs) drops
 * |VGS| below it, so the shunts hold their sources at XQH whatever the pMOS threshold. The
@@ -202,10 +184,11 @@ XSUO  UBO PDD VDDA VDDA sg13_hv_pmos w=10u l=0.45u ng=2
 * 0.4 pF a side) at wake and when ENA turns the stage on; at 6.5 kohm VBO sagged 0.2 V at ENA and
 * took 10 ns back (pdentry, typ). The shunt, 35u, runs at XSH1's density with 40 uA of load
 XRUO  UBO VBO VSS rppd w=3u l=23.4u b=0
-* wake boost: 800 ohm more while BSTB is low (at 1 kohm VBO was still 4 % low at the boost's end
-* at slow and took 6.5 ns to 1 %)
+* wake boost: 445 ohm more while BSTB is low. Hazard: VBO's level in the boost sets where the
+* output CE bases (behind their 1.8 ns feed) stand at an early release, and so the CE pair's VCE
+* as it turns on (outseq)
 XBUO  BUO BSTB VDDA VDDA sg13_hv_pmos w=20u l=0.45u ng=4
-XRBO  BUO VBO VSS rppd w=2.5u l=7.7u b=0
+XRBO  BUO VBO VSS rppd w=4.5u l=7.7u b=0
 XSHO  VSS VG15 VBO VBO sg13_hv_pmos w=35u l=0.5u ng=7
 XPDO  VBO PDD VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 
@@ -251,7 +234,7 @@ XBIN  BST BS0 VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XBOP  BSTB BST VDDA VDDA sg13_hv_pmos w=12u l=0.45u ng=2
 XBON  BSTB BST VSS VSS sg13_hv_nmos w=6u l=0.45u ng=1
 * BSTD: BST delayed by two inverters, for the BCN stack's second rppd, which must open after the
-* second 120 uA stops (BSTB)
+* second 240 uA stops (BSTB)
 XBDP  BSTD BSTB VDDA VDDA sg13_hv_pmos w=4u l=0.45u ng=1
 XBDN  BSTD BSTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 
