@@ -1,9 +1,10 @@
 # The crossings run (specification, "The check": each block's shortest bench once, outside CI, at
 # the crossings that the specification's ranges allow). Runs each case's benches with
 # `signoff sim` (one thread a run, two runs at a time unless told), each in its own folder under
-# build/crossings/, reads the figures from the summary line that signoff sim prints for the run,
-# and writes the table doc/crossings.rst. A run that prints no figure, or a figure that is no
-# number, is written as a failure of that run, never as met.
+# build/crossings/, reads every figure that the run printed ('name = number' in its deck's and
+# its post script's logs, which signoff sim's summary line shortens), and writes the table
+# doc/crossings.rst. A run that prints no figure, a figure that is no number, or a missing
+# figure that a target needs, is written as a failure of that run, never as met.
 #   tclsh bench/crossings.tcl ?JOBS?     (from the project's root; `make crossings`; JOBS runs at
 #                                         a time, 2 unless given)
 #   tclsh bench/crossings.tcl table      the table again from the logs of the last run
@@ -25,7 +26,7 @@ set cases {
     slow_cold_hi  "ss, -40 C, VDDA 2.625 V, VDDL 1.32 V (slow and cold at high supply)"  slow {vdd=2.625 vddl=1.32} {}
     fast_hot_lo   "ff, 85 C, VDDA 2.375 V, VDDL 1.08 V (fast and hot at low supply)"     fast {vdd=2.375 vddl=1.08} {}
     fast_cold     "ff, -40 C, VDDA 2.625 V (the highest-gain point of the ranges)"       fast {temp=-40} {}
-    slow_hot      "ss, 85 C, VDDA 2.375 V (the lowest-gain point of the ranges)"         slow {temp=85} {}
+    slow_hot      "ss, 85 C, VDDA 2.375 V, VDDL 1.08 V (the lowest-gain point of the ranges; the slowest bias lines and the latest release of the codes)" slow {temp=85} {}
     pass_lo_slow  "passives L +10 %, Q 0.7x, against ss, -40 C, 2.375 V"                  slow {} {1.1 0.7}
     pass_lo_fast  "passives L +10 %, Q 0.7x, against ff, 85 C, 2.625 V"                   fast {} {1.1 0.7}
     pass_hi_slow  "passives L -10 %, Q 1.3x, against ss, -40 C, 2.375 V"                  slow {} {0.9 1.3}
@@ -33,6 +34,10 @@ set cases {
 }
 set tbenches {bias lshift outstage sweep headroom}
 set pbenches {sweep stability}
+# the cold wake with the controller as its gate netlist (bench/wake_gates.sp, about 30 CPU-minutes)
+# at the crossing where the bias lines are slowest and the synthesized controller releases the
+# codes latest
+set extra {slow_hot wake_gates}
 
 # targets: figure -> {op bound source}
 array set target {
@@ -43,11 +48,24 @@ array set target {
     s22_max_db         {<= -10.0 "output match (plan, no row)"}
     mu_min             {>= 1.0  "row stability"}
     vce20_max_v        {<= 1.5  "row hbt_vce (static, -20 dBm)"}
-    settle_ns          {<= 5.0  "bias lines from 0 V (plan, revision 2)"}
+    settle_ns          {<= 5.0  "bias lines from 0 V, the word's disturbance included (plan, revision 2)"}
+    settle_pre_ns      {<= 5.0  "bias lines from 0 V to the word (plan, revision 2)"}
     pda_delay_rise_ns  {<= 2.0  "level shifter (design review R6)"}
     pda_delay_fall_ns  {<= 2.0  "level shifter (design review R6)"}
     code_delay_rise_ns {<= 2.0  "level shifter (design review R6)"}
     code_delay_fall_ns {<= 2.0  "level shifter (design review R6)"}
+    wake_ns            {<= 15.0 "stretch row wake_stretch"}
+}
+
+# the figures with a target that each bench must print
+set expect {
+    bias       {settle_ns settle_pre_ns}
+    lshift     {pda_delay_rise_ns pda_delay_fall_ns code_delay_rise_ns code_delay_fall_ns}
+    outstage   {}
+    sweep      {rms_phase_deg rms_gain_db gain_avg_db s11_max_db s22_max_db}
+    headroom   {vce20_max_v}
+    stability  {mu_min}
+    wake_gates {wake_ns}
 }
 
 # a copy of the project with the passives' values scaled (L by lk, Q by qk): the instance
@@ -108,6 +126,7 @@ proc uses {bench par} {
 }
 foreach {name words corner at scale} $cases {
     set bl [expr {[llength $scale] ? $pbenches : $tbenches}]
+    if {[dict exists $extra $name]} { lappend bl {*}[dict get $extra $name] }
     set wd $root
     if {[llength $scale]} {
         set wd [file normalize $out/tree_$name]
@@ -165,17 +184,30 @@ foreach a $results {
     lassign $r name b
     set f [open $log r]; set text [read $f]; close $f
     set f [open $log.rc r]; set rc [string trim [read $f]]; close $f
-    set figs {}
-    foreach line [split $text "\n"] {
-        if {[regexp "^$b \[^:\]*: (.*)\$" $line -> rest]} {
-            foreach kv [split $rest ","] {
-                if {[regexp {^\s*(\w+)=(\S+)\s*$} $kv -> k v]} { lappend figs $k $v }
+    # the run's own logs: the deck's (run.log) and the post script's (post.log), in its one
+    # corner folder; a name printed twice keeps its last value
+    set figs [dict create]
+    set dirs [glob -nocomplain -type d [file rootname $log]/spec/$b/*]
+    if {[llength $dirs] == 1} {
+        foreach lf {run.log post.log} {
+            set p [file join [lindex $dirs 0] $lf]
+            if {![file readable $p]} continue
+            set g [open $p r]; set lt [read $g]; close $g
+            foreach line [split $lt "\n"] {
+                if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(\s|$)} $line -> k v]} {
+                    # a real value that ngspice printed as complex: re,0
+                    if {[regexp {^([^,]+),([^,]+)$} $v -> re im] && [string is double -strict $im] && $im == 0} { set v $re }
+                    dict set figs $k $v
+                }
             }
         }
     }
-    if {$rc ne "0" || [llength $figs] == 0} {
+    if {$rc ne "0" || [dict size $figs] == 0} {
         lappend rows [list $name $b "(run)" "failed: exit $rc, no figures; see $log" "" "not met"]
         continue
+    }
+    foreach k [dict get $expect $b] {
+        if {![dict exists $figs $k]} { lappend rows [list $name $b $k "missing" "" "not met"] }
     }
     foreach {k v} $figs {
         set verdict ""; set src ""
