@@ -635,3 +635,30 @@ the bench and corner that showed them.
        moves the stepping's path.
      - Rdq 3u x 0.7u in that cut. No cure: any change of the netlist may meet the same fold, so a
        sweep at fast follows each change of the RF nets.
+   * - bias (VBN) / wake, at ss, 85 C, 2.375 V
+     - The cold wake with the controller as its gate netlist (bench/wake_gates.sp, PD 0.29 ns
+       after a rising CLK edge at the pins) took 15.51 ns at ss, 85 C, 2.375 V, over the 15 ns
+       stretch (2026-12-23; 15.36 ns reported with PD 0.23 ns after the edge); the wake bench,
+       with the RTL through d_cosim, never ran that crossing.
+     - The synthesized controller releases the codes 8.70 ns after PD there (0.87 ns from CLK
+       to the RF enable), and the gain then stood up to 0.83 dB over its final value and fell
+       with about 2 ns: VBN, lifted by the DAC units' and the output tail's mirror drains as
+       their cascodes connect (+31 mV at 12.5 ns), recovered through the 1.5-unit replica's
+       1/gm, about 2 ns on its 6 pF at 85 C, and the release also met VBN still 17 mV high
+       from the wake boost. A no-RF copy of the run (its DAC and output-stage currents from the
+       inductors' DC) tracked the RF gain within 0.05 dB and served each attempt (2.5 minutes
+       against 33).
+     - Attempt 1, not kept: the replica at 3 units and 1.8 mA, its cascode gate's ECN stack at
+       240 uA: PREF, now under 228u of pMOS gates on 200 uA, and ECN came up late, VBN
+       overshot the boost's end by 70 to 139 mV (bias bench, ss 85 C and slow). Attempt 2, not
+       kept: PREF at 400 uA (8x mirror): the bias lines as before, the gain's overshoot after
+       the release at most 0.39 dB at ss 85 C (no-RF copy), but the output CE pair's VCE at
+       its turn-on rose from 1.492 to 1.509 V in outseq at ff, -40 C, 2.625 V (release 4 ns
+       after PD): NREF, with twice the mirror gate, is about 0.3 ns later, so PREF, VG15 and
+       VBO were lower in the boost and the CE bases behind their 1.8 ns feed stood lower when
+       the tail turned on; VG15 at 100 uA alone gave 1.512 V. Kept (attempt 3): attempt 2 with
+       the VBO boost at 445 ohm (800 before) and VG15 at 100 uA into half the rppd: outseq
+       1.485 V there (1.441 fast, 1.427 slow, 1.409 typ, each under its value before), and
+       the cold wake with the gate netlist 12.35 ns at ss, 85 C, PD 0.23 ns after the edge
+       (attempt 2's bias, and the same with this bias in the crossings run of 2026-12-23). The
+       bias block draws 1.3 mA more (3.76 against 2.45 mA at typ, bias bench).
