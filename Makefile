@@ -159,7 +159,8 @@ kick: build
 	done
 
 # The crossings of the specification's ranges, outside CI (bench/crossings.tcl): each block's
-# shortest bench at each case, two runs at a time; writes doc/crossings.rst
+# shortest bench at each case, and the cold wake with the gate-level controller at ss, 85 C
+# (bench/wake_gates.sp, about 35 minutes), two runs at a time; writes doc/crossings.rst
 crossings: build
 	tclsh bench/crossings.tcl
 

@@ -59,8 +59,8 @@ corner given, unless a row says otherwise.
        held in power-down; line drivers settle every line from 0 V within 20 ns at slow; the
        wake row is measured from the cold case, the held case printed beside it.
      - ``bias`` design bench (settling from 0 V at slow); ``wake`` bench from the cold case;
-       row wake; the held case outside CI (``make wake-held``: 12.56 ns at typ on the design of
-       the CI run the README names, 2026-12-21).
+       row wake; the held case outside CI (``make wake-held``: 11.54 ns at typ on the design of
+       the CI run the README names, 2026-12-23).
    * - R6
      - Level shifters too weak at slow-cold: 14 to 24 ns to drive PDA.
      - blocks wake, function at slow
@@ -132,12 +132,15 @@ corner given, unless a row says otherwise.
        impedance shunt references; a VCN follower of 240 uA; codes and ENA at the second edge
        (rtl/ctrl.sv, WAKE_EDGES = 2). The gain overshoot after the release (VBN lifted by the
        DAC units' mirror drains as their cascodes connect, 2.2 dB falling with 3 ns) is cut by a
-       VBN replica of 1.5 units at 900 uA (three times the gm; the PREF diode at 200 uA so that it
-       stays quick): wake 12.56 ns typ, 12.82 ns slow, 12.74 ns fast (the CI run the README
-       names): row met and the 15 ns stretch met at every corner. The lines from 0 V to 1 % now
-       take up to 6.4 to 6.9 ns at the three corners (VCN; bias bench) and 6.0 to 8.7 ns at the
-       crossings, against the plan's 5 ns (signoff/pending, crossings; doc/failures.rst, bias).
-     - ``wake`` at every corner (row wake; wake_stretch printed); ``bias`` bench.
+       VBN replica of 3 units at 1.8 mA (six times the first cut's gm; its ECN stack at 240 uA and the PREF
+       diode at 400 uA so that they stay quick): wake 11.56 ns typ, 11.85 ns slow, 11.56 ns fast (the
+       CI run the README names), and 12.35 ns at ss, 85 C, 2.375 V with the controller as its
+       gate netlist (crossings, 2026-12-23; 15.51 ns with the 1.5-unit replica): row met and the
+       15 ns stretch met at the three corners and that crossing. The lines from 0 V to 1 % take
+       6.2 to 7.0 ns at the three corners (bias bench) and 6.2 to 7.5 ns at the crossings,
+       against the plan's 5 ns (signoff/pending, crossings; doc/failures.rst, bias).
+     - ``wake`` at every corner (row wake; wake_stretch printed); ``bias`` bench; ``wake_gates``
+       in ``make crossings`` (ss, 85 C, 2.375 V).
    * - R12
      - CI far over its time aim: about 90 minutes on 8 cores and 560 CPU-minutes.
      - blocks CI

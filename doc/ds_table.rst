@@ -1,7 +1,7 @@
-.. GENERATED FILE: written by doc/datasheet.tcl (make datasheet-plots) from /tmp/ci_m/rovingbeam/build/signoff/rovingbeam/spec/values.csv and signoff/rovingbeam.limits.toml; do not edit.
+.. GENERATED FILE: written by doc/datasheet.tcl (make datasheet-plots) from /tmp/ci/build/signoff/rovingbeam/spec/values.csv and signoff/rovingbeam.limits.toml; do not edit.
 .. Every row of the locked limits with its values in one signoff run folder.
 
-.. list-table:: the clean-clone CI run of b824d73, 2026-12-22, started 17:02 UTC (signoff run folder /tmp/ci_m/rovingbeam/build/signoff/rovingbeam, 2026-12-22 17:36 UTC)
+.. list-table:: the clean-clone CI run of fe8c93b, 2026-12-23, started 04:30 UTC (signoff run folder /tmp/ci/build/signoff/rovingbeam, 2026-12-23 05:02 UTC)
    :header-rows: 1
 
    * - Row
@@ -23,7 +23,7 @@
    * - ``rms_phase_mismatch``
      - RMS phase error under mismatch, fixed seeds, every sample (worst of 10 mismatch samples: typ sample 2)
      - ≤ 6 deg
-     - 2.17 (typ sample 1)
+     - 2.18 (typ sample 1)
      - —
      - 2.38 (typ sample 2)
      - 3.62 deg
@@ -63,10 +63,10 @@
    * - ``wake``
      - power-down release to within 0.5 dB and 3 deg of the final state, per 61 GHz carrier cycle
      - ≤ 50 ns
-     - 12.6 (typ)
-     - 12.6
-     - 12.8 (slow)
-     - 37.2 ns
+     - 11.6 (typ)
+     - 11.6
+     - 11.9 (slow)
+     - 38.1 ns
      - schematic
    * - ``pd_current``
      - power-down current, analog and logic supplies plus the reference input
@@ -80,9 +80,9 @@
      - active power, both supplies, worst of the 32 states, controller clocked
      - ≤ 48 mW
      - —
-     - 40.2
+     - 43.5
      - —
-     - 7.77 mW
+     - 4.51 mW
      - schematic
    * - ``hbt_vce``
      - largest collector-emitter voltage of any biased HBT, DC plus a -20 dBm 61 GHz input, every state
@@ -90,7 +90,7 @@
      - 1.32 (typ)
      - 1.32
      - 1.4 (fast)
-     - 0.0984 V
+     - 0.104 V
      - schematic
    * - ``pd_vbe``
      - in power-down every HBT base is switched to its emitter: largest base-emitter voltage
@@ -128,7 +128,7 @@
      - Verilog-A model against transistors, RMS phase error at 61 GHz, parameters from block runs at the same corner
      - ≤ 1 deg
      - 0.0102 (slow)
-     - 0.0109
+     - 0.0108
      - 0.0365 (fast)
      - 0.964 deg
      - schematic
@@ -175,10 +175,10 @@
    * - ``wake_stretch`` (stretch)
      - wake-up within 15 ns, every corner
      - ≤ 15 ns
-     - 12.6 (typ)
-     - 12.6
-     - 12.8 (slow)
-     - 2.2 ns
+     - 11.6 (typ)
+     - 11.6
+     - 11.9 (slow)
+     - 3.15 ns
      - schematic
    * - ``op1db`` (stretch)
      - output 1 dB compression at 61 GHz

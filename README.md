@@ -6,7 +6,7 @@ baluns feed two npn13G2 Gilbert cells, built of binary slices at one current den
 are cascoded 3-bit current DACs of sg13_hv nMOS; two sign bits pick the quadrant. A bias block
 with a wake boost, level shifters, a degenerated cascode output stage matched to 50 ohm and a
 SystemVerilog controller complete it. The radar powers the macro down between chirp frames: it
-wakes in about 13 ns and draws about 1.5 uA while off, with 60 of its 88 HBTs' bases switched
+wakes in about 12 ns and draws about 1.5 uA while off, with 60 of its 88 HBTs' bases switched
 to their emitters and the other 28 (the quads on the SP base lines) off with base and emitter
 each held at VSS by switches of its own (see "Power-down" below). Its main figure is the RMS phase error over the band across all 32 states. The
 vector-modulator core (both Gilbert cells, both DACs, the sign and power-down switches) is drawn:
@@ -36,22 +36,22 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 From one `bash .ci/run` (`make test`: the measurement tests, the core's layout and extraction,
 then `signoff run` on `signoff/rovingbeam.toml` with `signoff/core.toml` beside it on two
-cores) on a clean clone of the commit b824d73 ("README: the power-down figures' run named by its
-cells"), with an empty HOME, run on 2026-12-22 on 8 cores, started 17:02 UTC, nothing else
-running: `make test` ran the measurement tests (226 passed, 0 failed), built the controller, the
-model, the core's layout, its resistive extraction and the reduced netlist, and the probes, and
-both configurations ended **SIGNOFF PASS**: `signoff/rovingbeam.toml` (spec 20 of 20 items in
-2,023 s, faults 3 of 3 in 201 s) and `signoff/core.toml` (DRC zero errors, LVS matched,
-extraction, core_rms_phase at three corners, the layout fault caught). The whole `.ci/run` took
-**38.0 minutes of wall time and 231 CPU-minutes** (`/usr/bin/time`: 13,693 s user, 142 s
-system): inside the plan's 40 minutes, **over its 200 CPU-minutes** (signoff/pending,
-cpu_goal). The three func runs took 28.4 to 29.9 minutes each on one thread, the three wakes
-16.0 to 16.8, p1db 11.6, the three powerdown runs 9.9 to 10.9, the sweeps 1.4 to 1.9; the same
-decks took 18.5 to 19.0, 12.4 to 12.7, 6.0, 6.8 to 8.2 and 2.1 to 2.5 in the run of 26effa5 at
-03:54 UTC the same day, and a slice of p1db takes the same iterations and CPU with and without
-this revision's operating-point option (doc/cpu.rst). Commits after it change docs only: the
-README, the datasheet and its generated plots and table (`make datasheet-plots` on that run),
-doc/cpu.rst, doc/failures.rst and signoff/pending.
+cores) on a clean clone of the commit fe8c93b ("Failures: the cold wake at ss, 85 C over the
+stretch, its cause and three attempts"), with an empty HOME, run on 2026-12-23 on 8 cores,
+started 04:30 UTC, nothing else running: `make test` ran the measurement tests (226 passed, 0
+failed), built the controller, the model, the core's layout, its resistive extraction and the
+reduced netlist, and the probes, and both configurations ended **SIGNOFF PASS**:
+`signoff/rovingbeam.toml` (spec 20 of 20 items in 1,877 s, faults 3 of 3 in 161 s) and
+`signoff/core.toml` (DRC zero errors, LVS matched, extraction, core_rms_phase at three corners,
+the layout fault caught). The whole `.ci/run` took **34.8 minutes of wall time and 222
+CPU-minutes** (`/usr/bin/time`: 13,145 s user, 152 s system): inside the plan's 40 minutes,
+**over its 200 CPU-minutes** (signoff/pending, cpu_goal). The three func runs took 26.2 to 26.6
+minutes each on one thread, the three wakes 15.6 to 17.2, p1db 10.3, the three powerdown runs
+9.1 to 10.9, the sweeps 2.0 to 2.2 (each run's deck to its log, by their files' times). Commits
+after it change docs only: the README, the datasheet and its generated plots and table (`make
+datasheet-plots` on that run), doc/design_review.rst, signoff/pending, and the time-out of
+the design bench wake_gates, which CI does not run, in signoff/rovingbeam.toml and a comment of
+the Makefile.
 
 Figures of both configurations come from the **schematic with the core extracted with
 resistance**: every block as transistors with the lumped passives, the drawn core as signoff's
@@ -82,10 +82,10 @@ in that run.
 | pd_vbe (powerdown) | at most 0.1 V | 0.041 V | fast | 0.059 V | met |
 | function_typ: states in order (func) | 32 | 32 | typ | 0 | met |
 | function | 32 | 32 | typ, slow, fast | 0 | met |
-| active_power (func) | at most 48 mW | 40.2 mW | typ (35.7 slow, 44.4 fast) | 7.8 mW | met |
-| hbt_vce: largest VCE of a biased HBT (func: cold wake, 32 states at -20 dBm, power-down entry) | at most 1.5 V | 1.402 V | fast, output CE pair (1.323 typ, 1.346 slow) | 0.098 V | met |
-| wake: cold wake (wake bench) | at most 50 ns | 12.81 ns | slow (12.56 typ, 12.74 fast) | 37.2 ns | met |
-| wake_stretch (stretch) | at most 15 ns | 12.81 ns | slow | 2.20 ns | met |
+| active_power (func) | at most 48 mW | 43.5 mW | typ (38.6 slow, 48.0 fast) | 4.5 mW | met |
+| hbt_vce: largest VCE of a biased HBT (func: cold wake, 32 states at -20 dBm, power-down entry) | at most 1.5 V | 1.396 V | fast, output CE pair (1.317 typ, 1.345 slow) | 0.104 V | met |
+| wake: cold wake (wake bench) | at most 50 ns | 11.85 ns | slow (11.56 typ, 11.56 fast) | 38.1 ns | met |
+| wake_stretch (stretch; the three corners) | at most 15 ns | 11.85 ns | slow | 3.15 ns | met |
 | op1db: output 1 dB compression (stretch, p1db) | at least -5 dBm | -8.87 dBm | typ | -3.87 dB | missed (gates nothing) |
 | model_agreement: model against transistors, RMS phase at 61 GHz | at most 1 deg | 0.037 deg | fast (0.011 typ, 0.010 slow) | 0.963 deg | met |
 | logic_bench: the controller's self-checking bench (RTL, gates, mixed run with the model) | 0 | 0 failures | | | met |
@@ -98,9 +98,9 @@ Also printed (no row): s22_max_db, the output match, -13.27 dB worst (fast; -13.
 slow) against the plan's -10 dB; the mean gain at 57, 61 and 64 GHz, 3.74, 3.19 and 1.40 dB at
 typ (3.94, 2.60, 0.50 slow; 3.32, 3.68, 2.40 fast); stability's mu_min_10_200, 1.0671 to 1.0679
 (state 8 at 10 GHz, the output's passive reflection); the model's fitted I/Q gain ratio -0.41
-to +0.08 dB, I/Q phase +0.03 to +1.1 deg and bias time constant 2.41 to 3.32 ns (1.39 to 1.47 ns in the run
-of 26effa5: the rebuilt bias bench's settle_ns now holds the disturbance of the word's arrival;
-the model's cards in model/params are not refitted). Outside CI, on the same netlist
+to +0.08 dB, I/Q phase +0.03 to +1.1 deg and bias time constant 2.26 to 2.79 ns (from the bias bench's settle_ns, which holds the
+disturbance of the word's arrival; model/params holds the same cards, refitted by `make
+model-params` on this design). Outside CI, on the same netlist
 (`make ir`, 2026-12-22): the IR differences of the DACs' unit sources 0.06 mV (spread within a
 DAC), 0.34 mV (I mean minus Q mean) and 0.31 mV (lift from code 1 to code 7) at typ, against
 budgets of 1.5, 1 and 1.5 mV, and a common lift of 2.0 mV.
@@ -121,28 +121,32 @@ Every operating point at fast (85 C) now goes straight to gmin stepping with 100
 step, which held on every extraction tried (doc/failures.rst).
 The power-down rules hold in both transitions, but for one word of the specification's (below,
 "Power-down"), and no conducting HBT passes
-1.41 V VCE over a cold wake, 32 states at -20 dBm and a power-down entry (func, whose run now
+1.40 V VCE over a cold wake, 32 states at -20 dBm and a power-down entry (func, whose run now
 lasts until the output cascodes, the last HBTs to carry over 1 uA after PD, have fallen under
 it). The power-down current is read after an entry from the biased state, every tail on. The
 controller clears on a reset in every state of PD, in the RTL as in the gates. The cold wake
-takes 12.6 to 12.8 ns and meets the 15 ns stretch at every corner. CI's 231 CPU-minutes are
-over the budget's 200 (123 in the run of 26effa5 the same morning, on decks that differ by the
-operating-point option and the output stage's two power-down ties: the option costs nothing
-measurable in a transient slice, nor does the extraction's node order, seven re-extractions
-giving the same iterations; the machine ran slower that afternoon; no 2-core run of this commit
-was made): func is at its floor of one word a clock, p1db and the wake are shorter, the powerdown
+takes 11.6 to 11.9 ns at the three sign-off corners (typ, slow, fast; wake bench, the
+controller's RTL through d_cosim), and 12.35 ns at the crossing ss, 85 C, 2.375 V with the
+controller as its gate netlist, which releases the codes 8.70 ns after PD there (wake_gates in
+the crossings run of 2026-12-23, outside CI): the 15 ns stretch is met at the three corners
+and at that crossing, the only one where the wake was run. The bias block's VBN replica of 3
+units (1.8 mA) buys that for about 3.3 mW (active power 43.5 against 40.2 mW at typ; 48.0 mW at
+fast, where no row applies). CI's 222 CPU-minutes are over the budget's 200 (123 in the run of
+26effa5 on 2026-12-22, on decks that differ by the operating-point option and the output
+stage's two power-down ties: the option costs nothing measurable in a transient slice, nor does
+the extraction's node order, seven re-extractions giving the same iterations; no 2-core run of
+this commit was made): func is at its floor of one word a clock, p1db and the wake are shorter, the powerdown
 deck solves with KLU; the maximum step T/8 and KLU on the 61 GHz transients were measured and
 not kept (the one moved every cycle by 0.6 dB and 16 deg, the other found no operating point at
 slow), and no device was spare enough to cut (doc/cpu.rst). Outside CI the crossings
-(doc/crossings.rst, run on the design before this revision's bias cut) meet every row's figure
-at all eight cases; the bias lines' 5 ns from 0 V (6.0 to 8.7 ns there, 6.4 to 6.8 ns at the
-three corners, VCN) and the output match at one end of the passives' spread (S22 -8.65 dB) are
-missed there and listed in signoff/pending. The held wake (`make wake-held`: 20 ns of
-power-down after a wake, then release) gave 12.56 ns at typ on the design before this revision
-(2026-12-21, outside CI).
+(doc/crossings.rst, 2026-12-23, this design) meet every row's figure at all eight cases; the
+bias lines' 5 ns from 0 V (6.2 to 7.5 ns there, 6.2 to 7.0 ns at the three corners) and the
+output match at one end of the passives' spread (S22 -8.65 dB) are missed there and listed in
+signoff/pending. The held wake (`make wake-held`: 20 ns of power-down after a wake, then
+release) gave 11.54 ns at typ on this design (2026-12-23, outside CI).
 
 Plots: the datasheet's (`doc/ds_*.png`, from the run above by `doc/datasheet.tcl`),
-`doc/frames.png` (the model, `make frames`, on the cards of the design before this revision),
+`doc/frames.png` (the model, `make frames`, on the cards refitted on this design),
 `doc/core_layout.png` and `doc/core_layout_detail.png` (the drawn core and its centre with the
 contacts and vias, `make layout-png`); `doc/phase_gain.png`,
 `doc/func_typ.png` and `doc/weights.png` are from earlier runs of the design, named in their
@@ -193,7 +197,7 @@ cells), 150 to 170 ns after PD, with each HBT's |VBE| printed by the same deck (
 | `make wake-held` | the held wake (20 ns of power-down, then release) at typical, outside CI |
 | `make ir [IR_CONFIG=FILE]` | the IR design bench of the core's two DACs (`bench/ir.sp`, operating points at code 7 in both DACs and the 32 states) at typical and slow, outside CI: the spread of the unit sources within a DAC, I mean minus Q mean, the shared lift at code 7 minus code 1 and the common lift against the bias replica, in mV, on the core netlist that the configuration's `extracted` key names; it fails on a netlist with no resistance on the DAC sources (such as the capacitance-only one of `signoff/core_cap.toml`) |
 | `make kick` | the kick design bench at typical and fast, outside CI (`bench/kick.sp`, about 12 minutes a corner on one thread): the output cascode base, the output tail and the summing node in common mode, each kicked in its own run by a 1 mA, 2 ps current pulse in states 0 and 8, RF input quiet; the ring-down of those nodes and of the output collectors in common mode fitted by the matrix pencil (`bench/meas/kick.tcl`), and each resonance's decay per cycle, the ratio of successive peaks (the plan's bound: 0.5) |
-| `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI: `doc/crossings.rst` |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges, and the cold wake with the controller as its gate netlist at ss, 85 C, 2.375 V (`bench/wake_gates.sp`, about 35 minutes), outside CI: `doc/crossings.rst` |
 | `make rates [RUN=DIR]` | each transient bench's rate past its operating point and its whole run's CPU, from 2 and 4 ns slices of the decks in a signoff run folder (`doc/rates.txt`) |
 | `make datasheet-plots RUN=DIR` | the datasheet's plots `doc/ds_*.png` and electrical table `doc/ds_table.rst` from a signoff run folder (default `build/signoff/rovingbeam`; `CAPTION=TEXT` heads the table), outside CI (`doc/datasheet.tcl`) |
 | `signoff sim signoff/rovingbeam.toml BENCH --corner typ --samples 0` | one bench at one corner, while designing |
