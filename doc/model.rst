@@ -78,8 +78,9 @@ The rest are the module's defaults, from the schematics and the measured figures
 ``gmo`` 22.5 mS (that stage's degenerated pair: 1/(2 (re + 15 ohm)) at 3.6 mA a side, an
 estimate; it sets where the tanh limit sits, not the small-signal gain, which g carries),
 ``cout`` 6 fF (the cascode collectors, the output balun's comment), ``idda`` 15.5 mA (active
-power 39.0 mW at typ, func in an earlier CI run, less the logic; the bias block's 1.5-unit VBN
-replica has since added about 0.7 mA, which this default does not carry), ``tau_off`` 0.3 ns, ``cin``
+power 39.0 mW at typ, func in an earlier CI run, less the logic; the bias block's VBN replica,
+now of 3 units, and its references have since added about 1.8 mA, which this default does not
+carry), ``tau_off`` 0.3 ns, ``cin``
 0 (the core's input loading is not modelled: the fit folds it into the weights), ``rcore``,
 ``rb1`` and ``vlog`` (25 mV). The compression point that follows from ``itail`` and ``gmo`` was
 not compared with the p1db bench (op1db -7.97 dBm at typ, the README's CI run): the model is not a compression model
@@ -104,8 +105,7 @@ cells' weights: the cells' interaction when both conduct, and a sign's effect on
 fit sees positive signs only).
 
 ``make model-params`` (the model bench through ``signoff sim``, one corner at a time) on
-2026-12-21, on the design of the commit "Wake at reltol 1e-2: ..." (the VBN replica at 1.5
-units; the core as
+2026-12-23, on the design of the commit "Bias: the VBN replica at 3 units ..." (the core as
 its extracted layout with fingers merged, the other blocks as schematics; figures from the
 model and from those netlists). Its cards are the committed ``model/params/*.inc``:
 
@@ -122,32 +122,35 @@ model and from those netlists). Its cards are the committed ``model/params/*.inc
      - settle_ns
      - tau_ns
    * - typ
-     - 2.162
-     - 2.088
-     - 0.074
-     - 0.370 / 0.325
-     - -0.145
-     - 0.365
-     - 6.87
-     - 1.49
+     - 2.174
+     - 2.164
+     - 0.011
+     - 0.353 / 0.330
+     - -0.148
+     - 0.449
+     - 10.39
+     - 2.26
    * - slow
-     - 2.267
-     - 2.203
-     - 0.064
-     - 0.375 / 0.334
-     - -0.409
-     - 0.999
-     - 6.42
-     - 1.39
+     - 2.284
+     - 2.295
+     - 0.010
+     - 0.358 / 0.340
+     - -0.414
+     - 1.100
+     - 10.43
+     - 2.27
    * - fast
-     - 2.035
-     - 1.960
-     - 0.075
-     - 0.361 / 0.318
-     - 0.085
-     - -0.036
-     - 6.44
-     - 1.40
+     - 2.041
+     - 2.005
+     - 0.037
+     - 0.350 / 0.320
+     - 0.083
+     - 0.025
+     - 12.87
+     - 2.79
+
+settle_ns now holds the disturbance of the word's arrival at 7.5 ns (the bias bench's word, all
+14 units), so tau is longer than the lines' own settling from 0 V (settle_pre_ns, 6.2 to 7.0 ns).
 
 Each run takes about 2.5 minutes on one thread (the transistor AC run about 2 of them).
 
@@ -157,10 +160,10 @@ Frames and the mixed run
 ``make frames`` plays three chirp frames through the model at typ (``bench/frames.sp``: the
 controller's RTL through d_cosim, power-down between frames, the phase word stepping one step a
 clock) and plots the per-cycle gain and phase from each frame's power-down release into
-``doc/frames.png`` (``doc/plot_frames.tcl``). Run with the cards fitted before the power-down ties: 172 simulated ns in about
-7 minutes of one thread (234,610 time points; the controller's ten standard-cell output buffers
+``doc/frames.png`` (``doc/plot_frames.tcl``). Run with the cards above (2026-12-23): 172 simulated ns in 4.5
+minutes of one thread (233,099 accepted time points; the controller's ten standard-cell output buffers
 at transistor level dominate the load). Each frame's gain comes up when the controller releases
-the codes, 7.5 ns after PD falls, with the bias state already within 2 % (0.13 dB), and the
+the codes, 7.5 ns after PD falls, with the bias state at about 96 % of its final value (1 - exp(-7.5/2.26)), and the
 phase then steps 11.25 deg a clock.
 
 ``bench/ctrl_model.sp`` is the mixed run: the controller's RTL drives the model through the 32
