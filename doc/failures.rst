@@ -658,7 +658,9 @@ the bench and corner that showed them.
        VBO were lower in the boost and the CE bases behind their 1.8 ns feed stood lower when
        the tail turned on; VG15 at 100 uA alone gave 1.512 V. Kept (attempt 3): attempt 2 with
        the VBO boost at 445 ohm (800 before) and VG15 at 100 uA into half the rppd: outseq
-       1.485 V there (1.441 fast, 1.427 slow, 1.409 typ, each under its value before), and
+       1.485 V there (1.441 fast, 1.427 slow, 1.409 typ, each under its value before; 1.442 V
+       against 1.447 at ff, -40 C, 2.625 V in a copy of outseq with the release 7.5 ns after
+       PD, as the controller gives it), and
        the cold wake with the gate netlist 12.35 ns at ss, 85 C, PD 0.23 ns after the edge
        (attempt 2's bias, and the same with this bias in the crossings run of 2026-12-23). The
        bias block draws 1.3 mA more (3.76 against 2.45 mA at typ, bias bench).
