@@ -34,9 +34,9 @@ set cases {
 }
 set tbenches {bias lshift outstage sweep headroom}
 set pbenches {sweep stability}
-# the cold wake with the controller as its gate netlist (bench/wake_gates.sp, about 30 CPU-minutes)
-# at the crossing where the bias lines are slowest and the synthesized controller releases the
-# codes latest
+# the cold wake with the controller as its gate netlist (bench/wake_gates.sp, 30 to 36 minutes
+# on one thread) at the crossing where the bias lines are slowest and the synthesized controller
+# releases the codes latest
 set extra {slow_hot wake_gates}
 
 # targets: figure -> {op bound source}
@@ -182,7 +182,6 @@ set rows {}
 foreach a $results {
     lassign $a r log
     lassign $r name b
-    set f [open $log r]; set text [read $f]; close $f
     set f [open $log.rc r]; set rc [string trim [read $f]]; close $f
     # the run's own logs: the deck's (run.log) and the post script's (post.log), in its one
     # corner folder; a name printed twice keeps its last value

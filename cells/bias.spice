@@ -46,8 +46,8 @@ XSIR  IREF PDDB NREF VSS sg13_hv_nmos w=4u l=0.45u ng=1
 XMN0  NREF NREF VSS VSS sg13_hv_nmos w=5u l=0.5u ng=2
 * NREF to VSS in power-down (every nMOS mirror off); 1u, discharge only
 XPNR  NREF PDD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-* 8x mirror feeding the pMOS diode: 400 uA, so that PREF settles in about 2 ns under the 228u of
-* pMOS mirror gates on it (the VBN replica's 180u feed, the VCN stack's 48u)
+* 8x mirror feeding the pMOS diode: 400 uA, so that PREF settles in about 2 ns under the 238u of
+* pMOS mirror gates on it (the VBN replica's 180u feed, the VCN stack's 48u, VG15's 10u)
 XMN1  PREF NREF VSS VSS sg13_hv_nmos w=38.4u l=0.5u ng=16
 * PREF diode: 400 uA in 40u/0.5u; pMOS mirrors below scale as 10 uA per um. L=0.5u keeps
 * PREF's gate load small (it must fall 1.2 V within ~2 ns at wake)
@@ -121,6 +121,8 @@ XLBC  VDDA BST BCN VSS sg13_hv_nmos w=16u l=0.45u ng=4
 * the two diodes' larger VGS), so BCN finishes its last 0.8 V about twice as fast and ECN, the
 * VBN replica cascode's gate, is up when the boost ends; opened with BST, the rppd would let the
 * boost current lift BCN after the boost
+* switch of the second 240 uA: 4u drops at most about 0.13 V in the boost (bias bench, slow),
+* under the copy's 0.7 V of headroom to BCN
 XBCP  BCB BSTB VDDA VDDA sg13_hv_pmos w=4u l=0.45u ng=1
 XMPCB BCN PREF BCB VDDA sg13_hv_pmos w=24u l=0.5u ng=4
 XRCNB SCN BCS VSS rppd w=2u l=9.8u b=0
@@ -132,7 +134,8 @@ XPCN  VCN PDD VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 * ===================== shunt references =====================
 * VG15: gate of the VB1/VBO shunts, 1.5 V - |VGS(shunt)|: 100 uA into about 3.5 kohm of rppd.
 * Low impedance, because the shunts' gate-to-well capacitance couples each line's rise into VG15
-* and VB1 and VBO follow it; 52.7u long: VB1 and VBO within 3 mV of their values at 50 uA
+* and VB1 and VBO follow it; 52.7u long: VB1 and VBO within 1 mV of their values at 50 uA
+* (bias bench, three corners)
 XMPG  VG15 PREF VDDA VDDA sg13_hv_pmos w=10u l=0.5u ng=2
 XRG   VG15 VSS VSS rppd w=4u l=52.7u b=0
 * VGQH: gate of the VQH shunt. 25 uA through 10 kohm from VDDA makes XQH = VDDA - 0.25 V;

@@ -649,7 +649,7 @@ the bench and corner that showed them.
        inductors' DC) tracked the RF gain within 0.05 dB and served each attempt (2.5 minutes
        against 33).
      - Attempt 1, not kept: the replica at 3 units and 1.8 mA, its cascode gate's ECN stack at
-       240 uA: PREF, now under 228u of pMOS gates on 200 uA, and ECN came up late, VBN
+       240 uA: PREF, now under 233u of pMOS mirror gates on 200 uA, and ECN came up late, VBN
        overshot the boost's end by 70 to 139 mV (bias bench, ss 85 C and slow). Attempt 2, not
        kept: PREF at 400 uA (8x mirror): the bias lines as before, the gain's overshoot after
        the release at most 0.39 dB at ss 85 C (no-RF copy), but the output CE pair's VCE at

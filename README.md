@@ -50,7 +50,8 @@ minutes each on one thread, the three wakes 15.6 to 17.2, p1db 10.3, the three p
 9.1 to 10.9, the sweeps 2.0 to 2.2 (each run's deck to its log, by their files' times). Commits
 after it change docs only: the README, the datasheet and its generated plots and table (`make
 datasheet-plots` on that run), doc/design_review.rst, doc/model.rst, doc/failures.rst,
-signoff/pending, and the time-out of
+signoff/pending, comments of cells/bias.spice, an unused read in bench/crossings.tcl (outside
+CI), and the time-out of
 the design bench wake_gates, which CI does not run, in signoff/rovingbeam.toml and a comment of
 the Makefile.
 
